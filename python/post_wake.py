@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Figures of the wake bench from its waveform file and log."""
+
+import os
+import sys
+
+import measure
+from headroom import headroom, read_device_map
+
+GUARD = 0.1e-9   # a quiet window ends this long before the trigger that closes it
+
+
+def window_pp(time, value, start, stop):
+    _, samples = measure.resample(time, value, start, stop)
+    return measure.peak_to_peak(samples)
+
+
+def wake_figures(time, out, trigger, ready, en):
+    """Enable to ready, the first monocycle after ready and every quiet window.
+
+    The run holds: a wake from power-down, three settled triggers, a 1 ns drop of
+    en with the trigger low and a second wake, one answered trigger, and sleep.
+    """
+    level = 0.5 * en.max()
+    en_rise, en_fall = measure.crossings(time, en, level)
+    ready_rise, _ = measure.crossings(time, ready, level)
+    trig_rise, _ = measure.crossings(time, trigger)
+    if len(en_rise) != 2 or len(en_fall) != 2:
+        raise measure.MeasureError(f"en rises {len(en_rise)} and falls {len(en_fall)} times, not twice each")
+    if len(ready_rise) != 2:
+        raise measure.MeasureError(f"ready rises {len(ready_rise)} times, not twice")
+    first = [t for t in trig_rise if t > ready_rise[0]]
+    again = [t for t in trig_rise if t > ready_rise[1]]
+    if len(first) < 3 or not again or first[2] > en_fall[0]:
+        raise measure.MeasureError("too few triggers after ready")
+
+    figures = {"wake_ns": 1e9 * (ready_rise[0] - en_rise[0]),
+               "first_delay_ns": 1e9 * (first[0] - ready_rise[0])}
+    pulses = []
+    for edge in (first[0], first[2], again[0]):
+        error, pp, _, _ = measure.judge_rise(time, out, edge)
+        pulses.append((error, pp))
+    figures["first_mvpp"] = 1000 * pulses[0][1]
+    figures["settled_mvpp"] = 1000 * pulses[1][1]
+    figures["first_err_pct"] = 100 * abs(pulses[0][1] - pulses[1][1]) / pulses[1][1]
+    figures["rewake_err_pct"] = 100 * abs(pulses[2][1] - pulses[1][1]) / pulses[1][1]
+    figures["answer_errors"] = sum(error is not None for error, _ in pulses)
+    figures["pre_ready_mvpp"] = 1000 * window_pp(time, out, en_rise[0], first[0] - GUARD)
+    figures["drop_mvpp"] = 1000 * window_pp(time, out, en_fall[0], again[0] - GUARD)
+    figures["sleep_mvpp"] = 1000 * window_pp(time, out, en_fall[1], time[-1])
+    figures["quiet_mvpp"] = max(figures["pre_ready_mvpp"], figures["drop_mvpp"], figures["sleep_mvpp"])
+    return figures, [error for error, _ in pulses if error]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    time, (out, trigger, ready, en) = measure.load_wrdata(os.path.join(folder, "wake.txt"), 4)
+    figures, errors = wake_figures(time, out, trigger, ready, en)
+    for error in errors:
+        print(f"wake trigger answered wrongly: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        log = handle.read()
+    worst = headroom(log, read_device_map("build/spice/probes_top.map"))
+    print(f"vce_max_v = {worst['vce'][1]:.4f}")
+    print(f"vce_max_v is set by {worst['vce'][0]}")
+    print(f"vbc_max_v = {worst['vbc'][1]:.4f}")
+    print(f"vbc_max_v is set by {worst['vbc'][0]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"post_wake: {error}")

@@ -1,0 +1,42 @@
+maypulse idle bench: power-down current and headroom, with vddl coming up 1 us after vcca
+.include $ROOT/spice/maypulse.spice
+.include $ROOT/build/spice/sequencer.spice
+.include $ROOT/build/spice/probes_idle_seq.sp
+.include $ROOT/build/spice/probes_idle_pd.sp
+.option method=gear reltol=1e-4
+
+* SUPPLIES: vcca first, vddl 1 us later
+Vcca vcca_s 0 PWL(0 0 100n {vdd})
+Rcca vcca_s vcca 1
+Vddl vddl_s 0 PWL(0 0 1u 0 1.1u {vddl})
+Rddl vddl_s vddl 1
+
+* INPUTS: clock stopped, en low, no reference, trigger resting low
+Vclk clk_s 0 0
+Rclk clk_s clk 50
+Ven en_s 0 0
+Ren en_s en 50
+Iref vcca_s iref 0
+Rwc0 vddl wc0 1k
+Rwc1 wc1 0 1k
+Rwc2 vddl wc2 1k
+Vtp tp_s 0 PWL(0 0 100n {vdd - 0.525})
+Vtn tn_s 0 PWL(0 0 100n {vdd - 0.375})
+Rtp tp_s trig_p 50
+Rtn tn_s trig_n 50
+
+* DUT
+xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
+Rant out 0 50
+Cready ready 0 10f
+.save v(out) v(ready) i(vcca) i(vddl)
+
+.meas tran ipd_ua avg par('-1e6*(i(vcca) + i(vddl))') from=2.5u to=3u
+.meas tran icca_ua avg par('-1e6*i(vcca)') from=2.5u to=3u
+.meas tran iddl_ua avg par('-1e6*i(vddl)') from=2.5u to=3u
+
+.control
+set num_threads=1
+tran 1n 3u 0 2n
+.endc
+.end

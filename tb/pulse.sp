@@ -1,0 +1,23 @@
+maypulse pulse bench: every trigger edge after ready, amplitude, duration, PSD and headroom
+.include $ROOT/spice/maypulse.spice
+.include $ROOT/build/spice/sequencer.spice
+.include $ROOT/build/spice/probes_top.sp
+.include $ROOT/tb/stimulus.inc
+
+.param en_phase_ns=0.2 trig_lag_ns=2.5
+
+* DUT
+xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
+Rant out 0 50
+Ven en_s 0 PWL(0 0 {t_en - 50p} 0 {t_en + 50p} {vddl})
+Ren en_s en 50
+Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u)
+Cready ready 0 10f
+.save v(out) v(trig_p) v(trig_n) v(ready)
+
+.control
+set num_threads=1
+tran 2p 120n 0 5p
+wrdata pulse.txt v(out) v(trig_p,trig_n) v(ready)
+.endc
+.end

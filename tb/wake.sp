@@ -1,0 +1,27 @@
+maypulse wake bench: power-down to ready, first monocycle, quiet output, a 1 ns enable drop and sleep entry
+.include $ROOT/spice/maypulse.spice
+.include $ROOT/build/spice/sequencer.spice
+.include $ROOT/build/spice/probes_top.sp
+.include $ROOT/tb/stimulus.inc
+
+.param en_phase_ns=0.2 trig_lag_ns=2.5
+* en drops for 1 ns 2 ns after the third settled trigger falls, and for good after the next answered one
+.param t_drop={t_edge0 + 9*tclk + trig_lag_ns*1n + 52n} t_sleep={t_drop + 60n}
+
+* DUT
+xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
+Rant out 0 50
+Ven en_s 0 PWL(0 0 {t_en - 50p} 0 {t_en + 50p} {vddl} {t_drop - 50p} {vddl} {t_drop + 50p} 0
++ {t_drop + 950p} 0 {t_drop + 1050p} {vddl} {t_sleep - 50p} {vddl} {t_sleep + 50p} 0)
+Ren en_s en 50
+Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u {t_drop} 50u {t_drop + 100p} 0
++ {t_drop + 1n} 0 {t_drop + 2n} 50u {t_sleep} 50u {t_sleep + 100p} 0)
+Cready ready 0 10f
+.save v(out) v(trig_p) v(trig_n) v(ready) v(en)
+
+.control
+set num_threads=1
+tran 2p 190n 0 5p
+wrdata wake.txt v(out) v(trig_p,trig_n) v(ready) v(en)
+.endc
+.end

@@ -1,0 +1,187 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "python"))
+
+import measure  # noqa: E402
+from headroom import headroom  # noqa: E402
+from post_pulse import edge_figures  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+SIGMA = 25e-12
+
+
+def ideal(amplitude_mvpp=300.0, sign=-1.0, sigma=SIGMA, centre=1e-9):
+    """An f(t) monocycle with a given pp amplitude and the sign of A."""
+    time = np.arange(0, 2.5e-9, 0.5e-12)
+    shape = measure.monocycle(time, sign, sigma, centre)
+    return time, shape * amplitude_mvpp * 1e-3 / measure.peak_to_peak(shape)
+
+
+def train(rise_sign=-1.0, pulse_on_rise=True, pulse_on_fall=False, amplitude=0.3):
+    """Trigger, ready and output for a 50 MHz train: rising edges at 10, 30, 50, 70 ns."""
+    time = np.arange(0, 92e-9, 1e-12)
+    trigger = np.where(((time - 10e-9) % 20e-9) < 10e-9, 0.15, -0.15)
+    trigger[time < 10e-9] = -0.15
+    ready = np.where(time > 5e-9, 1.2, 0.0)
+    out = np.zeros_like(time)
+    for rise in (10e-9, 30e-9, 50e-9, 70e-9):
+        if pulse_on_rise:
+            shape = measure.monocycle(time, rise_sign, SIGMA, rise + 0.3e-9)
+            out += shape * amplitude / measure.peak_to_peak(shape)
+        if pulse_on_fall:
+            shape = measure.monocycle(time, -1.0, SIGMA, rise + 10.3e-9)
+            out += shape * amplitude / measure.peak_to_peak(shape)
+    return time, out, trigger, ready
+
+
+# MONOCYCLE FIGURES
+
+def test_duration_of_ideal_monocycle():
+    time, value = ideal()
+    assert measure.duration(time, value) == pytest.approx(138e-12, abs=1.5e-12)
+
+
+def test_psd_peak_of_ideal_monocycle():
+    time, value = ideal()
+    assert measure.psd_peak(time, value, 1e-9) == pytest.approx(1 / (2 * math.pi * SIGMA), rel=0.01)
+    assert measure.psd_peak(time, value, 1e-9) == pytest.approx(6.37e9, rel=0.01)
+
+
+def test_duration_follows_sigma():
+    time, value = ideal(sigma=50e-12)
+    assert measure.duration(time, value) == pytest.approx(276e-12, abs=3e-12)
+
+
+def test_fit_returns_sign_and_sigma():
+    time, value = ideal(sign=-1.0)
+    amplitude, sigma, centre, residual = measure.fit_monocycle(time, value)
+    assert amplitude < 0
+    assert sigma == pytest.approx(SIGMA, abs=0.5e-12)
+    assert centre == pytest.approx(1e-9, abs=1e-12)
+    assert residual < 0.01
+
+
+def test_halved_amplitude_is_measured_as_half():
+    _, full = ideal(300)
+    _, half = ideal(150)
+    assert measure.peak_to_peak(full) == pytest.approx(0.300, rel=0.01)
+    assert measure.peak_to_peak(half) == pytest.approx(0.150, rel=0.01)
+
+
+# EDGE ANSWERS
+
+def test_correct_train_has_no_errors():
+    errors, settled, edges = edge_figures(*train())
+    assert errors == []
+    assert edges == 8
+    assert min(settled["rise"]) == pytest.approx(0.3, rel=0.01)
+    assert max(settled["fall"]) < 0.001
+
+
+def test_swapped_sign_is_caught():
+    errors, _, _ = edge_figures(*train(rise_sign=1.0))
+    assert len(errors) == 4
+    assert all("positive A" in line for line in errors)
+
+
+def test_swapped_edge_is_caught():
+    errors, _, _ = edge_figures(*train(pulse_on_rise=False, pulse_on_fall=True))
+    assert len(errors) == 8
+
+
+def test_small_pulse_is_no_monocycle():
+    errors, _, _ = edge_figures(*train(amplitude=0.02))
+    assert all("no monocycle" in line for line in errors)
+
+
+def test_second_monocycle_is_caught():
+    time, out, trigger, ready = train()
+    shape = measure.monocycle(time, -1.0, SIGMA, 51.2e-9)
+    out = out + shape * 0.3 / measure.peak_to_peak(shape)
+    errors, _, _ = edge_figures(time, out, trigger, ready)
+    assert errors == ["rise at 50.00 ns: more than one monocycle"]
+
+
+def test_distorted_shape_is_caught():
+    time, out, trigger, ready = train()
+    gauss = np.exp(-((time - 30.3e-9) ** 2) / (2 * SIGMA**2))
+    errors, _, _ = edge_figures(time, out - 0.3 * gauss, trigger, ready)
+    assert len(errors) == 1 and "residual" in errors[0]
+
+
+# WORST PICKS
+
+def test_farthest_in_both_orders():
+    assert measure.farthest([130e-12, 200e-12], 138e-12) == 200e-12
+    assert measure.farthest([200e-12, 130e-12], 138e-12) == 200e-12
+    assert measure.farthest([5e9, 6.5e9], 6.37e9) == 5e9
+    assert measure.farthest([6.5e9, 5e9], 6.37e9) == 5e9
+
+
+def test_worst_device_in_both_orders():
+    assert measure.worst_device({"a": 1.2, "b": 1.4}) == ("b", 1.4)
+    assert measure.worst_device({"b": 1.4, "a": 1.2}) == ("b", 1.4)
+
+
+def test_headroom_picks_worst_and_names_it():
+    log = "vce_0 = 1.1e+00 at= 1e-9\nvbc_0 = -0.4\nvce_1 = 1.45e+00\nvbc_1 = 0.2\n"
+    result = headroom(log, {"0": "xdut.xlim.xq1", "1": "xdut.xsh.xq2"})
+    assert result["vce"] == ("xdut.xsh.xq2", 1.45)
+    assert result["vbc"] == ("xdut.xsh.xq2", 0.2)
+    swapped = "vce_0 = 1.45\nvbc_0 = 0.2\nvce_1 = 1.1\nvbc_1 = -0.4\n"
+    assert headroom(swapped, {"0": "p", "1": "q"})["vce"] == ("p", 1.45)
+
+
+def test_headroom_missing_device_fails():
+    with pytest.raises(measure.MeasureError):
+        headroom("vce_0 = 1.1\nvbc_0 = 0.1\n", {"0": "p", "1": "q"})
+
+
+# NOISE
+
+def test_white_noise_integration():
+    freq = np.logspace(6, 11, 2001)
+    density = np.full_like(freq, 10e-9)
+    rms = measure.integrated_noise(freq, density, 10e6, 20e9)
+    assert rms == pytest.approx(10e-9 * math.sqrt(20e9 - 10e6), rel=0.01)
+
+
+def test_jitter_is_noise_over_slope():
+    assert measure.jitter(3e-3, 15e-3 / 1e-12) == pytest.approx(0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.jitter(3e-3, -15e9)
+
+
+def test_noise_outside_band_fails():
+    freq = np.logspace(8, 10, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, np.ones_like(freq))
+
+
+# INPUTS
+
+def test_missing_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(os.path.join(CASES, "absent.txt"), 2)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(os.path.join(CASES, "garbled.txt"), 2)
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(os.path.join(CASES, "short_row.txt"), 2)
+
+
+def test_ready_never_rising_fails():
+    time, out, trigger, ready = train()
+    with pytest.raises(measure.MeasureError):
+        edge_figures(time, out, trigger, ready * 0)

@@ -1,0 +1,57 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+import measure  # noqa: E402
+from post_wake import wake_figures  # noqa: E402
+
+SIGMA = 25e-12
+
+
+def run(first=0.3, settled=0.3, glitch=0.0, sleep=0.0):
+    """en up at 10 ns, ready at 40 ns; drop at 100 ns for 1 ns, ready again at 135 ns; sleep at 160 ns."""
+    time = np.arange(0, 190e-9, 1e-12)
+    en = np.where((time > 10e-9) & ~((time > 100e-9) & (time < 101e-9)) & (time < 160e-9), 1.2, 0.0)
+    ready = np.where(((time > 40e-9) & (time < 100e-9)) | ((time > 135e-9) & (time < 160e-9)), 1.2, 0.0)
+    trigger = np.where(((time - 2e-9) % 20e-9) < 10e-9, 0.15, -0.15)
+    out = np.zeros_like(time)
+    for rise, pp in ((42e-9, first), (62e-9, settled), (82e-9, settled), (142e-9, settled)):
+        shape = measure.monocycle(time, -1.0, SIGMA, rise + 0.3e-9)
+        out += shape * pp / measure.peak_to_peak(shape)
+    out += glitch * np.exp(-((time - 105e-9) ** 2) / (2 * (50e-12) ** 2))
+    out += sleep * np.exp(-((time - 165e-9) ** 2) / (2 * (50e-12) ** 2))
+    return time, out, trigger, ready, en
+
+
+def test_settled_wake():
+    figures, errors = wake_figures(*run())
+    assert errors == []
+    assert figures["wake_ns"] == pytest.approx(30.0, abs=0.01)
+    assert figures["first_delay_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["first_err_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["quiet_mvpp"] < 1
+
+
+def test_weak_first_pulse():
+    figures, _ = wake_figures(*run(first=0.15))
+    assert figures["first_err_pct"] == pytest.approx(50.0, abs=1)
+
+
+def test_glitch_and_sleep_are_seen_apart():
+    figures, _ = wake_figures(*run(glitch=0.02, sleep=0.01))
+    assert figures["drop_mvpp"] == pytest.approx(20, abs=0.5)
+    assert figures["sleep_mvpp"] == pytest.approx(10, abs=0.5)
+    assert figures["quiet_mvpp"] == pytest.approx(20, abs=0.5)
+    figures, _ = wake_figures(*run(glitch=0.01, sleep=0.02))
+    assert figures["quiet_mvpp"] == pytest.approx(20, abs=0.5)
+
+
+def test_missing_second_ready_fails():
+    time, out, trigger, ready, en = run()
+    ready = np.where(time < 100e-9, ready, 0.0)
+    with pytest.raises(measure.MeasureError):
+        wake_figures(time, out, trigger, ready, en)
