@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := limiter crdiff shaper bias lshift
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-TOP := maypulse xdut "vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out"
+PROBE_TOP := --cell maypulse --instance xdut --pins "vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out"
 PROBE_SOURCES := spice/maypulse.spice $(NETLISTS)
 PROBES := build/spice/probes_top.sp build/spice/probes_idle_seq.sp build/spice/probes_idle_pd.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,6 +25,7 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 # SEQUENCER
 build/synth/sequencer.json: rtl/sequencer.sv tools/synth_sequencer.ys
 	@mkdir -p build/synth
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell.lib
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/yosys.log -s tools/synth_sequencer.ys
 
 build/spice/sequencer.spice: build/synth/sequencer.json tools/netlist_sequencer.py
@@ -33,15 +34,15 @@ build/spice/sequencer.spice: build/synth/sequencer.json tools/netlist_sequencer.
 
 # NPN HEADROOM PROBES
 build/spice/probes_top.sp: $(PROBE_SOURCES) tools/npn_probes.py
-	$(PYTHON) tools/npn_probes.py --cell $(word 1,$(TOP)) --instance $(word 2,$(TOP)) --pins $(word 3,$(TOP)) \
+	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --map build/spice/probes_top.map --output $@ $(PROBE_SOURCES)
 
 build/spice/probes_idle_seq.sp: $(PROBE_SOURCES) tools/npn_probes.py
-	$(PYTHON) tools/npn_probes.py --cell $(word 1,$(TOP)) --instance $(word 2,$(TOP)) --pins $(word 3,$(TOP)) \
+	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --prefix s --window "from=100n to=1u" --map build/spice/probes_idle_seq.map --output $@ $(PROBE_SOURCES)
 
 build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py
-	$(PYTHON) tools/npn_probes.py --cell $(word 1,$(TOP)) --instance $(word 2,$(TOP)) --pins $(word 3,$(TOP)) \
+	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --prefix p --window "from=1.5u to=3u" --map build/spice/probes_idle_pd.map --output $@ $(PROBE_SOURCES)
 
 # MAIN JOB: the pulse bench at tt and its plots

@@ -16,12 +16,15 @@ xsh col base vcasc vbn vddl bias_enb vss shaper
 
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff
+* Its base load is a copy of the CE with its collector on vddl, so its charge into vbq cancels the real one's.
+xq_dummy vddl base_dummy emitter_dummy vss npn13G2 Nx=8
+xr_dummy emitter_dummy vss vss rppd w=24u l=0.4u b=0 m=1
 
 * OUTPUT NETWORK (off core)
-* Coil: 0.85 nH with 3.4 ohm for Q = 10 at 6.4 GHz.
+* Coil: 0.85 nH with 3.42 ohm for Q = 10 at 6.4 GHz.
 Lcoil vl coil_mid 0.85n
-Rcoil coil_mid col 3.4
-* cout 4 pF and cvl 60 pF keep the droop lobe under 10 % (see doc/design.rst)
-xcout col out cap_cmim w=51.6u l=51.6u m=1
-xcvl vl vss cap_cmim w=63.2u l=63.2u m=10
+Rcoil coil_mid col 3.42
+* cout 4 pF and cvl 60 pF keep the droop lobe under 10 %
+xcout col out cap_cmim w=52u l=52u m=1
+xcvl vl vss cap_cmim w=100u l=100u m=4
 .ends
