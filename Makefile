@@ -47,7 +47,7 @@ build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py
 
 # MAIN JOB: the pulse bench at tt and its plots
 sim-pulse: build
-	signoff sim signoff/maypulse.toml pulse --corner tt
+	signoff sim signoff/maypulse.toml pulse --corner tt --samples 0
 
 plots:
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots

@@ -9,6 +9,8 @@ WINDOW = 2e-9             # PSD window and edge-answer window
 FALL_LIMIT = 0.015        # largest output after a falling edge (V pp)
 RESIDUAL_LIMIT = 0.25     # rms fit residual against the peak
 STEP = 0.25e-12           # resampling step
+LEAD = 0.5e-9             # an edge's window opens this long before its crossing, since
+                          # the limiter switches before the trigger reaches its midpoint
 
 
 class MeasureError(Exception):
@@ -119,8 +121,13 @@ def _crossing(time, value, index, level):
 
 
 def psd_peak(time, value, centre):
-    """Frequency of the PSD peak of one monocycle, windowed to 2 ns about its centre."""
+    """Frequency of the PSD peak of one monocycle, windowed to 2 ns about its centre.
+
+    The window's mean is taken out first, so a slow offset (vl still settling)
+    does not put the peak at the lowest bin.
+    """
     grid, samples = resample(time, value, centre - WINDOW / 2, centre + WINDOW / 2)
+    samples = samples - np.mean(samples)
     points = 1 << 17
     spectrum = np.abs(np.fft.rfft(samples, points)) ** 2
     freq = np.fft.rfftfreq(points, STEP)
@@ -147,11 +154,11 @@ def crossings(time, value, level=0.0):
 
 
 def judge_rise(time, value, edge):
-    """One rising edge: exactly one monocycle, A negative, residual under 25 % of peak.
+    """One rising edge: exactly one monocycle from 0.5 ns before it to 2 ns after, A negative, residual under 25 % of peak.
 
     Returns (error text or None, pp volts, duration s, PSD peak Hz).
     """
-    grid, samples = resample(time, value, edge, edge + WINDOW)
+    grid, samples = resample(time, value, edge - LEAD, edge + WINDOW)
     pp = peak_to_peak(samples)
     if pp < 2 * FALL_LIMIT:
         return "no monocycle", pp, None, None
@@ -169,8 +176,8 @@ def judge_rise(time, value, edge):
 
 
 def judge_fall(time, value, edge):
-    """One falling edge: the output stays under 15 mV pp for 2 ns."""
-    _, samples = resample(time, value, edge, edge + WINDOW)
+    """One falling edge: the output stays under 15 mV pp from 0.5 ns before it to 2 ns after."""
+    _, samples = resample(time, value, edge - LEAD, edge + WINDOW)
     pp = peak_to_peak(samples)
     return (None if pp < FALL_LIMIT else f"{1000 * pp:.1f} mV pp"), pp
 
@@ -196,11 +203,13 @@ def integrated_noise(freq, density, low=10e6, high=20e9):
     """rms of a noise density (V/rtHz) integrated from low to high (trapezoids)."""
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
-    if freq[0] > low or freq[-1] < high:
+    if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
         raise MeasureError(f"noise runs {freq[0]:.3g}..{freq[-1]:.3g} Hz, not {low:.3g}..{high:.3g}")
-    keep = (freq >= low) & (freq <= high)
-    power = density[keep] ** 2
-    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[keep]))))
+    inside = (freq > low) & (freq < high)
+    edges = np.interp([low, high], freq, density ** 2)
+    freq = np.concatenate(([low], freq[inside], [high]))
+    power = np.concatenate(([edges[0]], density[inside] ** 2, [edges[1]]))
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq))))
 
 
 def jitter(noise_v, slope_v_per_s):

@@ -29,7 +29,6 @@ Rtn tn_s trig_n 50
 xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
 Rant out 0 50
 Cready ready 0 10f
-.save v(out) v(ready) i(vcca) i(vddl)
 
 .meas tran ipd_ua avg par('-1e6*(i(vcca) + i(vddl))') from=2.5u to=3u
 .meas tran icca_ua avg par('-1e6*i(vcca)') from=2.5u to=3u

@@ -7,7 +7,7 @@ Vvddl vddl_src 0 {vddl}
 Rvddl vddl_src vddl 1
 
 * BIAS, ENABLED
-Iiref iref 0 50u
+Iiref vcca iref 50u
 Vbias_en bias_en 0 {vdd}
 Vbias_enb bias_enb 0 0
 Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
@@ -27,10 +27,11 @@ Rtrign srcn inn 50
 Xlimiter vcca 0 inp inn outp outn vbn vbt t2en t2enb limiter
 Xcrdiff outp base vbq 0 crdiff
 Lcoil vl col 0.85n
+Xcvl vl 0 cap_cmim w=100u l=100u m=4
 Xshaper col base vcasc vbn vddl bias_enb 0 shaper
 Xcrdiff_dummy outn base_dummy vbq 0 crdiff
-Xq_dummy vl base_dummy emit_dummy 0 npn13G2 Nx=6
-Xr_dummy emit_dummy 0 0 rppd w=10e-6 l=0.3e-6 m=1 b=0
+Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=8
+Xr_dummy emit_dummy 0 0 rppd w=24u l=0.4u m=1 b=0
 
 * RPPD NOISE CHECK: a divider of two kit resistors, separate from the limiter
 Vdiv div_top 0 DC 1 AC 1
@@ -39,7 +40,6 @@ Xr_div_top div_top div_mid 0 rppd w=1e-6 l=4e-6 m=1 b=0
 Xr_div_bot div_mid 0 0 rppd w=1e-6 l=4e-6 m=1 b=0
 
 .options method=gear reltol=1e-4
-.option seed=1
 
 .control
 set num_threads=1
@@ -70,10 +70,9 @@ meas ac gain_db find vdb(gain) at=100meg
 echo gain_db = $&gain_db
 
 * OUTPUT NOISE, 10 MHZ TO 20 GHZ
-noise v(outp) vtrigp dec 50 10meg 20g
-let outp_noise_mv = onoise_total*1e3
-echo outp_noise_mv = $&outp_noise_mv
-set outp_noise_mv = $&outp_noise_mv
+noise v(outp) vtrigp dec 50 10meg 21g
+let outp_noise_total_mv = onoise_total*1e3
+echo outp_noise_total_mv = $&outp_noise_total_mv
 setplot previous
 wrdata onoise.txt onoise_spectrum
 
@@ -84,8 +83,5 @@ meas tran t_cross when v(outp)=$v_threshold rise=1 from=0.9n
 meas tran slope_cross find slope at=t_cross
 let outp_slope_mv_per_ps = slope_cross*1e-9
 echo outp_slope_mv_per_ps = $&outp_slope_mv_per_ps
-
-let jitter_rms_ps = $outp_noise_mv/outp_slope_mv_per_ps
-echo jitter_rms_ps = $&jitter_rms_ps
 .endc
 .end

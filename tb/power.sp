@@ -14,7 +14,6 @@ Ven en_s 0 PWL(0 0 {t_en - 50p} 0 {t_en + 50p} {vddl})
 Ren en_s en 50
 Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u)
 Cready ready 0 10f
-.save v(out) i(vcca) i(vddl)
 
 .meas tran p_cca_mw avg par('-1e3*v(vcca_s)*i(vcca)') from={t_from} to={t_from + 20n}
 .meas tran p_ddl_mw avg par('-1e3*v(vddl_s)*i(vddl)') from={t_from} to={t_from + 20n}

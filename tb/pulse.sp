@@ -13,7 +13,6 @@ Ven en_s 0 PWL(0 0 {t_en - 50p} 0 {t_en + 50p} {vddl})
 Ren en_s en 50
 Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u)
 Cready ready 0 10f
-.save v(out) v(trig_p) v(trig_n) v(ready)
 
 .control
 set num_threads=1

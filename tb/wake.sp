@@ -17,7 +17,6 @@ Ren en_s en 50
 Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u {t_drop} 50u {t_drop + 100p} 0
 + {t_drop + 1n} 0 {t_drop + 2n} 50u {t_sleep} 50u {t_sleep + 100p} 0)
 Cready ready 0 10f
-.save v(out) v(trig_p) v(trig_n) v(ready) v(en)
 
 .control
 set num_threads=1
