@@ -5,7 +5,7 @@ maypulse power bench: active power from both supplies at 50 MHz PRF
 
 .param en_phase_ns=0.2 trig_lag_ns=2.5
 * one settled trigger period, from 0.5 ns before the second rising edge after ready
-.param t_from={t_edge0 + 9*tclk + trig_lag_ns*1n + 19.5n}
+.param t_from={t_edge0+9*tclk+trig_lag_ns*1n+19.5n}
 
 * DUT
 xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse

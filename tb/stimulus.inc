@@ -2,8 +2,8 @@
 * 1.025 ns + 5 ns k; en rises en_phase_ns after edge 2, and with wake_cycles = 5
 * ready follows at edge 9, so a trigger crossing trig_lag_ns after edge 9 is the
 * first one after ready.
-.param tclk=5n t_edge0=1.025n t_en={t_edge0 + 2*tclk + en_phase_ns*1n}
-.param t_trig={t_edge0 + 9*tclk + trig_lag_ns*1n - 0.1n - 40n}
+.param tclk=5n t_edge0=1.025n t_en={t_edge0+2*tclk+en_phase_ns*1n}
+.param t_trig={t_edge0+9*tclk+trig_lag_ns*1n-0.1n-40n}
 .option method=gear reltol=1e-4
 
 * SUPPLIES

@@ -6,7 +6,7 @@ maypulse wake bench: power-down to ready, first monocycle, quiet output, a 1 ns 
 
 .param en_phase_ns=0.2 trig_lag_ns=2.5
 * en drops for 1 ns 2 ns after the third settled trigger falls, and for good after the next answered one
-.param t_drop={t_edge0 + 9*tclk + trig_lag_ns*1n + 52n} t_sleep={t_drop + 60n}
+.param t_drop={t_edge0+9*tclk+trig_lag_ns*1n+52n} t_sleep={t_drop+60n}
 
 * DUT
 xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
