@@ -76,27 +76,34 @@ def monocycle(time, amplitude, sigma, centre):
 def fit_monocycle(time, value):
     """Least-squares fit of f(t): A (with its sign), sigma and centre.
 
-    A enters linearly, so it is solved for on a grid of sigma and centre. Returns
-    (A, sigma, centre, rms residual over centre +- 4 sigma as a share of the peak).
+    A enters linearly, so it is solved for on a grid of sigma and centre, first
+    coarse and then fine about the best point. Returns (A, sigma, centre, rms
+    residual over centre +- 4 sigma as a share of the peak).
     """
     peak = np.max(np.abs(value))
     if peak <= 0:
         raise MeasureError("flat signal")
     turn = 0.5 * (time[np.argmax(value)] + time[np.argmin(value)])
-    best = None
-    for sigma in np.arange(8e-12, 80e-12, 0.5e-12):
-        for centre in np.arange(turn - 40e-12, turn + 40e-12, 1e-12):
-            shape = monocycle(time, 1.0, sigma, centre)
-            norm = np.dot(shape, shape)
-            if norm == 0:
-                continue
-            amplitude = np.dot(shape, value) / norm
-            error = np.sum((value - amplitude * shape) ** 2)
-            if best is None or error < best[0]:
-                best = (error, amplitude, sigma, centre)
-    _, amplitude, sigma, centre = best
-    near = np.abs(time - centre) <= 4 * sigma
-    residual = value[near] - monocycle(time[near], amplitude, sigma, centre)
+    near = np.abs(time - turn) < 400e-12
+    t, v = time[near], value[near]
+
+    def search(sigmas, centres):
+        best = None
+        for sigma in sigmas:
+            shapes = monocycle(t[None, :], 1.0, sigma, centres[:, None])
+            norms = np.sum(shapes * shapes, axis=1)
+            gains = shapes @ v / norms
+            errors = np.sum((v[None, :] - gains[:, None] * shapes) ** 2, axis=1)
+            index = int(np.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (errors[index], gains[index], sigma, centres[index])
+        return best
+
+    _, _, sigma, centre = search(np.arange(8e-12, 80e-12, 1e-12), np.arange(turn - 40e-12, turn + 40e-12, 2e-12))
+    _, amplitude, sigma, centre = search(np.arange(sigma - 1e-12, sigma + 1e-12, 0.1e-12),
+                                         np.arange(centre - 2e-12, centre + 2e-12, 0.2e-12))
+    window = np.abs(time - centre) <= 4 * sigma
+    residual = value[window] - monocycle(time[window], amplitude, sigma, centre)
     return amplitude, sigma, centre, math.sqrt(np.mean(residual**2)) / peak
 
 

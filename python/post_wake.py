@@ -42,8 +42,11 @@ def wake_figures(time, out, trigger, ready, en):
         pulses.append((error, pp))
     figures["first_mvpp"] = 1000 * pulses[0][1]
     figures["settled_mvpp"] = 1000 * pulses[1][1]
-    figures["first_err_pct"] = 100 * abs(pulses[0][1] - pulses[1][1]) / pulses[1][1]
-    figures["rewake_err_pct"] = 100 * abs(pulses[2][1] - pulses[1][1]) / pulses[1][1]
+    # An amplitude error against an edge that made no monocycle means nothing, so it is left out.
+    if pulses[0][0] is None and pulses[1][0] is None:
+        figures["first_err_pct"] = 100 * abs(pulses[0][1] - pulses[1][1]) / pulses[1][1]
+    if pulses[2][0] is None and pulses[1][0] is None:
+        figures["rewake_err_pct"] = 100 * abs(pulses[2][1] - pulses[1][1]) / pulses[1][1]
     figures["answer_errors"] = sum(error is not None for error, _ in pulses)
     figures["pre_ready_mvpp"] = 1000 * window_pp(time, out, en_rise[0], first[0] - GUARD)
     figures["drop_mvpp"] = 1000 * window_pp(time, out, en_fall[0], again[0] - GUARD)

@@ -55,3 +55,9 @@ def test_missing_second_ready_fails():
     ready = np.where(time < 100e-9, ready, 0.0)
     with pytest.raises(measure.MeasureError):
         wake_figures(time, out, trigger, ready, en)
+
+
+def test_no_monocycle_gives_no_amplitude_error():
+    figures, errors = wake_figures(*run(first=0.001, settled=0.001))
+    assert "first_err_pct" not in figures
+    assert len(errors) == 3
