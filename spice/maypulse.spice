@@ -17,8 +17,8 @@ xsh col base vcasc vbn vddl bias_enb vss shaper
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff
 * Its base load is a copy of the CE with its collector on vddl, so its charge into vbq cancels the real one's.
-xq_dummy vddl base_dummy emitter_dummy vss npn13G2 Nx=8
-xr_dummy emitter_dummy vss vss rppd w=24u l=0.4u b=0 m=1
+xq_dummy vddl base_dummy emitter_dummy vss npn13G2 Nx=10
+xr_dummy emitter_dummy vss vss rppd w=96u l=0.4u b=0 m=1
 
 * OUTPUT NETWORK (off core)
 * Coil: 0.85 nH with 3.42 ohm for Q = 10 at 6.4 GHz.

@@ -30,8 +30,8 @@ Lcoil vl col 0.85n
 Xcvl vl 0 cap_cmim w=100u l=100u m=4
 Xshaper col base vcasc vbn vddl bias_enb 0 shaper
 Xcrdiff_dummy outn base_dummy vbq 0 crdiff
-Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=8
-Xr_dummy emit_dummy 0 0 rppd w=24u l=0.4u m=1 b=0
+Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=10
+Xr_dummy emit_dummy 0 0 rppd w=96u l=0.4u m=1 b=0
 
 * RPPD NOISE CHECK: a divider of two kit resistors, separate from the limiter
 Vdiv div_top 0 DC 1 AC 1

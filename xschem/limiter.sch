@@ -8,8 +8,8 @@ T {Q1 Nx=3: 1 mA, ikf/7, re 9.5 ohm for gain} 60 -60 0 0 0.2 0.2 {}
 T {Q2 Nx=3: matches Q1} 460 -60 0 0 0.2 0.2 {}
 T {R1 w=4u l=2.5u: 180 ohm x 1 mA, 0.4 V swing} 40 -260 0 0 0.2 0.2 {}
 T {R2 w=4u l=2.5u: matches R1} 440 -260 0 0 0.2 0.2 {}
-T {R3 w=8u l=0.3u: 18 ohm, sets gain at threshold near 24.5 dB} 40 140 0 0 0.2 0.2 {}
-T {R4 w=8u l=0.3u: matches R3} 440 140 0 0 0.2 0.2 {}
+T {R3 w=8u l=0.15u: 13 ohm: gain at threshold 27.6 dB (limit 28), faster outp edge} 40 140 0 0 0.2 0.2 {}
+T {R4 w=8u l=0.15u: matches R3} 440 140 0 0 0.2 0.2 {}
 T {M1 w=800u l=0.5u ng=40: tail 1, 2.0 mA = 40 units} 260 340 0 0 0.2 0.2 {}
 T {c1p, c1n 2.28 V mean, 0.4 V swing} -150 -300 0 0 0.2 0.2 {}
 T {t1 1.30 V} -150 320 0 0 0.2 0.2 {}
@@ -25,12 +25,14 @@ T {C1 58u x 58u: 5 pF, rail bypass} 2340 -560 0 0 0.2 0.2 {}
 T {rail 1.99 V, carries tail 2 and EF 2 (9 mA) in every steering state} 1850 -620 0 0 0.2 0.2 {}
 T {Q5 Nx=6: 4 mA switched, ikf/3, re 4.8 ohm} 2060 -60 0 0 0.2 0.2 {}
 T {Q6 Nx=6: matches Q5} 2460 -60 0 0 0.2 0.2 {}
-T {R6 w=4u l=1.46u: 112 ohm x 4 mA, 450 mV swing} 2040 -260 0 0 0.2 0.2 {}
-T {R7 w=4u l=1.46u: matches R6} 2440 -260 0 0 0.2 0.2 {}
-T {c2p, c2n 1.78 V mean, 0.43 V swing} 1850 -300 0 0 0.2 0.2 {}
+T {R6 w=4u l=2u: 147 ohm x 4 mA, 570 mV swing for a larger base pulse; Q5 Vbc 0.25 V} 2040 -260 0 0 0.2 0.2 {}
+T {R7 w=4u l=2u: matches R6} 2440 -260 0 0 0.2 0.2 {}
+T {c2p, c2n 1.71 V mean, 0.57 V swing} 1850 -300 0 0 0.2 0.2 {}
 T {e2 0.75 V} 1850 100 0 0 0.2 0.2 {}
 T {Q9 Nx=2: dump pair, holds t2 at the e2 level} 2860 -260 0 0 0.2 0.2 {}
 T {Q10 Nx=2: matches Q9} 2860 40 0 0 0.2 0.2 {}
+T {R14 w=4u l=0.9u: 75 ohm: dump collectors 0.3 V below rail, Vce under 1.5 V while tail 2 ramps} 2840 -510 0 0 0.2 0.2 {}
+T {cd 1.7 V dumped, rail when steered} 2700 -350 0 0 0.2 0.2 {}
 T {M4 w=100u l=0.45u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2260 240 0 0 0.2 0.2 {}
 T {M5 w=100u l=0.45u ng=4: dump into the rail, matches M4} 2660 240 0 0 0.2 0.2 {}
 T {M6 w=1600u l=0.5u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2260 540 0 0 0.2 0.2 {}
@@ -46,7 +48,7 @@ T {Q7 Nx=3: EF 2, 2.5 mA, ikf/3, drives the crdiff edge} 4260 -60 0 0 0.2 0.2 {}
 T {Q8 Nx=3: matches Q7} 4660 -60 0 0 0.2 0.2 {}
 T {M9 w=1000u l=0.5u ng=50: EF 2 sink, 2.5 mA = 50 units} 4260 440 0 0 0.2 0.2 {}
 T {M10 w=1000u l=0.5u ng=50: matches M9} 4660 440 0 0 0.2 0.2 {}
-T {outp, outn 0.91 V mean, 0.43 V swing, s2p, s2n 0.71 V mean} 4050 -150 0 0 0.2 0.2 {}
+T {outp, outn 0.87 V mean, 0.57 V swing, s2p, s2n 0.66 V mean} 4050 -150 0 0 0.2 0.2 {}
 T {R12 w=4u l=1u: 82 ohm hides the sink drain C, 0.2 V drop} 4240 190 0 0 0.2 0.2 {}
 T {R13 w=4u l=1u: matches R12} 4640 190 0 0 0.2 0.2 {}
 T {Estimated wire loads, removed once drawn} 0 900 0 0 0.2 0.2 {}
@@ -66,10 +68,10 @@ C {lab_pin.sym} 0 -170 0 1 {name=l10 sig_type=std_logic lab=c1n}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 400 -230 0 1 {name=l11 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 400 -170 0 1 {name=l12 sig_type=std_logic lab=c1p}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=8e-6 l=0.3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=8e-6 l=0.15e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 0 170 0 1 {name=l13 sig_type=std_logic lab=e1p}
 C {lab_pin.sym} 0 230 0 1 {name=l14 sig_type=std_logic lab=t1}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R4 w=8e-6 l=0.3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R4 w=8e-6 l=0.15e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 400 170 0 1 {name=l15 sig_type=std_logic lab=e1n}
 C {lab_pin.sym} 400 230 0 1 {name=l16 sig_type=std_logic lab=t1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=M1 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -122,131 +124,137 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l49 sig_type=std_logic lab=c2p}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=f1n}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R6 w=4e-6 l=1.46e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R6 w=4e-6 l=2e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2000 -230 0 1 {name=l53 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2000 -170 0 1 {name=l54 sig_type=std_logic lab=c2n}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R7 w=4e-6 l=1.46e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R7 w=4e-6 l=2e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2400 -230 0 1 {name=l55 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2400 -170 0 1 {name=l56 sig_type=std_logic lab=c2p}
 C {sg13g2_pr/npn13G2.sym} 2800 -200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 -230 0 1 {name=l57 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 2820 -230 0 1 {name=l57 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 2780 -200 0 0 {name=l58 sig_type=std_logic lab=f1p}
 C {lab_pin.sym} 2820 -170 0 1 {name=l59 sig_type=std_logic lab=e2d}
 C {lab_pin.sym} 2820 -200 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2800 100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 70 0 1 {name=l61 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 2820 70 0 1 {name=l61 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 2780 100 0 0 {name=l62 sig_type=std_logic lab=f1n}
 C {lab_pin.sym} 2820 130 0 1 {name=l63 sig_type=std_logic lab=e2d}
 C {lab_pin.sym} 2820 100 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2800 -450 0 0 {name=R14 w=4e-6 l=0.9e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2800 -480 0 1 {name=l65 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 2800 -420 0 1 {name=l66 sig_type=std_logic lab=cd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=M4 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.5p ad=19p ps=152.1u pd=101.5u}
-C {lab_pin.sym} 2220 270 0 1 {name=l65 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2220 330 0 1 {name=l66 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2180 300 0 0 {name=l67 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 2220 300 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 270 0 1 {name=l67 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2220 330 0 1 {name=l68 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2180 300 0 0 {name=l69 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2220 300 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 300 0 0 {name=M5 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.5p ad=19p ps=152.1u pd=101.5u}
-C {lab_pin.sym} 2620 270 0 1 {name=l69 sig_type=std_logic lab=e2d}
-C {lab_pin.sym} 2620 330 0 1 {name=l70 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2580 300 0 0 {name=l71 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 2620 300 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 270 0 1 {name=l71 sig_type=std_logic lab=e2d}
+C {lab_pin.sym} 2620 330 0 1 {name=l72 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2580 300 0 0 {name=l73 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2620 300 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=M6 l=0.5u w=1600u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=310p ad=304p ps=1671u pd=1630u}
-C {lab_pin.sym} 2220 570 0 1 {name=l73 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2220 630 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 600 0 0 {name=l75 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2220 600 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 570 0 1 {name=l75 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2220 630 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 600 0 0 {name=l77 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2220 600 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=M7 l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=7.6p ps=81.36u pd=40.76u}
-C {lab_pin.sym} 3020 30 0 1 {name=l77 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3020 -30 0 1 {name=l78 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2980 0 0 0 {name=l79 sig_type=std_logic lab=t2enb}
-C {lab_pin.sym} 3020 0 0 1 {name=l80 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3020 30 0 1 {name=l79 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 3020 -30 0 1 {name=l80 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 2980 0 0 0 {name=l81 sig_type=std_logic lab=t2enb}
+C {lab_pin.sym} 3020 0 0 1 {name=l82 sig_type=std_logic lab=vcca}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 300 0 0 {name=M8 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 3020 270 0 1 {name=l81 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3020 330 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 300 0 0 {name=l83 sig_type=std_logic lab=t2en}
-C {lab_pin.sym} 3020 300 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 270 0 1 {name=l83 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3020 330 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2980 300 0 0 {name=l85 sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 3020 300 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=R8 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3400 -30 0 1 {name=l85 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3400 30 0 1 {name=l86 sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 3400 -30 0 1 {name=l87 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 3400 30 0 1 {name=l88 sig_type=std_logic lab=t2en}
 C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R9 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3400 270 0 1 {name=l87 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3400 330 0 1 {name=l88 sig_type=std_logic lab=t2enb}
+C {lab_pin.sym} 3400 270 0 1 {name=l89 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3400 330 0 1 {name=l90 sig_type=std_logic lab=t2enb}
 C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 -30 0 1 {name=l89 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3700 30 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 -30 0 1 {name=l91 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 3700 30 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3700 300 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 270 0 1 {name=l91 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3700 330 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3700 270 0 1 {name=l93 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3700 330 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 4220 -30 0 1 {name=l93 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 4180 0 0 0 {name=l94 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 4220 30 0 1 {name=l95 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 4220 0 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -30 0 1 {name=l95 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 4180 0 0 0 {name=l96 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 4220 30 0 1 {name=l97 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4220 0 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4600 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 4620 -30 0 1 {name=l97 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 4580 0 0 0 {name=l98 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 4620 30 0 1 {name=l99 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4620 0 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -30 0 1 {name=l99 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 4580 0 0 0 {name=l100 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 4620 30 0 1 {name=l101 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4620 0 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 500 0 0 {name=M9 l=0.5u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=196p ad=190p ps=1060u pd=1019u}
-C {lab_pin.sym} 4220 470 0 1 {name=l101 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 4220 530 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4180 500 0 0 {name=l103 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 4220 500 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 470 0 1 {name=l103 sig_type=std_logic lab=s2p}
+C {lab_pin.sym} 4220 530 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 500 0 0 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4220 500 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 500 0 0 {name=M10 l=0.5u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=196p ad=190p ps=1060u pd=1019u}
-C {lab_pin.sym} 4620 470 0 1 {name=l105 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 4620 530 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4580 500 0 0 {name=l107 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 4620 500 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 470 0 1 {name=l107 sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 4620 530 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4580 500 0 0 {name=l109 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4620 500 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 4200 250 0 0 {name=R12 w=4e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 4200 220 0 1 {name=l109 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 4200 280 0 1 {name=l110 sig_type=std_logic lab=s2p}
+C {lab_pin.sym} 4200 220 0 1 {name=l111 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4200 280 0 1 {name=l112 sig_type=std_logic lab=s2p}
 C {sg13g2_pr/rppd.sym} 4600 250 0 0 {name=R13 w=4e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 4600 220 0 1 {name=l111 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4600 280 0 1 {name=l112 sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 4600 220 0 1 {name=l113 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4600 280 0 1 {name=l114 sig_type=std_logic lab=s2n}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C10 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l113 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 1030 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 970 0 1 {name=l115 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 1000 0 0 {name=C11 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 150 970 0 1 {name=l115 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 150 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 970 0 1 {name=l117 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 150 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=C12 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 970 0 1 {name=l117 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 970 0 1 {name=l119 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 300 1030 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 1000 0 0 {name=C13 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 450 970 0 1 {name=l119 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 450 1030 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 970 0 1 {name=l121 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 450 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C14 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 970 0 1 {name=l121 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 600 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 970 0 1 {name=l123 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 600 1030 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 1000 0 0 {name=C15 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 750 970 0 1 {name=l123 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 750 1030 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 750 970 0 1 {name=l125 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 750 1030 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=C16 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 970 0 1 {name=l125 sig_type=std_logic lab=t2en}
-C {lab_pin.sym} 900 1030 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 970 0 1 {name=l127 sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 900 1030 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1050 1000 0 0 {name=C17 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1050 970 0 1 {name=l127 sig_type=std_logic lab=t2enb}
-C {lab_pin.sym} 1050 1030 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 970 0 1 {name=l129 sig_type=std_logic lab=t2enb}
+C {lab_pin.sym} 1050 1030 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C18 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 1 {name=l129 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 1200 1030 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 970 0 1 {name=l131 sig_type=std_logic lab=rail}
+C {lab_pin.sym} 1200 1030 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1350 1000 0 0 {name=C19 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1350 970 0 1 {name=l131 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 1350 1030 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1350 970 0 1 {name=l133 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1350 1030 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1000 0 0 {name=C20 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 1 {name=l133 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 1500 1030 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 970 0 1 {name=l135 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 1500 1030 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1650 1000 0 0 {name=C21 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1650 970 0 1 {name=l135 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 1650 1030 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 970 0 1 {name=l137 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 1650 1030 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C22 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 1 {name=l137 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 1800 1030 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 970 0 1 {name=l139 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 1800 1030 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 1000 0 0 {name=C23 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1950 970 0 1 {name=l141 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 1950 1030 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}

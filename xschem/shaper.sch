@@ -16,17 +16,17 @@ C {lab_pin.sym} 20 -130 0 1 {name=l13 lab=col}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcasc}
 C {lab_pin.sym} 20 -70 0 1 {name=l15 lab=cen}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 lab=vss}
-T {Q2 Nx=8: cascode, 11 mA peak with Vbe near the CE's} 40 -140 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+T {Q2 Nx=8: cascode, 8.6 mA peak (bleed included), Vbc under 0.03 V} 40 -140 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 70 0 1 {name=l17 lab=cen}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=base}
 C {lab_pin.sym} 20 130 0 1 {name=l19 lab=emit}
 C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vss}
-T {Q1 Nx=8: 10 mA peak, 30 uA rest; Nx 6 gave a slower fall} 40 60 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 20 230 0 0 {name=R1 w=24u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
+T {Q1 Nx=10: 7.6 mA peak, 38 uA rest (10x the 3.75 uA Nx=1 replica); Nx 8 gave 185 mV pp} 40 60 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 20 230 0 0 {name=R1 w=96u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l21 lab=emit}
 C {lab_pin.sym} 20 260 0 1 {name=l22 lab=vss}
-T {R1 24u/0.4u 7 ohm: light degeneration; 12 ohm stretched the fall} 50 220 0 0 0.20 0.20 {}
+T {R1 96u/0.4u 1.8 ohm: near-bare exponential sharpens the pulse; 7 ohm gave 167 mV and 5.4 GHz} 50 220 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} -400 300 0 0 {name=C7 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -400 270 0 1 {name=l23 lab=vcasc}
 C {lab_pin.sym} -400 330 0 1 {name=l24 lab=vss}
@@ -66,5 +66,5 @@ C {lab_pin.sym} -100 130 0 1 {name=l44 lab=vss}
 T {col: vl 2.0 V, -0.25/+0.1 V lobes} 40 -200 0 0 0.20 0.20 {}
 T {vcasc 1.86 V} -80 -170 0 0 0.20 0.20 {}
 T {cen 1.05 V rest, 0.94 V at peak} 400 0 0 0 0.20 0.20 {}
-T {base 0.71 V rest} -80 160 0 0 0.20 0.20 {}
+T {base 0.70 V rest} -80 160 0 0 0.20 0.20 {}
 T {sleep: bias_enb 2.5 V, cen at vddl} 340 -220 0 0 0.20 0.20 {}
