@@ -93,295 +93,397 @@ C {lab_pin.sym} 400 630 0 1 {name=l50 lab=vss}
 T {RW 1.07k: 50 uA PTAT at 27 C} 440 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCQ w=1u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 800 570 0 1 {name=l51 lab=np2}
-C {lab_pin.sym} 800 630 0 1 {name=l52 lab=cq2}
-T {RCQ 9.9k: keeps Q2 Vce near 0.9 V} 840 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MSQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 1220 570 0 1 {name=l53 lab=bq}
-C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=bias_enb}
-C {lab_pin.sym} 1220 630 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 800 630 0 1 {name=l52 lab=nrq}
+T {RCQ 9.9k: Q2 collector near 1.0 V} 840 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MCU l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
+C {lab_pin.sym} 1220 570 0 1 {name=l53 lab=nrq}
+C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=ku}
+C {lab_pin.sym} 1220 630 0 1 {name=l55 lab=cq2}
 C {lab_pin.sym} 1220 600 0 1 {name=l56 lab=vss}
-T {MSQ: Widlar base to vss in sleep} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MPD2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {MCU 10u on ku: Q2 collector switch, at most ku - Vth (1.3 V) at wake} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MCQ l=0.5u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05}
+C {lab_pin.sym} 1620 570 0 1 {name=l57 lab=nrq}
+C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=vq2}
+C {lab_pin.sym} 1620 630 0 1 {name=l59 lab=cq2}
+C {lab_pin.sym} 1620 600 0 1 {name=l60 lab=vss}
+T {MCQ 40u on vq2: holds cq2 near 0.7 V until Q1/Q2 base is off at sleep} 1640 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MSQ l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 1620 630 0 1 {name=l57 lab=np2}
-C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=np2}
-C {lab_pin.sym} 1620 570 0 1 {name=l59 lab=vcca}
-C {lab_pin.sym} 1620 600 0 1 {name=l60 lab=vcca}
-T {MPD2 10u: PTAT diode} 1640 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MSP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2020 570 0 1 {name=l61 lab=bq}
+C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=bias_enb}
+C {lab_pin.sym} 2020 630 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l64 lab=vss}
+T {MSQ 10u: Q1/Q2 base off in 0.2 ns at sleep, before MCQ closes} 2040 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPD2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
+C {lab_pin.sym} 20 930 0 1 {name=l65 lab=np2}
+C {lab_pin.sym} -20 900 0 0 {name=l66 lab=np2}
+C {lab_pin.sym} 20 870 0 1 {name=l67 lab=vcca}
+C {lab_pin.sym} 20 900 0 1 {name=l68 lab=vcca}
+T {MPD2 10u: PTAT diode} 40 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 2020 630 0 1 {name=l61 lab=np2}
-C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=bias_en}
-C {lab_pin.sym} 2020 570 0 1 {name=l63 lab=vcca}
-C {lab_pin.sym} 2020 600 0 1 {name=l64 lab=vcca}
-T {MSP2: opens the PTAT branch in sleep} 2040 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK2 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l65 lab=np2}
-C {lab_pin.sym} 0 930 0 1 {name=l66 lab=bias_enb}
-T {CK2 0.1 pF: kicks np2 down at bias_en, PTAT lines start early} 40 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MPT l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 420 930 0 1 {name=l69 lab=np2}
+C {lab_pin.sym} 380 900 0 0 {name=l70 lab=bias_en}
+C {lab_pin.sym} 420 870 0 1 {name=l71 lab=vcca}
+C {lab_pin.sym} 420 900 0 1 {name=l72 lab=vcca}
+T {MSP2: opens the PTAT branch in sleep} 440 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CK2 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 800 870 0 1 {name=l73 lab=np2}
+C {lab_pin.sym} 800 930 0 1 {name=l74 lab=bias_enb}
+T {CK2 0.1 pF: kicks np2 down at bias_en, PTAT lines start early} 840 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
-C {lab_pin.sym} 420 930 0 1 {name=l67 lab=vbt}
-C {lab_pin.sym} 380 900 0 0 {name=l68 lab=np2}
-C {lab_pin.sym} 420 870 0 1 {name=l69 lab=vcca}
-C {lab_pin.sym} 420 900 0 1 {name=l70 lab=vcca}
-T {MPT 40u: 200 uA PTAT} 440 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MNT l=0.5u w=90u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1220 930 0 1 {name=l75 lab=vbt}
+C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=np2}
+C {lab_pin.sym} 1220 870 0 1 {name=l77 lab=vcca}
+C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vcca}
+T {MPT 40u: 200 uA PTAT} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=90u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.385e-11 ad=1.71e-11 ps=0.0001371 pd=9.152e-05}
-C {lab_pin.sym} 820 870 0 1 {name=l71 lab=vbt}
-C {lab_pin.sym} 780 900 0 0 {name=l72 lab=vbt}
-C {lab_pin.sym} 820 930 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 820 900 0 1 {name=l74 lab=vss}
-T {MNT 90u: 224 uA at 50 uA per 20u, vbt 0.767 V} 840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 870 0 1 {name=l79 lab=vbt}
+C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vbt}
+C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1620 900 0 1 {name=l82 lab=vss}
+T {MNT 90u: 224 uA at 50 uA per 20u, vbt 0.767 V} 1640 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 1220 870 0 1 {name=l75 lab=vbt}
-C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=bias_enb}
-C {lab_pin.sym} 1220 930 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
-T {MST weak: holds vbt in sleep} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MPR l=0.5u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.38e-12 ad=2.38e-12 ps=1.468e-05 pd=1.468e-05}
-C {lab_pin.sym} 1620 930 0 1 {name=l79 lab=vbq}
-C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=np1}
-C {lab_pin.sym} 1620 870 0 1 {name=l81 lab=vcca}
-C {lab_pin.sym} 1620 900 0 1 {name=l82 lab=vcca}
-T {MPR 7u: 35 uA, CE quiescent 1:1} 1640 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 900 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 2020 870 0 1 {name=l83 lab=vbq}
-C {lab_pin.sym} 1980 900 0 0 {name=l84 lab=vbq}
-C {lab_pin.sym} 2020 930 0 1 {name=l85 lab=er}
+C {lab_pin.sym} 2020 870 0 1 {name=l83 lab=vbt}
+C {lab_pin.sym} 1980 900 0 0 {name=l84 lab=bias_enb}
+C {lab_pin.sym} 2020 930 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l86 lab=vss}
-T {QR Nx=6: replica of the CE} 2040 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RR w=20u l=0.7u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 1170 0 1 {name=l87 lab=er}
-C {lab_pin.sym} 0 1230 0 1 {name=l88 lab=vss}
-T {RR 12.6 ohm: matches CE degeneration} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSR l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 420 1170 0 1 {name=l89 lab=vbq}
-C {lab_pin.sym} 380 1200 0 0 {name=l90 lab=bias_enb}
-C {lab_pin.sym} 420 1230 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 420 1200 0 1 {name=l92 lab=vss}
-T {MSR 10u: vbq to vss first and fast} 440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CQ w=13u l=13u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 1 {name=l93 lab=vbq}
-C {lab_pin.sym} 800 1230 0 1 {name=l94 lab=vss}
-T {CQ 0.25 pF: holds vbq against the pulse} 840 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MPC l=0.5u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+T {MST weak: holds vbt in sleep} 2040 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPR l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05}
+C {lab_pin.sym} 20 1230 0 1 {name=l87 lab=vq2}
+C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=np1}
+C {lab_pin.sym} 20 1170 0 1 {name=l89 lab=vcca}
+C {lab_pin.sym} 20 1200 0 1 {name=l90 lab=vcca}
+T {MPR 6u: 30 uA into the replica stack} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MA l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05}
+C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=vq2}
+C {lab_pin.sym} 380 1200 0 0 {name=l92 lab=vq2}
+C {lab_pin.sym} 420 1230 0 1 {name=l93 lab=nq}
+C {lab_pin.sym} 420 1200 0 1 {name=l94 lab=vss}
+T {MA 16u at 30 uA: 0.75 x the density of MF, offsets the Vds (CLM) of MF} 440 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 800 1200 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 820 1170 0 1 {name=l95 lab=nq}
+C {lab_pin.sym} 780 1200 0 0 {name=l96 lab=nq}
+C {lab_pin.sym} 820 1230 0 1 {name=l97 lab=er}
+C {lab_pin.sym} 820 1200 0 1 {name=l98 lab=vss}
+T {QB Nx=10: copy of the CE at 30 uA, CE near 40 uA} 840 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RR w=96u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1200 1170 0 1 {name=l99 lab=er}
+C {lab_pin.sym} 1200 1230 0 1 {name=l100 lab=vss}
+T {RR 1.8 ohm: the CE degeneration, same rppd} 1240 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MF l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05}
+C {lab_pin.sym} 1620 1170 0 1 {name=l101 lab=vcca}
+C {lab_pin.sym} 1580 1200 0 0 {name=l102 lab=vq2}
+C {lab_pin.sym} 1620 1230 0 1 {name=l103 lab=vbq}
+C {lab_pin.sym} 1620 1200 0 1 {name=l104 lab=vss}
+T {MF 80u: follower, 200 uA, vbq = vq2 - Vgs(MA) = Vbe(QB); no Vce limit} 1640 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MNF l=0.5u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12e-11 ad=1.52e-11 ps=0.0001221 pd=8.152e-05}
+C {lab_pin.sym} 2020 1170 0 1 {name=l105 lab=vbq}
+C {lab_pin.sym} 1980 1200 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 2020 1230 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 2020 1200 0 1 {name=l108 lab=vss}
+T {MNF 80u: 4 units, 200 uA follower sink, absorbs charge pushed into vbq} 2040 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSV l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 20 1470 0 1 {name=l109 lab=vq2}
+C {lab_pin.sym} -20 1500 0 0 {name=l110 lab=bias_enb}
+C {lab_pin.sym} 20 1530 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l112 lab=vss}
+T {MSV: follower gate and cascode gates to vss in sleep} 40 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSR l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
+C {lab_pin.sym} 420 1470 0 1 {name=l113 lab=vbq}
+C {lab_pin.sym} 380 1500 0 0 {name=l114 lab=bias_enb}
+C {lab_pin.sym} 420 1530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 420 1500 0 1 {name=l116 lab=vss}
+T {MSR 40u: vbq (4 pF of crdiff caps) below 0.2 V in 1 ns} 440 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=CQ w=13u l=13u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 1 {name=l117 lab=vbq}
+C {lab_pin.sym} 800 1530 0 1 {name=l118 lab=vss}
+T {CQ 0.25 pF: local bypass at the follower} 840 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CKU w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 1 {name=l119 lab=ku}
+C {lab_pin.sym} 1200 1530 0 1 {name=l120 lab=bias_en}
+T {CKU 0.38 pF: bias_en rise lifts ku near 2.3 V} 1240 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MUP l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
+C {lab_pin.sym} 1620 1470 0 1 {name=l121 lab=vcca}
+C {lab_pin.sym} 1580 1500 0 0 {name=l122 lab=ku}
+C {lab_pin.sym} 1620 1530 0 1 {name=l123 lab=vq2}
+C {lab_pin.sym} 1620 1500 0 1 {name=l124 lab=vss}
+T {MUP 40u: self-limited pull-up, vq2 to ku - Vth (1.3 V) in 0.5 ns at wake; off in steady state} 1640 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MRU l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 2020 1470 0 1 {name=l125 lab=ku}
+C {lab_pin.sym} 1980 1500 0 0 {name=l126 lab=bias_enb}
+C {lab_pin.sym} 2020 1530 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=l128 lab=vss}
+T {MRU: ku to vss in sleep} 2040 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPC l=0.5u w=18u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.12e-12 ad=3.42e-12 ps=3.736e-05 pd=1.876e-05}
-C {lab_pin.sym} 1220 1230 0 1 {name=l95 lab=vcasc}
-C {lab_pin.sym} 1180 1200 0 0 {name=l96 lab=np1}
-C {lab_pin.sym} 1220 1170 0 1 {name=l97 lab=vcca}
-C {lab_pin.sym} 1220 1200 0 1 {name=l98 lab=vcca}
-T {MPC 18u: 103 uA, vcasc 90 % before vl passes 1.5 V} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 1200 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 1170 0 1 {name=l99 lab=vcasc}
-C {lab_pin.sym} 1580 1200 0 0 {name=l100 lab=vcasc}
-C {lab_pin.sym} 1620 1230 0 1 {name=l101 lab=nm1}
-C {lab_pin.sym} 1620 1200 0 1 {name=l102 lab=vss}
-T {QD: first Vbe} 1640 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 1200 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 1170 0 1 {name=l103 lab=nm1}
-C {lab_pin.sym} 1980 1200 0 0 {name=l104 lab=nb}
-C {lab_pin.sym} 2020 1230 0 1 {name=l105 lab=gsc}
-C {lab_pin.sym} 2020 1200 0 1 {name=l106 lab=vss}
-T {QM: Vbe x 1.25, Vce near 1.0 V} 2040 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RM1 w=1u l=19u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 1470 0 1 {name=l107 lab=nm1}
-C {lab_pin.sym} 0 1530 0 1 {name=l108 lab=nb}
-T {RM1 5k} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RM2 w=0.5u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 400 1470 0 1 {name=l109 lab=nb}
-C {lab_pin.sym} 400 1530 0 1 {name=l110 lab=gsc}
-T {RM2 19.6k: 40 uA} 440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MSC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 20 1830 0 1 {name=l129 lab=vcasc}
+C {lab_pin.sym} -20 1800 0 0 {name=l130 lab=np1}
+C {lab_pin.sym} 20 1770 0 1 {name=l131 lab=vcca}
+C {lab_pin.sym} 20 1800 0 1 {name=l132 lab=vcca}
+T {MPC 18u: 103 uA into the multiplier or the vl-tracking clamp} 40 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 400 1800 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 1770 0 1 {name=l133 lab=vcasc}
+C {lab_pin.sym} 380 1800 0 0 {name=l134 lab=vcasc}
+C {lab_pin.sym} 420 1830 0 1 {name=l135 lab=nm1}
+C {lab_pin.sym} 420 1800 0 1 {name=l136 lab=vss}
+T {QD: first Vbe} 440 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 800 1800 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 1770 0 1 {name=l137 lab=nm1}
+C {lab_pin.sym} 780 1800 0 0 {name=l138 lab=nb}
+C {lab_pin.sym} 820 1830 0 1 {name=l139 lab=gsc}
+C {lab_pin.sym} 820 1800 0 1 {name=l140 lab=vss}
+T {QM: Vbe x 1.25, Vce near 1.0 V} 840 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RM1 w=1u l=19u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1200 1770 0 1 {name=l141 lab=nm1}
+C {lab_pin.sym} 1200 1830 0 1 {name=l142 lab=nb}
+T {RM1 5k} 1240 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RM2 w=0.5u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1600 1770 0 1 {name=l143 lab=nb}
+C {lab_pin.sym} 1600 1830 0 1 {name=l144 lab=gsc}
+T {RM2 19.6k: 40 uA} 1640 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MSC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {lab_pin.sym} 820 1470 0 1 {name=l111 lab=gsc}
-C {lab_pin.sym} 780 1500 0 0 {name=l112 lab=bias_en}
-C {lab_pin.sym} 820 1530 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 820 1500 0 1 {name=l114 lab=vss}
-T {MSC: ground leg of the multiplier} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MCC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 1770 0 1 {name=l145 lab=gsc}
+C {lab_pin.sym} 1980 1800 0 0 {name=l146 lab=bias_en}
+C {lab_pin.sym} 2020 1830 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2020 1800 0 1 {name=l148 lab=vss}
+T {MSC: ground leg of the multiplier} 2040 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MCC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {lab_pin.sym} 1220 1470 0 1 {name=l115 lab=vcasc}
-C {lab_pin.sym} 1180 1500 0 0 {name=l116 lab=bias_enb}
-C {lab_pin.sym} 1220 1530 0 1 {name=l117 lab=vddl}
-C {lab_pin.sym} 1220 1500 0 1 {name=l118 lab=vss}
-T {MCC: vcasc to vddl in sleep} 1240 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CC w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 1 {name=l119 lab=vcasc}
-C {lab_pin.sym} 1600 1530 0 1 {name=l120 lab=vss}
-T {CC 0.5 pF: cascode base bypass} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MPL l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 20 2070 0 1 {name=l149 lab=vcasc}
+C {lab_pin.sym} -20 2100 0 0 {name=l150 lab=bias_enb}
+C {lab_pin.sym} 20 2130 0 1 {name=l151 lab=vddl}
+C {lab_pin.sym} 20 2100 0 1 {name=l152 lab=vss}
+T {MCC: vcasc to vddl in sleep} 40 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=CC w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 1 {name=l153 lab=vcasc}
+C {lab_pin.sym} 400 2130 0 1 {name=l154 lab=vss}
+T {CC 0.5 pF: cascode base bypass} 440 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MPA l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 820 2130 0 1 {name=l155 lab=vlm}
+C {lab_pin.sym} 780 2100 0 0 {name=l156 lab=vlm}
+C {lab_pin.sym} 820 2070 0 1 {name=l157 lab=vl}
+C {lab_pin.sym} 820 2100 0 1 {name=l158 lab=vl}
+T {MPA 2u: vlm = vl - 1.05 V at 10 uA (5x lower density than MPK)} 840 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MNA l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {lab_pin.sym} 2020 1530 0 1 {name=l121 lab=g}
-C {lab_pin.sym} 1980 1500 0 0 {name=l122 lab=g}
-C {lab_pin.sym} 2020 1470 0 1 {name=l123 lab=vcca}
-C {lab_pin.sym} 2020 1500 0 1 {name=l124 lab=vcca}
-T {MPL 4u l=0.4u: feed mirror reference, MPF/MPL = 40} 2040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MNI l=0.5u w=31u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1220 2070 0 1 {name=l159 lab=vlm}
+C {lab_pin.sym} 1180 2100 0 0 {name=l160 lab=iref}
+C {lab_pin.sym} 1220 2130 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1220 2100 0 1 {name=l162 lab=vss}
+T {MNA 4u on iref (fast line): 10 uA for MPA} 1240 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2100 0 0 {name=MPK l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 1620 2130 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1580 2100 0 0 {name=l164 lab=vlm}
+C {lab_pin.sym} 1620 2070 0 1 {name=l165 lab=vcasc}
+C {lab_pin.sym} 1620 2100 0 1 {name=l166 lab=vcasc}
+T {MPK 4u: at 60-100 uA clamps vcasc to vl + 0.2 V while vl ramps} 1640 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MPL l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 2020 2130 0 1 {name=l167 lab=g}
+C {lab_pin.sym} 1980 2100 0 0 {name=l168 lab=g}
+C {lab_pin.sym} 2020 2070 0 1 {name=l169 lab=vcca}
+C {lab_pin.sym} 2020 2100 0 1 {name=l170 lab=vcca}
+T {MPL 4u l=0.4u: feed mirror reference, MPF/MPL = 40} 2040 2140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNI l=0.5u w=31u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.054e-11 ad=1.054e-11 ps=6.268e-05 pd=6.268e-05}
-C {lab_pin.sym} 20 1770 0 1 {name=l125 lab=g}
-C {lab_pin.sym} -20 1800 0 0 {name=l126 lab=iref}
-C {lab_pin.sym} 20 1830 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l128 lab=vss}
-T {MNI 31u on iref: 86 uA x 40 feed limit, vl ramp 0.045 V/ns on 60 pF from bias_en} 40 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MNI2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 20 2370 0 1 {name=l171 lab=g}
+C {lab_pin.sym} -20 2400 0 0 {name=l172 lab=iref}
+C {lab_pin.sym} 20 2430 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l174 lab=vss}
+T {MNI 31u on iref: 86 uA x 40 feed limit, vl ramp 0.045 V/ns on 60 pF from bias_en} 40 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MNI2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 420 1770 0 1 {name=l129 lab=g}
-C {lab_pin.sym} 380 1800 0 0 {name=l130 lab=vbn}
-C {lab_pin.sym} 420 1830 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 420 1800 0 1 {name=l132 lab=vss}
-T {MNI2 10u on vbn: half unit x 40 = bleed replica, ramp rate held as the bleed comes} 440 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPF l=0.4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 420 2370 0 1 {name=l175 lab=g}
+C {lab_pin.sym} 380 2400 0 0 {name=l176 lab=vbn}
+C {lab_pin.sym} 420 2430 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 420 2400 0 1 {name=l178 lab=vss}
+T {MNI2 10u on vbn: half unit x 40 = bleed replica, ramp rate held as the bleed comes} 440 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MPF l=0.4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-11 ad=3.04e-11 ps=0.0002036 pd=0.000163}
-C {lab_pin.sym} 820 1830 0 1 {name=l133 lab=nf}
-C {lab_pin.sym} 780 1800 0 0 {name=l134 lab=g}
-C {lab_pin.sym} 820 1770 0 1 {name=l135 lab=vcca}
-C {lab_pin.sym} 820 1800 0 1 {name=l136 lab=vcca}
-T {MPF 160u l=0.4u: feed, 40 x MPL; short L keeps the g pole near 100 MHz} 840 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RF w=20u l=1.2u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1200 1770 0 1 {name=l137 lab=nf}
-C {lab_pin.sym} 1200 1830 0 1 {name=l138 lab=vl}
-T {RF 20 ohm: feed ballast} 1240 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MSG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 820 2430 0 1 {name=l179 lab=nf}
+C {lab_pin.sym} 780 2400 0 0 {name=l180 lab=g}
+C {lab_pin.sym} 820 2370 0 1 {name=l181 lab=vcca}
+C {lab_pin.sym} 820 2400 0 1 {name=l182 lab=vcca}
+T {MPF 160u l=0.4u: feed, 40 x MPL; short L keeps the g pole near 100 MHz} 840 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RF w=20u l=1.2u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1200 2370 0 1 {name=l183 lab=nf}
+C {lab_pin.sym} 1200 2430 0 1 {name=l184 lab=vl}
+T {RF 20 ohm: feed ballast} 1240 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2400 0 0 {name=MSG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 1620 1830 0 1 {name=l139 lab=g}
-C {lab_pin.sym} 1580 1800 0 0 {name=l140 lab=bias_en}
-C {lab_pin.sym} 1620 1770 0 1 {name=l141 lab=vcca}
-C {lab_pin.sym} 1620 1800 0 1 {name=l142 lab=vcca}
-T {MSG: feed off in sleep} 1640 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CKG w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 1 {name=l143 lab=g}
-C {lab_pin.sym} 2000 1830 0 1 {name=l144 lab=bias_enb}
-T {CKG 0.22 pF: bias_enb fall kicks g 0.9 V down, feed on at bias_en} 2040 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MPX l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 2430 0 1 {name=l185 lab=g}
+C {lab_pin.sym} 1580 2400 0 0 {name=l186 lab=bias_en}
+C {lab_pin.sym} 1620 2370 0 1 {name=l187 lab=vcca}
+C {lab_pin.sym} 1620 2400 0 1 {name=l188 lab=vcca}
+T {MSG: feed off in sleep} 1640 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2400 0 0 {name=CKG w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2000 2370 0 1 {name=l189 lab=g}
+C {lab_pin.sym} 2000 2430 0 1 {name=l190 lab=bias_enb}
+T {CKG 0.22 pF: bias_enb fall kicks g 0.9 V down, feed on at bias_en} 2040 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MPX l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 20 2130 0 1 {name=l145 lab=x}
-C {lab_pin.sym} -20 2100 0 0 {name=l146 lab=x}
-C {lab_pin.sym} 20 2070 0 1 {name=l147 lab=vcca}
-C {lab_pin.sym} 20 2100 0 1 {name=l148 lab=vcca}
-T {MPX 2u: sensor current 22 uA} 40 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPY l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 20 2730 0 1 {name=l191 lab=x}
+C {lab_pin.sym} -20 2700 0 0 {name=l192 lab=x}
+C {lab_pin.sym} 20 2670 0 1 {name=l193 lab=vcca}
+C {lab_pin.sym} 20 2700 0 1 {name=l194 lab=vcca}
+T {MPX 2u: sensor current 22 uA} 40 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MPY l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
-C {lab_pin.sym} 420 2130 0 1 {name=l149 lab=g}
-C {lab_pin.sym} 380 2100 0 0 {name=l150 lab=x}
-C {lab_pin.sym} 420 2070 0 1 {name=l151 lab=vcca}
-C {lab_pin.sym} 420 2100 0 1 {name=l152 lab=vcca}
-T {MPY 8u: 4 x sensor current (85 uA) steals from MPL} 440 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RXS w=1u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 800 2070 0 1 {name=l153 lab=x}
-C {lab_pin.sym} 800 2130 0 1 {name=l154 lab=xs}
-T {RXS 9.9k: QS Vce under 1.5 V} 840 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 2100 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 2070 0 1 {name=l155 lab=xs}
-C {lab_pin.sym} 1180 2100 0 0 {name=l156 lab=s}
-C {lab_pin.sym} 1220 2130 0 1 {name=l157 lab=es}
-C {lab_pin.sym} 1220 2100 0 1 {name=l158 lab=vss}
-T {QS Nx=1: error transistor, 22 uA} 1240 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 2100 0 0 {name=RES w=1u l=9.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1600 2070 0 1 {name=l159 lab=es}
-C {lab_pin.sym} 1600 2130 0 1 {name=l160 lab=eg}
-T {RES 2.5k: with MNG sets the loop crossover near 30 MHz on cvl} 1640 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=MNG l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 420 2730 0 1 {name=l195 lab=g}
+C {lab_pin.sym} 380 2700 0 0 {name=l196 lab=x}
+C {lab_pin.sym} 420 2670 0 1 {name=l197 lab=vcca}
+C {lab_pin.sym} 420 2700 0 1 {name=l198 lab=vcca}
+T {MPY 8u: 4 x sensor current (85 uA) steals from MPL} 440 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MCS l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+C {lab_pin.sym} 820 2670 0 1 {name=l199 lab=x}
+C {lab_pin.sym} 780 2700 0 0 {name=l200 lab=vq2}
+C {lab_pin.sym} 820 2730 0 1 {name=l201 lab=xs}
+C {lab_pin.sym} 820 2700 0 1 {name=l202 lab=vss}
+T {MCS 20u: cascode, QS Vce near 0.7 V; off in sleep} 840 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1200 2700 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 2670 0 1 {name=l203 lab=xs}
+C {lab_pin.sym} 1180 2700 0 0 {name=l204 lab=s}
+C {lab_pin.sym} 1220 2730 0 1 {name=l205 lab=es}
+C {lab_pin.sym} 1220 2700 0 1 {name=l206 lab=vss}
+T {QS Nx=1: error transistor, 22 uA} 1240 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 2700 0 0 {name=RES w=1u l=9.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1600 2670 0 1 {name=l207 lab=es}
+C {lab_pin.sym} 1600 2730 0 1 {name=l208 lab=eg}
+T {RES 2.5k: with MNG sets the loop crossover near 30 MHz on cvl} 1640 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNG l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-C {lab_pin.sym} 2020 2070 0 1 {name=l161 lab=eg}
-C {lab_pin.sym} 1980 2100 0 0 {name=l162 lab=vbp}
-C {lab_pin.sym} 2020 2130 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 2020 2100 0 1 {name=l164 lab=vss}
-T {MNG 20u on vbp: sensor off until the PTAT sink is up, 39 mV at 22 uA} 2040 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RA w=0.5u l=57.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 2370 0 1 {name=l165 lab=vl}
-C {lab_pin.sym} 0 2430 0 1 {name=l166 lab=s}
-T {RA 29.7k: PTAT 29 uA x RA cancels the Vbe slope} 40 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CFF w=5.5u l=5.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 2370 0 1 {name=l167 lab=vl}
-C {lab_pin.sym} 400 2430 0 1 {name=l168 lab=s}
-T {CFF 50 fF across RA: lead zero near 100 MHz, PM 54 to 60 deg, landing overshoot 20 mV} 440 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RB w=0.5u l=156u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 800 2370 0 1 {name=l169 lab=s}
-C {lab_pin.sym} 800 2430 0 1 {name=l170 lab=gsl}
-T {RB 81k: vl = 1.37 Vs + 29 uA x RA = 2.0 V} 840 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MSL l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 2670 0 1 {name=l209 lab=eg}
+C {lab_pin.sym} 1980 2700 0 0 {name=l210 lab=vbp}
+C {lab_pin.sym} 2020 2730 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 2020 2700 0 1 {name=l212 lab=vss}
+T {MNG 20u on vbp: sensor off until the PTAT sink is up, 39 mV at 22 uA} 2040 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=MSA l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {lab_pin.sym} 20 3030 0 1 {name=l213 lab=ra}
+C {lab_pin.sym} -20 3000 0 0 {name=l214 lab=bias_enb}
+C {lab_pin.sym} 20 2970 0 1 {name=l215 lab=vl}
+C {lab_pin.sym} 20 3000 0 1 {name=l216 lab=vl}
+T {MSA 8u: opens the sensor top in sleep, 0.3k on (in RA)} 40 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=RA w=0.5u l=55.5u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 400 2970 0 1 {name=l217 lab=ra}
+C {lab_pin.sym} 400 3030 0 1 {name=l218 lab=s}
+T {RA 28.7k + MSA: PTAT 29 uA x RA cancels the Vbe slope} 440 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MSS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 820 2970 0 1 {name=l219 lab=s}
+C {lab_pin.sym} 780 3000 0 0 {name=l220 lab=bias_enb}
+C {lab_pin.sym} 820 3030 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 820 3000 0 1 {name=l222 lab=vss}
+T {MSS: QS base to vss in sleep, QS collector and base both low} 840 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3000 0 0 {name=CFF w=5.5u l=5.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 2970 0 1 {name=l223 lab=vl}
+C {lab_pin.sym} 1200 3030 0 1 {name=l224 lab=s}
+T {CFF 50 fF across RA: lead zero near 100 MHz, PM 54 to 60 deg, landing overshoot 20 mV} 1240 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 3000 0 0 {name=RB w=0.5u l=156u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1600 2970 0 1 {name=l225 lab=s}
+C {lab_pin.sym} 1600 3030 0 1 {name=l226 lab=gsl}
+T {RB 81k: vl = 1.37 Vs + 29 uA x RA = 2.0 V} 1640 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3000 0 0 {name=MSL l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 1220 2370 0 1 {name=l171 lab=gsl}
-C {lab_pin.sym} 1180 2400 0 0 {name=l172 lab=bias_en}
-C {lab_pin.sym} 1220 2430 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 1220 2400 0 1 {name=l174 lab=vss}
-T {MSL 10u: ground leg of the sensor, opened in sleep} 1240 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MNP l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 2970 0 1 {name=l227 lab=gsl}
+C {lab_pin.sym} 1980 3000 0 0 {name=l228 lab=bias_en}
+C {lab_pin.sym} 2020 3030 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 2020 3000 0 1 {name=l230 lab=vss}
+T {MSL 10u: ground leg of the sensor, opened in sleep} 2040 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MNP l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 1620 2370 0 1 {name=l175 lab=s}
-C {lab_pin.sym} 1580 2400 0 0 {name=l176 lab=vbp}
-C {lab_pin.sym} 1620 2430 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 1620 2400 0 1 {name=l178 lab=vss}
-T {MNP 10u: 29 uA PTAT from the sensor node} 1640 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2400 0 0 {name=MPP l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 20 3270 0 1 {name=l231 lab=s}
+C {lab_pin.sym} -20 3300 0 0 {name=l232 lab=vbp}
+C {lab_pin.sym} 20 3330 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 20 3300 0 1 {name=l234 lab=vss}
+T {MNP 10u: 29 uA PTAT from the sensor node} 40 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3300 0 0 {name=MPP l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {lab_pin.sym} 2020 2430 0 1 {name=l179 lab=vbp}
-C {lab_pin.sym} 1980 2400 0 0 {name=l180 lab=np2}
-C {lab_pin.sym} 2020 2370 0 1 {name=l181 lab=vcca}
-C {lab_pin.sym} 2020 2400 0 1 {name=l182 lab=vcca}
-T {MPP 5u: 28 uA PTAT, fast line for MNP and MNG} 2040 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MND l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 420 3330 0 1 {name=l235 lab=vbp}
+C {lab_pin.sym} 380 3300 0 0 {name=l236 lab=np2}
+C {lab_pin.sym} 420 3270 0 1 {name=l237 lab=vcca}
+C {lab_pin.sym} 420 3300 0 1 {name=l238 lab=vcca}
+T {MPP 5u: 28 uA PTAT, fast line for MNP and MNG} 440 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3300 0 0 {name=MND l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 20 2670 0 1 {name=l183 lab=vbp}
-C {lab_pin.sym} -20 2700 0 0 {name=l184 lab=vbp}
-C {lab_pin.sym} 20 2730 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 20 2700 0 1 {name=l186 lab=vss}
-T {MND 10u: half-unit diode for vbp} 40 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 820 3270 0 1 {name=l239 lab=vbp}
+C {lab_pin.sym} 780 3300 0 0 {name=l240 lab=vbp}
+C {lab_pin.sym} 820 3330 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 820 3300 0 1 {name=l242 lab=vss}
+T {MND 10u: half-unit diode for vbp} 840 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3300 0 0 {name=MSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 420 2670 0 1 {name=l187 lab=vbp}
-C {lab_pin.sym} 380 2700 0 0 {name=l188 lab=bias_enb}
-C {lab_pin.sym} 420 2730 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 420 2700 0 1 {name=l190 lab=vss}
-T {MSD: vbp to vss in sleep} 440 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MCL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1220 3270 0 1 {name=l243 lab=vbp}
+C {lab_pin.sym} 1180 3300 0 0 {name=l244 lab=bias_enb}
+C {lab_pin.sym} 1220 3330 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 1220 3300 0 1 {name=l246 lab=vss}
+T {MSD: vbp to vss in sleep} 1240 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3300 0 0 {name=MCL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-C {lab_pin.sym} 820 2670 0 1 {name=l191 lab=vl}
-C {lab_pin.sym} 780 2700 0 0 {name=l192 lab=bias_enb}
-C {lab_pin.sym} 820 2730 0 1 {name=l193 lab=vddl}
-C {lab_pin.sym} 820 2700 0 1 {name=l194 lab=vss}
-T {MCL 20u l=1u: vl to vddl, ramp-down limited} 840 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 2670 0 1 {name=l195 lab=vbn}
-C {lab_pin.sym} 1200 2730 0 1 {name=l196 lab=vss}
-T {wire} 1240 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1600 2670 0 1 {name=l197 lab=vbt}
-C {lab_pin.sym} 1600 2730 0 1 {name=l198 lab=vss}
-T {wire} 1640 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2700 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2000 2670 0 1 {name=l199 lab=vbq}
-C {lab_pin.sym} 2000 2730 0 1 {name=l200 lab=vss}
-T {wire} 2040 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 1 {name=l201 lab=vcasc}
-C {lab_pin.sym} 0 3030 0 1 {name=l202 lab=vss}
-T {wire} 40 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 3000 0 0 {name=CW5 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 400 2970 0 1 {name=l203 lab=vl}
-C {lab_pin.sym} 400 3030 0 1 {name=l204 lab=vss}
-T {wire} 440 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 3000 0 0 {name=CW6 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 800 2970 0 1 {name=l205 lab=bias_en}
-C {lab_pin.sym} 800 3030 0 1 {name=l206 lab=vss}
-T {wire} 840 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=CW7 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 2970 0 1 {name=l207 lab=bias_enb}
-C {lab_pin.sym} 1200 3030 0 1 {name=l208 lab=vss}
-T {wire} 1240 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 3000 0 0 {name=CW8 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1600 2970 0 1 {name=l209 lab=iref}
-C {lab_pin.sym} 1600 3030 0 1 {name=l210 lab=vss}
-T {wire} 1640 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 3000 0 0 {name=CW9 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2000 2970 0 1 {name=l211 lab=g}
-C {lab_pin.sym} 2000 3030 0 1 {name=l212 lab=vss}
-T {wire: feed gate line} 2040 3040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 3270 0 1 {name=l247 lab=vl}
+C {lab_pin.sym} 1580 3300 0 0 {name=l248 lab=bias_enb}
+C {lab_pin.sym} 1620 3330 0 1 {name=l249 lab=vddl}
+C {lab_pin.sym} 1620 3300 0 1 {name=l250 lab=vss}
+T {MCL 20u l=1u: vl to vddl, ramp-down limited} 1640 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 3300 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2000 3270 0 1 {name=l251 lab=vbn}
+C {lab_pin.sym} 2000 3330 0 1 {name=l252 lab=vss}
+T {wire} 2040 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CW2 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3570 0 1 {name=l253 lab=vbt}
+C {lab_pin.sym} 0 3630 0 1 {name=l254 lab=vss}
+T {wire} 40 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3600 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 400 3570 0 1 {name=l255 lab=vbq}
+C {lab_pin.sym} 400 3630 0 1 {name=l256 lab=vss}
+T {wire} 440 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3600 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 800 3570 0 1 {name=l257 lab=vcasc}
+C {lab_pin.sym} 800 3630 0 1 {name=l258 lab=vss}
+T {wire} 840 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3600 0 0 {name=CW5 C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 3570 0 1 {name=l259 lab=vl}
+C {lab_pin.sym} 1200 3630 0 1 {name=l260 lab=vss}
+T {wire} 1240 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=CW6 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1600 3570 0 1 {name=l261 lab=bias_en}
+C {lab_pin.sym} 1600 3630 0 1 {name=l262 lab=vss}
+T {wire} 1640 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 3600 0 0 {name=CW7 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 1 {name=l263 lab=bias_enb}
+C {lab_pin.sym} 2000 3630 0 1 {name=l264 lab=vss}
+T {wire} 2040 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=CW8 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 1 {name=l265 lab=iref}
+C {lab_pin.sym} 0 3930 0 1 {name=l266 lab=vss}
+T {wire} 40 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CW9 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 400 3870 0 1 {name=l267 lab=g}
+C {lab_pin.sym} 400 3930 0 1 {name=l268 lab=vss}
+T {wire: feed gate line} 440 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3900 0 0 {name=CW10 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 800 3870 0 1 {name=l269 lab=vq2}
+C {lab_pin.sym} 800 3930 0 1 {name=l270 lab=vss}
+T {wire: follower and cascode gate line} 840 3940 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
@@ -393,5 +495,7 @@ C {opin.sym} -300 -260 0 0 {name=p8 lab=vbt}
 C {opin.sym} -300 -240 0 0 {name=p9 lab=vbq}
 C {opin.sym} -300 -220 0 0 {name=p10 lab=vcasc}
 C {opin.sym} -300 -200 0 0 {name=p11 lab=vl}
-T {vbn 0.767 V, vbt 0.768 V, vbq 0.717 V, vcasc 1.81 V, vl 2.00 V, g 1.48 V, s 0.84 V, vbp 0.775 V at tt; cell 2.48 mA with the 1.05 mA bleed} -300 3400 0 0 0.2 0.2 {}
-T {vl loop: 26 MHz crossover, 59 deg phase margin, 34 dB at DC; ramp from bias_en, at most 0.048 V/ns (ff_cold)} -300 3430 0 0 0.2 0.2 {}
+T {vbn 0.767 V, vbt 0.768 V, vbq 0.713 V (CE 47 uA), vq2 1.60 V, vcasc 1.80 V, vl 2.00 V, cq2 0.76 V, xs 0.74 V at tt; cell 2.71 mA with the 1.05 mA bleed} -300 4300 0 0 0.2 0.2 {}
+T {vbq: NMOS follower MF from the MA + QB replica stack; vcasc: multiplier, clamped by MPK to vl + 0.2 V while vl ramps} -300 4330 0 0 0.2 0.2 {}
+T {npn collectors: Q2 and QS behind sg13_hv cascodes gated by vq2/ku (low in sleep); sensor top opened by MSA in sleep} -300 4360 0 0 0.2 0.2 {}
+T {vl loop: 26 MHz crossover, 59 deg phase margin, 34 dB at DC; ramp from bias_en, at most 0.048 V/ns (ff_cold)} -300 4390 0 0 0.2 0.2 {}
