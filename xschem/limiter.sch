@@ -25,8 +25,8 @@ T {C1 58u x 58u: 5 pF, rail bypass} 2340 -560 0 0 0.2 0.2 {}
 T {rail 1.99 V, carries tail 2 and EF 2 (9 mA) in every steering state} 1850 -620 0 0 0.2 0.2 {}
 T {Q5 Nx=6: 4 mA switched, ikf/3, re 4.8 ohm} 2060 -60 0 0 0.2 0.2 {}
 T {Q6 Nx=6: matches Q5} 2460 -60 0 0 0.2 0.2 {}
-T {R6 w=4u l=2u: 147 ohm x 4 mA, 570 mV swing for a larger base pulse; Q5 Vbc 0.25 V} 2040 -260 0 0 0.2 0.2 {}
-T {R7 w=4u l=2u: matches R6} 2440 -260 0 0 0.2 0.2 {}
+T {R6 w=4u l=1.82u: 134 ohm x 4 mA, 540 mV swing; keeps EF 2 Vce under 1.5 V as tail 2 steers in} 2040 -260 0 0 0.2 0.2 {}
+T {R7 w=4u l=1.82u: matches R6} 2440 -260 0 0 0.2 0.2 {}
 T {c2p, c2n 1.71 V mean, 0.57 V swing} 1850 -300 0 0 0.2 0.2 {}
 T {e2 0.75 V} 1850 100 0 0 0.2 0.2 {}
 T {Q9 Nx=2: dump pair, holds t2 at the e2 level} 2860 -260 0 0 0.2 0.2 {}
@@ -124,10 +124,10 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l49 sig_type=std_logic lab=c2p}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=f1n}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R6 w=4e-6 l=2e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R6 w=4e-6 l=1.82e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2000 -230 0 1 {name=l53 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2000 -170 0 1 {name=l54 sig_type=std_logic lab=c2n}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R7 w=4e-6 l=2e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R7 w=4e-6 l=1.82e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2400 -230 0 1 {name=l55 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2400 -170 0 1 {name=l56 sig_type=std_logic lab=c2p}
 C {sg13g2_pr/npn13G2.sym} 2800 -200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}

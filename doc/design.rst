@@ -1,0 +1,77 @@
+Design notes
+============
+
+This note records where the first transistor-level circuit departs from the plan, and why.
+Every figure names its run. All of them come from schematic netlists (no layout is drawn yet).
+
+Signal path
+-----------
+
+- **Limiter.** The plan's two pairs and two follower pairs are kept. Pair 1 is npn13G2 Nx=3 with
+  18 ohm degeneration, pair 2 Nx=6, because Nx=1 devices near 2 mA gave only 12.5 dB. The
+  followers' sinks sit behind rppd isolation resistors (650 ohm for EF 1, 82 ohm for EF 2), which
+  hide their drain capacitance. Tail 2 is steered by an sg13_hv pair between pair 2 and a dump pair
+  of npn13G2 whose bases follow the EF 1 outputs, so the tail node does not move when the current
+  is steered. The steering gates are released through 20 kohm and a small cmim, so tail 2 fades
+  over about 5 ns when t2en falls.
+- **outp edge.** The plan asks for 40 ps. We see about 109 ps (10 to 90 %) with the 200 ps bench
+  trigger, because pair 1 stays linear over much of the input edge. The edge shapes the base pulse
+  together with the C-R, so the C-R and the shaper are tuned against the real limiter rather than
+  against a 40 ps edge.
+- **C-R differentiator.** A 1.95 pF cmim from vb to vss is added inside the cell. It returns the
+  charge of each edge locally instead of through the bias line.
+- **Dummy load on outn.** outn drives an identical C-R into a copy of the CE (npn13G2 Nx=8 with its
+  degeneration) whose collector sits on vddl. Both C-R networks share vbq, so the charge that an edge
+  pushes into vbq through one is taken back through the other. The dummy collector on vddl keeps its
+  Vce under 1.3 V in every state.
+- **Shaper.** The CE is Nx=8 with 7 ohm degeneration instead of Nx 4 to 8 with 10 to 15 ohm.
+  Heavier degeneration stretched the falling side of the current pulse. A 0.49 pF cmim on vcasc
+  holds the cascode base during the pulse.
+
+Output network
+--------------
+
+We use cout = 4.07 pF (cmim 52 x 52 um) and cvl = 60.1 pF (four cmim of 100 x 100 um) instead of
+the plan's 2 pF and 20 pF. An ideal Gaussian current of 10 mA and sigma 25 ps into the planned
+2 pF and 20 pF gives a third lobe of 14.8 % and a duration of 229 ps, over the specification's
+220 ps. With 4 pF and 60 pF the third lobe is 4.1 % and the duration 149 ps (frequency-domain
+calculation of the network). The larger cout doubles the feedthrough of the vl ramp, so the ramp is
+limited to 0.05 V/ns both ways, which keeps the antenna feedthrough near 10 mV. The coil is 0.85 nH
+with 3.42 ohm in series (Q = 10 at 6.4 GHz).
+
+Bias and vl supply
+------------------
+
+- **vl regulator.** The plan holds vl with a resistor feed and a shunt clamp. That network gave an
+  RC near 20 ns, failed the ramp limit at ff and sagged at ss. vl is instead fed by a
+  current-limited sg13_hv PMOS (3 mA at most) inside a series loop whose sensor is a Vbe multiplier
+  with a PTAT current. This adds a feedback amplifier, which the plan did not have. A loop-gain run
+  of the bias cell at tt gives 26 MHz crossover and 59 degrees of phase margin, and a 0.3 mA load
+  step settles without ringing. Corners of the loop are not yet run, and the specification's
+  stability item for it stands in the pending list.
+- **Ramp start.** The feed limit is taken from the iref line, so the vl ramp starts at bias_en and
+  vl is within 50 mV of its value 20.2 ns after bias_en at tt (23.6 ns at ss_cold), in the bias
+  cell's own bench.
+- **vbq.** The replica diode alone leaves vbq at high impedance. The limiter outputs step down by
+  about 1 V when the tails start, and both C-R networks carry that step into vbq. vbq is therefore
+  buffered.
+- **vcasc.** The plan raises the cascode base before vl so the cascode never sees vl with its
+  emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so vcasc
+  follows vl during the ramp.
+
+Sequencer
+---------
+
+tail2_en rises one clock before ready, so the pair 2 current has a full clock period to settle
+before a trigger that arrives right after ready. ready stays registered on the rising clock edge,
+so the bench trigger, which crosses its threshold 2.5 ns after a rising edge, still arrives 2.5 ns
+after ready. With wake_cycles = 5 ready follows bias_en by five clocks, 32.6 to 35.0 ns after en in
+the wake bench at tt.
+
+Level shifter
+-------------
+
+The output stage is driven from the node that the strong NMOS pulls down, so a rising input passes
+in about 250 ps and a falling one takes 1.7 to 2.1 ns. The slow fall suits both uses. No static
+current flows, and with vddl at 0 V the cell comes up disabled (out low, outb at vcca) at tt, ss and
+ff for vcca ramps of 10 ns and 1 us.
