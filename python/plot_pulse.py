@@ -19,7 +19,7 @@ def main(path, folder):
     ready_at = measure.crossings(time, ready, 0.5 * ready.max())[0][0]
     rises, _ = measure.crossings(time, trigger)
     edge = [t for t in rises if t > ready_at + SETTLE and t < time[-1] - measure.WINDOW][0]
-    grid, samples = measure.resample(time, out, edge, edge + measure.WINDOW)
+    grid, samples = measure.resample(time, out, edge - measure.LEAD, edge + measure.WINDOW)
     amplitude, sigma, centre, _ = measure.fit_monocycle(grid, samples)
     os.makedirs(folder, exist_ok=True)
 
@@ -37,7 +37,7 @@ def main(path, folder):
 
     grid, samples = measure.resample(time, out, centre - measure.WINDOW / 2, centre + measure.WINDOW / 2)
     points = 1 << 15
-    spectrum = np.abs(np.fft.rfft(samples, points)) ** 2
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples), points)) ** 2
     freq = np.fft.rfftfreq(points, measure.STEP)
     keep = (freq > 0) & (freq < 20e9)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
