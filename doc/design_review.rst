@@ -20,79 +20,79 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps, fwhm_ps) and rows psd_peak, duration; RESULT_DR1
+     - shaper bench (ipk_ma, sigma_ps, fwhm_ps) and rows psd_peak, duration; PSD 5.52 GHz and duration 147 ps at tt (pulse, schematic); shaper bench sigma 32.5 ps at tt, above the plan's 30 ps, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
      - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; RESULT_DR2
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 174.7 to 356.7 mV and PSD 4.91 to 6.49 GHz over tt, ss_hot, ff_cold, ff_hot; ss_cold gives no run, pending
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
      - rail 0.5 V below vcca by an rppd drop
-     - pulse bench vbc_max_v and row function at ss_cold; RESULT_DR3
+     - pulse bench vbc_max_v and row function at ss_cold; pulse vbc_max_v 0.197 V at tt, 0.40 V at ff_hot (limiter pair 2); function met at every corner that runs
    * - DR4
      - vl settles too slowly for the wake count
      - serious
      - held vl, current-limited ramp from vddl
-     - rows wake_time, wake_first_pulse, wake_quiet; RESULT_DR4
+     - rows wake_time, wake_first_pulse, wake_quiet; wake_time 35.0 ns and wake_quiet 10.3 mV at tt; ss_cold gives no run, pending
    * - DR5
      - Lobe order
      - moderate
      - A negative by convention, checked with its sign
-     - test_swapped_sign_is_caught (passes); row function_tt; RESULT_DR5
+     - test_swapped_sign_is_caught (passes); row function_tt; function_tt met (0 errors); test_swapped_sign_is_caught passes
    * - DR6
      - Jitter budget used the wrong slope
      - serious
      - gain at threshold 22 to 28 dB
-     - row jitter; jitter bench gain_db; RESULT_DR6
+     - row jitter; jitter bench gain_db; jitter 0.319 ps at tt with 26.9 dB gain; 0.524 ps at ss_cold, pending
    * - DR7
      - No window for the shaper stack with a vcca-following vl
      - serious
      - vl held near 2.0 V, cascode base near 2 Vbe + 0.2 V
-     - pulse bench vce_max_v, vbc_max_v; row vce_active; RESULT_DR7
+     - pulse bench vce_max_v, vbc_max_v; row vce_active; vce_active 1.4966 V at tt, 1.5745 V at ff_cold (shaper CE), pending
    * - DR8
      - npn13G2 sinks over 1.5 V
      - serious
      - every tail and follower sink is an sg13_hv NMOS
-     - rows vce_active, vce_wake, vce_idle; RESULT_DR8
+     - rows vce_active, vce_wake, vce_idle; vce_idle 1.20 V at tt; vce_wake 1.518 V at tt from the limiter dump pair, pending
    * - DR9
      - Tail 2 on too slowly and off too fast
      - serious
      - tail 2 biased at bias_en and steered at tail2_en, released over about 5 ns
-     - row wake_first_pulse and the wake bench's sleep_mvpp; RESULT_DR9
+     - row wake_first_pulse and the wake bench's sleep_mvpp; first pulse 1.18 % at tt, 12.3 % at ss_hot (pending); sleep_mvpp 2.4 mV at tt
    * - DR10
      - Sleep protection depends on vddl
      - moderate
      - clamps to vddl, level shifter comes up disabled
-     - idle bench vce_seq_v; RESULT_DR10
+     - idle bench vce_seq_v; vce_seq_v 1.39 V at tt, 1.57 V at ss_cold (limiter dump pair); no locked row, stated in doc/design.rst
    * - DR11
      - Power-down current through the cascode bias
      - serious
      - resistive bias legs opened in sleep
-     - row pd_current; RESULT_DR11
+     - row pd_current; pd_current 0.324 uA at ff_hot
    * - DR12
      - Cascode sees vl at wake-up
      - serious
      - vcasc before the bleed; vcasc follows vl during the ramp
-     - row vce_wake and wake bench vbc_max_v; RESULT_DR12
+     - row vce_wake and wake bench vbc_max_v; cascode Vbc at most 0.18 V at tt and 0.20 V at ff_cold during wake (wake bench); the CE reaches Vce 1.497 V at tt and 1.574 V at ff_cold 14 ns after en, pending
    * - DR13
      - CI time
      - moderate
      - 25 minutes allowed
-     - CI wall time in the README; RESULT_DR13
+     - CI wall time in the README; whole signoff run 19 min on 8 cores in the working tree; CI wall time in the README
    * - R1
      - A trigger right after ready meets an unsettled pair 2
      - serious
      - tail2_en one clock before ready
-     - project row wake_early_trigger (trigger 0.4 ns after the ready clock edge); RESULT_R1
+     - project row wake_early_trigger (trigger 0.4 ns after the ready clock edge); 5.44 % at tt, 22.3 % at ss_hot, pending
    * - R2
      - vl clamped at sleep entry, and a 1 ns drop of en, send output above 15 mV
      - serious
      - vl falls at most 0.05 V/ns, like its rise
-     - project row wake_quiet_all (before ready, after a 1 ns en drop, at sleep entry); RESULT_R2
+     - project row wake_quiet_all (before ready, after a 1 ns en drop, at sleep entry); 10.3 mV at tt (pre-ready part; drop 6.7 mV, sleep entry 2.4 mV); ss_cold gives no run, pending
    * - R3
      - cout 2 pF and cvl 20 pF add a third lobe, duration near 235 ps
      - serious
      - cout 4 pF, cvl 60 pF, ramp 0.05 V/ns, wake_cycles = 5
-     - row duration; network calculation in doc/design.rst; RESULT_R3
+     - row duration; network calculation in doc/design.rst; duration 125.8 to 160.7 ps at the corners that run; 2 pF and 20 pF gave 229 ps in the network calculation

@@ -69,6 +69,12 @@ Whole circuit
   its midpoint, so the negative lobe peaked 39 ps after the crossing and a window opened at the crossing
   cut it. Fix: the edge windows of the measurement open 0.5 ns before the crossing.
 
+- **No run at ss_cold (open).** The operating point of the sleeping circuit at -40 C does not
+  converge ("timestep too small" in the transient's operating point), so the pulse and wake benches
+  give no figure there. Ramping both supplies from 0 V over 4 ns lets the operating point converge,
+  but the first time point then stalls on the PTAT cell's diode-connected npn13G2 at zero current.
+  Not fixed; the rows stand in the pending list.
+
 Benches
 -------
 

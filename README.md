@@ -21,14 +21,49 @@ trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + co
 
 Every row of the specification, with its limit and the figure at the typical corner (2.5 V,
 1.2 V, 27 C). All figures come from the schematic netlists of the leaf cells with estimated wire
-loads; no layout is drawn yet, so no figure is extracted. Each was printed by
-`signoff run signoff/maypulse.toml` (run in this tree before release, bench named in the table).
+loads; no layout is drawn yet, so no figure is extracted. Each was printed by one
+`signoff run signoff/maypulse.toml` of this tree (bench named in the table).
 Rows that are not met at every corner, and parts not built, are listed in
 [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| Row | Limit | tt figure | Bench | Status at the five corners |
+|---|---|---|---|---|
+| function_tt | 0 edges answered wrongly | 0 | pulse | met |
+| function | 0 | 0 | pulse | pending: no run at ss_cold |
+| function_mismatch | 0, 10 samples | 0 in every sample | pulse | met |
+| amp_rise | at least 150 mV pp | 273.1 mV | pulse | pending: no run at ss_cold (174.7 mV at ss_hot) |
+| amp_rise_mismatch | at least 150 mV pp, 10 samples | 152.1 mV (worst sample) | pulse | met |
+| amp_rise_stretch | at least 250 mV pp | 273.1 mV | pulse | stretch, missed at ss_hot |
+| amp_fall | at most 15 mV pp | 1.83 mV | pulse | pending: no run at ss_cold |
+| amp_fall_mismatch | at most 15 mV pp, 10 samples | 2.31 mV (worst sample) | pulse | met |
+| duration | 100 to 220 ps | 147.4 ps | pulse | pending: no run at ss_cold |
+| psd_peak | 4.5 to 8 GHz | 5.52 GHz | pulse | pending: no run at ss_cold |
+| vce_active | at most 1.5 V | 1.4966 V | pulse | pending: 1.5745 V at ff_cold |
+| vce_wake | at most 1.5 V | 1.5178 V | wake | pending: missed at tt |
+| vce_idle | at most 1.5 V | 1.200 V | idle | met |
+| wake_time | at most 40 ns | 35.0 ns | wake | pending: no run at ss_cold |
+| wake_time_stretch | at most 25 ns | 35.0 ns | wake | stretch, missed |
+| wake_first_pulse | at most 10 % | 1.18 % | wake | pending: 12.3 % at ss_hot |
+| wake_quiet | at most 15 mV pp | 10.3 mV | wake | pending: no run at ss_cold |
+| pd_current | at most 2 uA at ff_hot | 0.060 uA (0.324 uA at ff_hot) | idle | met |
+| active_power | at most 50 mW at tt | 39.05 mW | power | met |
+| jitter (estimate) | at most 0.5 ps | 0.319 ps | jitter | pending: 0.524 ps at ss_cold |
+| model_agreement | at most 10 % | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not built | | pending |
 
-The gain of the limiter at threshold is GAIN_DB dB (jitter bench, tt).
+Project rows of our own configuration:
+
+| Row | Limit | tt figure | Bench | Status |
+|---|---|---|---|---|
+| wake_early_trigger | at most 10 %, trigger 0.4 ns after the ready clock edge | 5.44 % | wake | pending: 22.3 % at ss_hot |
+| wake_quiet_all | at most 15 mV pp, before ready, after a 1 ns en drop and at sleep entry | 10.3 mV | wake | pending: no run at ss_cold |
+| shaper_peak | 8 to 12 mA (plan) | 6.69 mA | shaper | pending |
+| shaper_sigma | 21 to 30 ps (plan) | 32.5 ps | shaper | pending |
+
+The limiter's small-signal gain at threshold is 26.9 dB and the outp slope at the crossing 6.1 mV/ps
+(jitter bench, tt, schematic). The jitter figure is an estimate: the .noise voltage at outp with the
+trigger held at threshold, integrated from 10 MHz to 20 GHz, over that slope.
 
 ## Use
 
