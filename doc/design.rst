@@ -8,24 +8,28 @@ Signal path
 -----------
 
 - **Limiter.** The plan's two pairs and two follower pairs are kept. Pair 1 is npn13G2 Nx=3 with
-  18 ohm degeneration, pair 2 Nx=6, because Nx=1 devices near 2 mA gave only 12.5 dB. The
+  13 ohm degeneration, pair 2 Nx=6, because Nx=1 devices near 2 mA gave only 12.5 dB. The gain at
+  threshold is 26.9 dB and the outp swing 0.54 V (134 ohm loads), more than the plan's 0.45 V,
+  because the base pulse scales with the outp slope. The
   followers' sinks sit behind rppd isolation resistors (650 ohm for EF 1, 82 ohm for EF 2), which
   hide their drain capacitance. Tail 2 is steered by an sg13_hv pair between pair 2 and a dump pair
   of npn13G2 whose bases follow the EF 1 outputs, so the tail node does not move when the current
-  is steered. The steering gates are released through 20 kohm and a small cmim, so tail 2 fades
+  is steered. The dump pair's collectors sit 0.3 V below the rail on their own rppd (75 ohm). The steering gates are released through 20 kohm and a small cmim, so tail 2 fades
   over about 5 ns when t2en falls.
 - **outp edge.** The plan asks for 40 ps. We see about 109 ps (10 to 90 %) with the 200 ps bench
   trigger, because pair 1 stays linear over much of the input edge. The edge shapes the base pulse
   together with the C-R, so the C-R and the shaper are tuned against the real limiter rather than
   against a 40 ps edge.
-- **C-R differentiator.** A 1.95 pF cmim from vb to vss is added inside the cell. It returns the
-  charge of each edge locally instead of through the bias line.
-- **Dummy load on outn.** outn drives an identical C-R into a copy of the CE (npn13G2 Nx=8 with its
+- **C-R differentiator.** 1.18 pF in series and 40 ohm to vb. The plan's tau of 60 to 90 ps made
+  the current pulse fall two to three times slower than it rose (PSD near 4 GHz), because with the
+  limiter's slow edge the base pulse is shaped mostly by the C-R's decay. A 1.95 pF cmim from vb to
+  vss returns the charge of each edge locally.
+- **Dummy load on outn.** outn drives an identical C-R into a copy of the CE (npn13G2 Nx=10 with its
   degeneration) whose collector sits on vddl. Both C-R networks share vbq, so the charge that an edge
   pushes into vbq through one is taken back through the other. The dummy collector on vddl keeps its
   Vce under 1.3 V in every state.
-- **Shaper.** The CE is Nx=8 with 7 ohm degeneration instead of Nx 4 to 8 with 10 to 15 ohm.
-  Heavier degeneration stretched the falling side of the current pulse. A 0.49 pF cmim on vcasc
+- **Shaper.** The CE is Nx=10 with 1.8 ohm degeneration instead of Nx 4 to 8 with 10 to 15 ohm.
+  Heavier degeneration flattened the top of the current pulse and stretched its fall. A 0.49 pF cmim on vcasc
   holds the cascode base during the pulse.
 
 Output network
@@ -54,10 +58,23 @@ Bias and vl supply
   cell's own bench.
 - **vbq.** The replica diode alone leaves vbq at high impedance. The limiter outputs step down by
   about 1 V when the tails start, and both C-R networks carry that step into vbq. vbq is therefore
-  buffered.
+  driven by an sg13_hv NMOS source follower (200 uA) from a replica stack of an NMOS diode on a copy
+  of the CE at 30 uA. An npn13G2 follower could not meet Vbc at ss_cold without a cascode, and with
+  one its Vce exceeded 1.5 V.
 - **vcasc.** The plan raises the cascode base before vl so the cascode never sees vl with its
-  emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so vcasc
-  follows vl during the ramp.
+  emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so a PMOS
+  clamp holds vcasc near vl + 0.2 V while vl ramps. The wake bench then shows cascode Vbc of at most
+  0.18 V at tt.
+- **Bias devices in sleep.** The PTAT cell's Q2 and the regulator's error transistor have sg13_hv
+  NMOS cascodes whose gates are low in sleep, so their collectors cannot follow vcca.
+
+Feedback loops
+--------------
+
+The vl regulator is the one feedback amplifier of the design, and it is not in the plan. No cell
+is self-biased: every bias line starts from iref. The regulator's stability is shown only by the
+bias cell's own loop-gain run at tt (58 degrees, 26.6 MHz), which is not a bench of this
+repository yet, so it stands in the pending list.
 
 Sequencer
 ---------
