@@ -50,11 +50,11 @@ Bias and vl supply
   RC near 20 ns, failed the ramp limit at ff and sagged at ss. vl is instead fed by a
   current-limited sg13_hv PMOS (3 mA at most) inside a series loop whose sensor is a Vbe multiplier
   with a PTAT current. This adds a feedback amplifier, which the plan did not have. A loop-gain run
-  of the bias cell at tt gives 26 MHz crossover and 59 degrees of phase margin, and a 0.3 mA load
+  of the bias cell at tt gives 26.6 MHz crossover and 58 degrees of phase margin, and a 0.3 mA load
   step settles without ringing. Corners of the loop are not yet run, and the specification's
   stability item for it stands in the pending list.
 - **Ramp start.** The feed limit is taken from the iref line, so the vl ramp starts at bias_en and
-  vl is within 50 mV of its value 20.2 ns after bias_en at tt (23.6 ns at ss_cold), in the bias
+  vl is within 50 mV of its value 20.7 ns after bias_en at tt (24.1 ns at ss_cold), in the bias
   cell's own bench.
 - **vbq.** The replica diode alone leaves vbq at high impedance. The limiter outputs step down by
   about 1 V when the tails start, and both C-R networks carry that step into vbq. vbq is therefore
