@@ -80,7 +80,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - CI time
      - moderate
      - 25 minutes allowed
-     - CI wall time in the README; whole signoff run 19 min on 8 cores in the working tree; CI wall time in the README
+     - CI wall time in the README; .ci/run on a clean clone 18.7 min on 8 cores (README)
    * - R1
      - A trigger right after ready meets an unsettled pair 2
      - serious

@@ -77,7 +77,9 @@ make check    # build, the Python tests, and signoff run on every configuration 
 `make check` needs `signoff`, the project's sign-off tool, on PATH, with ngspice, xschem and Yosys
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed
 off. `.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs
-`make check`. CI_TIME
+`make check`. A whole `.ci/run` on a clean clone took 1124 s (18.7 minutes) on 8 cores, against
+the 25 minutes that the plan allows; it ended SIGNOFF OPEN, with every failing item on the
+pending list.
 
 ## Layout of the repository
 
