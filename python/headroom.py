@@ -1,5 +1,6 @@
 """Largest npn13G2 Vce and Vbc from the .meas lines that tools/npn_probes.py writes."""
 
+import os
 import re
 
 from measure import MeasureError, worst_device
@@ -40,3 +41,13 @@ def headroom(log_text, devices, prefix=""):
         tag, value = worst_device({tag: found[kind][tag] for tag in tags})
         result[kind] = (devices[tag], value)
     return result
+
+
+def print_headroom(folder, device_map):
+    """Print the worst Vce and Vbc of a run, and the device that sets each."""
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        log = handle.read()
+    worst = headroom(log, read_device_map(device_map))
+    for kind in ("vce", "vbc"):
+        print(f"{kind}_max_v = {worst[kind][1]:.4f}")
+        print(f"{kind}_max_v is set by {worst[kind][0]}")

@@ -5,7 +5,7 @@ import os
 import sys
 
 import measure
-from headroom import headroom, read_device_map
+from headroom import print_headroom
 
 NOMINAL_DURATION = 138e-12    # f(t) with sigma 25 ps
 NOMINAL_PSD = 6.37e9
@@ -61,14 +61,7 @@ def main():
         print(f"duration_ps = {1e12 * measure.farthest(settled['duration'], NOMINAL_DURATION):.2f}")
         print(f"psd_peak_ghz = {1e-9 * measure.farthest(settled['psd'], NOMINAL_PSD):.3f}")
 
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        log = handle.read()
-    devices = read_device_map("build/spice/probes_top.map")
-    worst = headroom(log, devices)
-    print(f"vce_max_v = {worst['vce'][1]:.4f}")
-    print(f"vce_max_v is set by {worst['vce'][0]}")
-    print(f"vbc_max_v = {worst['vbc'][1]:.4f}")
-    print(f"vbc_max_v is set by {worst['vbc'][0]}")
+    print_headroom(folder, "build/spice/probes_top.map")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import os
 import sys
 
 import measure
-from headroom import headroom, read_device_map
+from headroom import print_headroom
 
 GUARD = 0.1e-9   # a quiet window ends this long before the trigger that closes it
 
@@ -64,13 +64,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
 
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        log = handle.read()
-    worst = headroom(log, read_device_map("build/spice/probes_top.map"))
-    print(f"vce_max_v = {worst['vce'][1]:.4f}")
-    print(f"vce_max_v is set by {worst['vce'][0]}")
-    print(f"vbc_max_v = {worst['vbc'][1]:.4f}")
-    print(f"vbc_max_v is set by {worst['vbc'][0]}")
+    print_headroom(folder, "build/spice/probes_top.map")
 
 
 if __name__ == "__main__":
