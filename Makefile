@@ -1,5 +1,8 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# signoff's post scripts call python3, so they find the venv first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := limiter crdiff shaper bias lshift
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -13,7 +16,13 @@ PULSE_RUN := build/signoff/maypulse.sim.pulse/spec/pulse/tt
 
 all: build sim-pulse plots
 
-build: $(NETLISTS) build/spice/sequencer.spice $(PROBES)
+build: $(VENV)/.done $(NETLISTS) build/spice/sequencer.spice $(PROBES)
+
+# PYTHON ENVIRONMENT
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LEAF CELLS
 build/spice/%.spice: xschem/%.sch xschem/%.sym
@@ -28,20 +37,20 @@ build/synth/sequencer.json: rtl/sequencer.sv tools/synth_sequencer.ys
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell.lib
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/yosys.log -s tools/synth_sequencer.ys
 
-build/spice/sequencer.spice: build/synth/sequencer.json tools/netlist_sequencer.py
+build/spice/sequencer.spice: build/synth/sequencer.json tools/netlist_sequencer.py $(VENV)/.done
 	@mkdir -p build/spice
 	$(PYTHON) tools/netlist_sequencer.py $< $@
 
 # NPN HEADROOM PROBES
-build/spice/probes_top.sp: $(PROBE_SOURCES) tools/npn_probes.py
+build/spice/probes_top.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --map build/spice/probes_top.map --output $@ $(PROBE_SOURCES)
 
-build/spice/probes_idle_seq.sp: $(PROBE_SOURCES) tools/npn_probes.py
+build/spice/probes_idle_seq.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --prefix s --window "from=100n to=1u" --map build/spice/probes_idle_seq.map --output $@ $(PROBE_SOURCES)
 
-build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py
+build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
 	  --prefix p --window "from=1.5u to=3u" --map build/spice/probes_idle_pd.map --output $@ $(PROBE_SOURCES)
 
@@ -49,11 +58,11 @@ build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py
 sim-pulse: build
 	signoff sim signoff/maypulse.toml pulse --corner tt --samples 0
 
-plots:
+plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots
 
 # CHECKS
-test:
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
 check: build test

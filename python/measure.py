@@ -11,6 +11,7 @@ RESIDUAL_LIMIT = 0.25     # rms fit residual against the peak
 STEP = 0.25e-12           # resampling step
 LEAD = 0.5e-9             # an edge's window opens this long before its crossing, since
                           # the limiter switches before the trigger reaches its midpoint
+BASE = 0.1e-9             # span of the level taken off before an edge's window
 
 
 class MeasureError(Exception):
@@ -160,26 +161,44 @@ def crossings(time, value, level=0.0):
     return rises, falls
 
 
+def baseline(time, value, edge):
+    """Mean output over the 100 ps before an edge's window opens."""
+    _, samples = resample(time, value, edge - LEAD - BASE, edge - LEAD)
+    return float(np.mean(samples))
+
+
+def lobe_ratio(value):
+    """Positive lobe over the magnitude of the negative lobe."""
+    low = float(np.min(value))
+    if low >= 0:
+        raise MeasureError("no negative lobe")
+    return float(np.max(value)) / -low
+
+
 def judge_rise(time, value, edge):
     """One rising edge: exactly one monocycle from 0.5 ns before it to 2 ns after, A negative, residual under 25 % of peak.
 
-    Returns (error text or None, pp volts, duration s, PSD peak Hz).
+    The output's level just before the window is taken off first, so a slow
+    offset (vl or vbq still settling) neither stretches the 10 % points nor
+    moves the PSD peak. Returns (error text or None, pp volts, duration s,
+    PSD peak Hz, lobe ratio).
     """
-    grid, samples = resample(time, value, edge - LEAD, edge + WINDOW)
+    level = baseline(time, value, edge)
+    grid, samples = resample(time, value - level, edge - LEAD, edge + WINDOW)
     pp = peak_to_peak(samples)
     if pp < 2 * FALL_LIMIT:
-        return "no monocycle", pp, None, None
+        return "no monocycle", pp, None, None, None
     amplitude, sigma, centre, residual = fit_monocycle(grid, samples)
     if amplitude >= 0:
-        return "positive A", pp, None, None
+        return "positive A", pp, None, None, None
     if residual > RESIDUAL_LIMIT:
-        return f"residual {100 * residual:.0f} %", pp, None, None
+        return f"residual {100 * residual:.0f} %", pp, None, None, None
     peak = np.max(np.abs(samples))
     outside = np.abs(grid - centre) > 6 * sigma
     if np.any(np.abs(samples[outside]) > RESIDUAL_LIMIT * peak):
-        return "more than one monocycle", pp, None, None
+        return "more than one monocycle", pp, None, None, None
     span = duration(grid, samples)
-    return None, pp, span, psd_peak(time, value, centre)
+    return None, pp, span, psd_peak(time, value - level, centre), lobe_ratio(samples)
 
 
 def judge_fall(time, value, edge):
@@ -187,6 +206,25 @@ def judge_fall(time, value, edge):
     _, samples = resample(time, value, edge - LEAD, edge + WINDOW)
     pp = peak_to_peak(samples)
     return (None if pp < FALL_LIMIT else f"{1000 * pp:.1f} mV pp"), pp
+
+
+def rise_time(time, value, start, stop):
+    """10 to 90 % time of the one rising step between start and stop.
+
+    The levels are the means of the first and last 10 % of the window, and the
+    step must rise by at least half of the window's peak-to-peak.
+    """
+    grid, samples = resample(time, value, start, stop)
+    tail = max(1, len(samples) // 10)
+    low, high = float(np.mean(samples[:tail])), float(np.mean(samples[-tail:]))
+    if high - low < 0.5 * peak_to_peak(samples):
+        raise MeasureError("no rising step in the window")
+    first, _ = crossings(grid, samples, low + 0.1 * (high - low))
+    last, _ = crossings(grid, samples, low + 0.9 * (high - low))
+    last = [t for t in last if first and t > first[0]]
+    if not first or not last:
+        raise MeasureError("rising step never crosses its 10 and 90 % levels")
+    return last[0] - first[0]
 
 
 def farthest(values, nominal):

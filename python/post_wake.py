@@ -38,7 +38,7 @@ def wake_figures(time, out, trigger, ready, en):
                "first_delay_ns": 1e9 * (first[0] - ready_rise[0])}
     pulses = []
     for edge in (first[0], first[2], again[0]):
-        error, pp, _, _ = measure.judge_rise(time, out, edge)
+        error, pp, _, _, _ = measure.judge_rise(time, out, edge)
         pulses.append((error, pp))
     figures["first_mvpp"] = 1000 * pulses[0][1]
     figures["settled_mvpp"] = 1000 * pulses[1][1]

@@ -17,6 +17,6 @@ Cready ready 0 10f
 .control
 set num_threads=1
 tran 2p 120n 0 5p
-wrdata pulse.txt v(out) v(trig_p,trig_n) v(ready)
+wrdata pulse.txt v(out) v(trig_p,trig_n) v(ready) v(xdut.outp)
 .endc
 .end

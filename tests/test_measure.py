@@ -77,11 +77,41 @@ def test_halved_amplitude_is_measured_as_half():
 # EDGE ANSWERS
 
 def test_correct_train_has_no_errors():
-    errors, settled, edges = edge_figures(*train())
+    errors, figures, edges = edge_figures(*train())
     assert errors == []
     assert edges == 8
-    assert min(settled["rise"]) == pytest.approx(0.3, rel=0.01)
-    assert max(settled["fall"]) < 0.001
+    assert min(figures["rise"]) == pytest.approx(0.3, rel=0.01)
+    assert max(figures["fall"]) < 0.001
+    assert figures["lobe"] == pytest.approx([1.0] * 4, abs=0.01)
+
+
+def test_first_edge_after_ready_counts():
+    time, out, trigger, ready = train()
+    out = np.where(time < 20e-9, 0.5 * out, out)
+    _, figures, _ = edge_figures(time, out, trigger, ready)
+    assert min(figures["rise"]) == pytest.approx(0.15, rel=0.01)
+
+
+def test_offset_before_edge_is_taken_off():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    shape = measure.monocycle(time, -1.0, SIGMA, 1.2e-9)
+    value = shape * 0.3 / measure.peak_to_peak(shape)
+    assert measure.baseline(time, value, 1e-9) == pytest.approx(0.0, abs=1e-6)
+    assert measure.baseline(time, value + 0.014, 1e-9) == pytest.approx(0.014, abs=1e-6)
+    error, pp, span, peak, lobe = measure.judge_rise(time, value + 0.014, 1e-9)
+    assert error is None
+    assert span == pytest.approx(138e-12, abs=1.5e-12)
+    assert peak == pytest.approx(6.37e9, rel=0.01)
+
+
+def test_lobe_ratio_of_unequal_lobes():
+    time, value = ideal()
+    unequal = np.where(value > 0, 0.5 * value, value)
+    assert measure.lobe_ratio(value) == pytest.approx(1.0, abs=0.01)
+    assert measure.lobe_ratio(unequal) == pytest.approx(0.5, abs=0.01)
+    assert measure.lobe_ratio(-unequal) == pytest.approx(2.0, abs=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.lobe_ratio(np.abs(value))
 
 
 def test_swapped_sign_is_caught():
@@ -115,7 +145,36 @@ def test_distorted_shape_is_caught():
     assert len(errors) == 1 and "residual" in errors[0]
 
 
+# OUTP EDGE
+
+def step(rise_10_90, falling=False):
+    """An erf step of 0.5 V centred at 1 ns with a given 10 to 90 % time."""
+    time = np.arange(0, 2e-9, 0.5e-12)
+    width = rise_10_90 / (2 * 1.2816)
+    value = np.array([0.25 * (1 + math.erf((t - 1e-9) / (math.sqrt(2) * width))) for t in time])
+    return time, (0.5 - value if falling else value)
+
+
+def test_rise_time_of_known_step():
+    time, value = step(35e-12)
+    assert measure.rise_time(time, value, 0.6e-9, 1.4e-9) == pytest.approx(35e-12, abs=1e-12)
+    time, value = step(70e-12)
+    assert measure.rise_time(time, value, 0.6e-9, 1.4e-9) == pytest.approx(70e-12, abs=1.5e-12)
+
+
+def test_falling_step_is_no_rise():
+    time, value = step(35e-12, falling=True)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(time, value, 0.6e-9, 1.4e-9)
+
+
 # WORST PICKS
+
+def test_lobe_worst_in_both_orders():
+    assert measure.farthest([0.9, 0.6], 1.0) == 0.6
+    assert measure.farthest([0.6, 0.9], 1.0) == 0.6
+    assert measure.farthest([1.1, 1.5, 0.7], 1.0) == 1.5
+
 
 def test_farthest_in_both_orders():
     assert measure.farthest([130e-12, 200e-12], 138e-12) == 200e-12
