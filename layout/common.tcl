@@ -1,0 +1,43 @@
+# Shared steps of the cell scripts, sourced by Magic with the kit's magicrc.
+
+# DEVICES
+# Kit PCells come from KLayout as one GDS and are read read-only, so Magic
+# writes their layers back untouched (rppd keeps its EXTBlock this way).
+proc kit_devices {gds specs} {
+    file mkdir [file dirname $gds]
+    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+        klayout -zz -r layout/devices.py -rd out=$gds -rd devices=[join $specs " "]
+    gds readonly true
+    gds rescale false
+    gds read $gds
+}
+
+# Places a device cell with its own origin at x y (um), under an instance name.
+proc place {instance cell x y {orient 0}} {
+    box 0 0 0 0
+    if {$orient == 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    identify $instance
+}
+
+# WIRES AND PINS
+proc wire {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make $index
+}
+
+# A via stack from bottom to top metal with its lower left corner at x y.
+proc stack {instance bottom top x y {cuts 2}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::via $instance metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+}
