@@ -1,4 +1,4 @@
-# Shared steps of the cell scripts, sourced by Magic with the kit's magicrc.
+file mkdir build/gds
 
 # DEVICES
 # Kit PCells come from KLayout as one GDS and are read read-only, so Magic

@@ -6,8 +6,10 @@ maypulse wake bench: power-down to ready, first monocycle, quiet output, a 1 ns 
 
 .param en_phase_ns=0.2 trig_lag_ns=2.5
 * en drops for 1 ns 2 ns after the third trigger after ready falls, and for good after the next answered one.
-* A negative trig_lag_ns puts a trigger edge in the clock period before ready, so the first one after ready comes 20 ns later.
-.param t_drop={t_edge0+9*tclk+trig_lag_ns*1n+52n+(trig_lag_ns < 0 ? 20n : 0)} t_sleep={t_drop+60n}
+* ready rises about 1 ns after its clock edge (tt), so a trigger with trig_lag_ns under 1.5 comes before
+* ready (a negative one in the clock period before it) and the first one after ready comes 20 ns later.
+.param t_late={trig_lag_ns < 1.5 ? 20n : 0}
+.param t_drop={t_edge0+9*tclk+trig_lag_ns*1n+52n+t_late} t_sleep={t_drop+60n}
 
 * DUT
 xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
@@ -19,7 +21,7 @@ Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u {t_drop} 50u {t_drop + 100p} 0
 + {t_drop + 1n} 0 {t_drop + 2n} 50u {t_sleep} 50u {t_sleep + 100p} 0)
 Cready ready 0 10f
 
-.tran 2p {190n+(trig_lag_ns < 0 ? 20n : 0)} 0 5p
+.tran 2p {190n+t_late} 0 5p
 
 .control
 set num_threads=1
