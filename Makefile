@@ -12,11 +12,16 @@ PROBES := build/spice/probes_top.sp build/spice/probes_idle_seq.sp build/spice/p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/maypulse.sim.pulse/spec/pulse/tt
 
-.PHONY: all build check test sim-pulse plots clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN :=
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
+
+.PHONY: all build layout check test sim-pulse plots montecarlo clean
 
 all: build sim-pulse plots
 
-build: $(VENV)/.done $(NETLISTS) build/spice/sequencer.spice $(PROBES)
+build: $(VENV)/.done $(NETLISTS) build/spice/sequencer.spice $(PROBES) layout
 
 # PYTHON ENVIRONMENT
 $(VENV)/.done: requirements.txt
@@ -30,6 +35,18 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice -N $*.spice $< > build/spice/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; cat build/spice/$*.xschem.log; exit 1; }
+
+# DRAWN CORE
+layout: $(LAYOUTS) $(LAYOUT_PLOTS)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/devices.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # SEQUENCER
 build/synth/sequencer.json: rtl/sequencer.sv tools/synth_sequencer.ys
@@ -57,6 +74,11 @@ build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.don
 # MAIN JOB: the pulse bench at tt and its plots
 sim-pulse: build
 	signoff sim signoff/maypulse.toml pulse --corner tt --samples 0
+
+# 200 mismatch samples at tt, outside CI; the summary is written whatever the run gives
+montecarlo: build
+	-signoff sim signoff/maypulse.toml pulse --corner tt --samples 200 -j 6 --out build/montecarlo > build/montecarlo.log 2>&1
+	$(PYTHON) python/montecarlo.py build/montecarlo/spec/pulse signoff/maypulse.limits.toml doc/montecarlo.rst
 
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots
