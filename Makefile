@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := limiter crdiff shaper bias lshift
+CELLS := limiter crdiff shaper bias vlreg lshift
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 PROBE_TOP := --cell maypulse --instance xdut --pins "vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out"
 PROBE_SOURCES := spice/maypulse.spice $(NETLISTS)

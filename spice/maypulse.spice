@@ -7,7 +7,8 @@ xls_bias vcca vss vddl bias_en_l bias_en bias_enb lshift
 xls_tail vcca vss vddl tail2_en_l t2en t2enb lshift
 
 * BIAS
-xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+xvlreg vcca vss vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 
 * SIGNAL PATH
 xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb limiter

@@ -75,24 +75,122 @@ C {lab_pin.sym} 1580 300 0 0 {name=l38 lab=np1}
 C {lab_pin.sym} 1620 270 0 1 {name=l39 lab=vcca}
 C {lab_pin.sym} 1620 300 0 1 {name=l40 lab=vcca}
 T {MPQ 10u: 50 uA into Q1} 1640 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2000 300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=bq}
-C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=bq}
-C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
-T {Q1 Nx=1: 50 uA} 2040 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 20 570 0 1 {name=l45 lab=cq2}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=bq}
-C {lab_pin.sym} 20 630 0 1 {name=l47 lab=ew}
-C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vss}
-T {Q2 Nx=8: dVbe = VT ln 8 over RW} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RW w=2u l=8u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 300 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 2020 270 0 1 {name=l1000 lab=bq}
+C {lab_pin.sym} 1980 300 0 0 {name=l1001 lab=bq}
+C {lab_pin.sym} 2020 330 0 1 {name=l1002 lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l1003 lab=vss}
+T {Q1A, Q1B Nx=1: 25 uA each, selft=0 (no self-heating at this current, and none to stall the op)} 2040 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 2200 300 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 2220 270 0 1 {name=l1004 lab=bq}
+C {lab_pin.sym} 2180 300 0 0 {name=l1005 lab=bq}
+C {lab_pin.sym} 2220 330 0 1 {name=l1006 lab=vss}
+C {lab_pin.sym} 2220 300 0 1 {name=l1007 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -3200 600 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -3180 570 0 1 {name=l1008 lab=cq2}
+C {lab_pin.sym} -3220 600 0 0 {name=l1009 lab=bq}
+C {lab_pin.sym} -3180 630 0 1 {name=l1010 lab=ew}
+C {lab_pin.sym} -3180 600 0 1 {name=l1011 lab=vss}
+T {Q2A to Q2P Nx=1: 16 instances against Q1's 2 (1:8), each its own area draw} -3160 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -3000 600 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2980 570 0 1 {name=l1012 lab=cq2}
+C {lab_pin.sym} -3020 600 0 0 {name=l1013 lab=bq}
+C {lab_pin.sym} -2980 630 0 1 {name=l1014 lab=ew}
+C {lab_pin.sym} -2980 600 0 1 {name=l1015 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2800 600 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2780 570 0 1 {name=l1016 lab=cq2}
+C {lab_pin.sym} -2820 600 0 0 {name=l1017 lab=bq}
+C {lab_pin.sym} -2780 630 0 1 {name=l1018 lab=ew}
+C {lab_pin.sym} -2780 600 0 1 {name=l1019 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2600 600 0 0 {name=Q2D model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2580 570 0 1 {name=l1020 lab=cq2}
+C {lab_pin.sym} -2620 600 0 0 {name=l1021 lab=bq}
+C {lab_pin.sym} -2580 630 0 1 {name=l1022 lab=ew}
+C {lab_pin.sym} -2580 600 0 1 {name=l1023 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2400 600 0 0 {name=Q2E model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2380 570 0 1 {name=l1024 lab=cq2}
+C {lab_pin.sym} -2420 600 0 0 {name=l1025 lab=bq}
+C {lab_pin.sym} -2380 630 0 1 {name=l1026 lab=ew}
+C {lab_pin.sym} -2380 600 0 1 {name=l1027 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2200 600 0 0 {name=Q2F model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2180 570 0 1 {name=l1028 lab=cq2}
+C {lab_pin.sym} -2220 600 0 0 {name=l1029 lab=bq}
+C {lab_pin.sym} -2180 630 0 1 {name=l1030 lab=ew}
+C {lab_pin.sym} -2180 600 0 1 {name=l1031 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2000 600 0 0 {name=Q2G model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -1980 570 0 1 {name=l1032 lab=cq2}
+C {lab_pin.sym} -2020 600 0 0 {name=l1033 lab=bq}
+C {lab_pin.sym} -1980 630 0 1 {name=l1034 lab=ew}
+C {lab_pin.sym} -1980 600 0 1 {name=l1035 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -1800 600 0 0 {name=Q2H model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -1780 570 0 1 {name=l1036 lab=cq2}
+C {lab_pin.sym} -1820 600 0 0 {name=l1037 lab=bq}
+C {lab_pin.sym} -1780 630 0 1 {name=l1038 lab=ew}
+C {lab_pin.sym} -1780 600 0 1 {name=l1039 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -3200 900 0 0 {name=Q2I model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -3180 870 0 1 {name=l1040 lab=cq2}
+C {lab_pin.sym} -3220 900 0 0 {name=l1041 lab=bq}
+C {lab_pin.sym} -3180 930 0 1 {name=l1042 lab=ew}
+C {lab_pin.sym} -3180 900 0 1 {name=l1043 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -3000 900 0 0 {name=Q2J model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2980 870 0 1 {name=l1044 lab=cq2}
+C {lab_pin.sym} -3020 900 0 0 {name=l1045 lab=bq}
+C {lab_pin.sym} -2980 930 0 1 {name=l1046 lab=ew}
+C {lab_pin.sym} -2980 900 0 1 {name=l1047 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2800 900 0 0 {name=Q2K model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2780 870 0 1 {name=l1048 lab=cq2}
+C {lab_pin.sym} -2820 900 0 0 {name=l1049 lab=bq}
+C {lab_pin.sym} -2780 930 0 1 {name=l1050 lab=ew}
+C {lab_pin.sym} -2780 900 0 1 {name=l1051 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2600 900 0 0 {name=Q2L model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2580 870 0 1 {name=l1052 lab=cq2}
+C {lab_pin.sym} -2620 900 0 0 {name=l1053 lab=bq}
+C {lab_pin.sym} -2580 930 0 1 {name=l1054 lab=ew}
+C {lab_pin.sym} -2580 900 0 1 {name=l1055 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2400 900 0 0 {name=Q2M model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2380 870 0 1 {name=l1056 lab=cq2}
+C {lab_pin.sym} -2420 900 0 0 {name=l1057 lab=bq}
+C {lab_pin.sym} -2380 930 0 1 {name=l1058 lab=ew}
+C {lab_pin.sym} -2380 900 0 1 {name=l1059 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2200 900 0 0 {name=Q2N model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -2180 870 0 1 {name=l1060 lab=cq2}
+C {lab_pin.sym} -2220 900 0 0 {name=l1061 lab=bq}
+C {lab_pin.sym} -2180 930 0 1 {name=l1062 lab=ew}
+C {lab_pin.sym} -2180 900 0 1 {name=l1063 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -2000 900 0 0 {name=Q2O model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -1980 870 0 1 {name=l1064 lab=cq2}
+C {lab_pin.sym} -2020 900 0 0 {name=l1065 lab=bq}
+C {lab_pin.sym} -1980 930 0 1 {name=l1066 lab=ew}
+C {lab_pin.sym} -1980 900 0 1 {name=l1067 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -1800 900 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -1780 870 0 1 {name=l1068 lab=cq2}
+C {lab_pin.sym} -1820 900 0 0 {name=l1069 lab=bq}
+C {lab_pin.sym} -1780 930 0 1 {name=l1070 lab=ew}
+C {lab_pin.sym} -1780 900 0 1 {name=l1071 lab=vss}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RW w=2u l=9u m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 400 570 0 1 {name=l49 lab=ew}
 C {lab_pin.sym} 400 630 0 1 {name=l50 lab=vss}
-T {RW 1.07k: 50 uA PTAT at 27 C} 440 640 0 0 0.15 0.15 {}
+T {RW 1.20k: dVbe 60 mV (Q1 55 uA from MPQ) gives 50 uA PTAT at 27 C} 440 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCQ w=1u l=38u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 800 570 0 1 {name=l51 lab=np2}
+C {lab_pin.sym} 800 570 0 1 {name=l51 lab=vbtp}
 C {lab_pin.sym} 800 630 0 1 {name=l52 lab=nrq}
 T {RCQ 9.9k: Q2 collector near 1.0 V} 840 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MCU l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -118,36 +216,36 @@ C {lab_pin.sym} 2020 600 0 1 {name=l64 lab=vss}
 T {MSQ 10u: Q1/Q2 base off in 0.2 ns at sleep, before MCQ closes} 2040 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPD2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 20 930 0 1 {name=l65 lab=np2}
-C {lab_pin.sym} -20 900 0 0 {name=l66 lab=np2}
+C {lab_pin.sym} 20 930 0 1 {name=l65 lab=vbtp}
+C {lab_pin.sym} -20 900 0 0 {name=l66 lab=vbtp}
 C {lab_pin.sym} 20 870 0 1 {name=l67 lab=vcca}
 C {lab_pin.sym} 20 900 0 1 {name=l68 lab=vcca}
 T {MPD2 10u: PTAT diode} 40 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 420 930 0 1 {name=l69 lab=np2}
+C {lab_pin.sym} 420 930 0 1 {name=l69 lab=vbtp}
 C {lab_pin.sym} 380 900 0 0 {name=l70 lab=bias_en}
 C {lab_pin.sym} 420 870 0 1 {name=l71 lab=vcca}
 C {lab_pin.sym} 420 900 0 1 {name=l72 lab=vcca}
 T {MSP2: opens the PTAT branch in sleep} 440 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CK2 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 870 0 1 {name=l73 lab=np2}
+C {lab_pin.sym} 800 870 0 1 {name=l73 lab=vbtp}
 C {lab_pin.sym} 800 930 0 1 {name=l74 lab=bias_enb}
 T {CK2 0.1 pF: kicks np2 down at bias_en, PTAT lines start early} 840 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
 C {lab_pin.sym} 1220 930 0 1 {name=l75 lab=vbt}
-C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=np2}
+C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=vbtp}
 C {lab_pin.sym} 1220 870 0 1 {name=l77 lab=vcca}
 C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vcca}
-T {MPT 40u: 200 uA PTAT} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=90u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.385e-11 ad=1.71e-11 ps=0.0001371 pd=9.152e-05}
+T {MPT 40u: 4 x the 50 uA PTAT} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12e-11 ad=1.52e-11 ps=0.0001221 pd=8.152e-05}
 C {lab_pin.sym} 1620 870 0 1 {name=l79 lab=vbt}
 C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vbt}
 C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l82 lab=vss}
-T {MNT 90u: 224 uA at 50 uA per 20u, vbt 0.767 V} 1640 940 0 0 0.15 0.15 {}
+T {MNT 80u: 4 units at 50 uA, so tail 2 (80 units) gets 4.0 mA} 1640 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 2020 870 0 1 {name=l83 lab=vbt}
@@ -295,155 +393,6 @@ C {lab_pin.sym} 1580 2100 0 0 {name=l164 lab=vlm}
 C {lab_pin.sym} 1620 2070 0 1 {name=l165 lab=vcasc}
 C {lab_pin.sym} 1620 2100 0 1 {name=l166 lab=vcasc}
 T {MPK 4u: at 60-100 uA clamps vcasc to vl + 0.2 V while vl ramps} 1640 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MPL l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {lab_pin.sym} 2020 2130 0 1 {name=l167 lab=g}
-C {lab_pin.sym} 1980 2100 0 0 {name=l168 lab=g}
-C {lab_pin.sym} 2020 2070 0 1 {name=l169 lab=vcca}
-C {lab_pin.sym} 2020 2100 0 1 {name=l170 lab=vcca}
-T {MPL 4u l=0.4u: feed mirror reference, MPF/MPL = 40} 2040 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MNI l=0.5u w=31u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.054e-11 ad=1.054e-11 ps=6.268e-05 pd=6.268e-05}
-C {lab_pin.sym} 20 2370 0 1 {name=l171 lab=g}
-C {lab_pin.sym} -20 2400 0 0 {name=l172 lab=iref}
-C {lab_pin.sym} 20 2430 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 20 2400 0 1 {name=l174 lab=vss}
-T {MNI 31u on iref: 86 uA x 40 feed limit, vl ramp 0.045 V/ns on 60 pF from bias_en} 40 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MNI2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 420 2370 0 1 {name=l175 lab=g}
-C {lab_pin.sym} 380 2400 0 0 {name=l176 lab=vbn}
-C {lab_pin.sym} 420 2430 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 420 2400 0 1 {name=l178 lab=vss}
-T {MNI2 10u on vbn: half unit x 40 = bleed replica, ramp rate held as the bleed comes} 440 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MPF l=0.4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.64e-11 ad=3.04e-11 ps=0.0002036 pd=0.000163}
-C {lab_pin.sym} 820 2430 0 1 {name=l179 lab=nf}
-C {lab_pin.sym} 780 2400 0 0 {name=l180 lab=g}
-C {lab_pin.sym} 820 2370 0 1 {name=l181 lab=vcca}
-C {lab_pin.sym} 820 2400 0 1 {name=l182 lab=vcca}
-T {MPF 160u l=0.4u: feed, 40 x MPL; short L keeps the g pole near 100 MHz} 840 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RF w=20u l=1.2u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1200 2370 0 1 {name=l183 lab=nf}
-C {lab_pin.sym} 1200 2430 0 1 {name=l184 lab=vl}
-T {RF 20 ohm: feed ballast} 1240 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2400 0 0 {name=MSG l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 1620 2430 0 1 {name=l185 lab=g}
-C {lab_pin.sym} 1580 2400 0 0 {name=l186 lab=bias_en}
-C {lab_pin.sym} 1620 2370 0 1 {name=l187 lab=vcca}
-C {lab_pin.sym} 1620 2400 0 1 {name=l188 lab=vcca}
-T {MSG: feed off in sleep} 1640 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2400 0 0 {name=CKG w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2000 2370 0 1 {name=l189 lab=g}
-C {lab_pin.sym} 2000 2430 0 1 {name=l190 lab=bias_enb}
-T {CKG 0.22 pF: bias_enb fall kicks g 0.9 V down, feed on at bias_en} 2040 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MPX l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 20 2730 0 1 {name=l191 lab=x}
-C {lab_pin.sym} -20 2700 0 0 {name=l192 lab=x}
-C {lab_pin.sym} 20 2670 0 1 {name=l193 lab=vcca}
-C {lab_pin.sym} 20 2700 0 1 {name=l194 lab=vcca}
-T {MPX 2u: sensor current 22 uA} 40 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MPY l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06}
-C {lab_pin.sym} 420 2730 0 1 {name=l195 lab=g}
-C {lab_pin.sym} 380 2700 0 0 {name=l196 lab=x}
-C {lab_pin.sym} 420 2670 0 1 {name=l197 lab=vcca}
-C {lab_pin.sym} 420 2700 0 1 {name=l198 lab=vcca}
-T {MPY 8u: 4 x sensor current (85 uA) steals from MPL} 440 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MCS l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
-C {lab_pin.sym} 820 2670 0 1 {name=l199 lab=x}
-C {lab_pin.sym} 780 2700 0 0 {name=l200 lab=vq2}
-C {lab_pin.sym} 820 2730 0 1 {name=l201 lab=xs}
-C {lab_pin.sym} 820 2700 0 1 {name=l202 lab=vss}
-T {MCS 20u: cascode, QS Vce near 0.7 V; off in sleep} 840 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1200 2700 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 2670 0 1 {name=l203 lab=xs}
-C {lab_pin.sym} 1180 2700 0 0 {name=l204 lab=s}
-C {lab_pin.sym} 1220 2730 0 1 {name=l205 lab=es}
-C {lab_pin.sym} 1220 2700 0 1 {name=l206 lab=vss}
-T {QS Nx=1: error transistor, 22 uA} 1240 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 2700 0 0 {name=RES w=1u l=9.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1600 2670 0 1 {name=l207 lab=es}
-C {lab_pin.sym} 1600 2730 0 1 {name=l208 lab=eg}
-T {RES 2.5k: with MNG sets the loop crossover near 30 MHz on cvl} 1640 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNG l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-C {lab_pin.sym} 2020 2670 0 1 {name=l209 lab=eg}
-C {lab_pin.sym} 1980 2700 0 0 {name=l210 lab=vbp}
-C {lab_pin.sym} 2020 2730 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 2020 2700 0 1 {name=l212 lab=vss}
-T {MNG 20u on vbp: sensor off until the PTAT sink is up, 39 mV at 22 uA} 2040 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=MSA l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
-C {lab_pin.sym} 20 3030 0 1 {name=l213 lab=ra}
-C {lab_pin.sym} -20 3000 0 0 {name=l214 lab=bias_enb}
-C {lab_pin.sym} 20 2970 0 1 {name=l215 lab=vl}
-C {lab_pin.sym} 20 3000 0 1 {name=l216 lab=vl}
-T {MSA 8u: opens the sensor top in sleep, 0.3k on (in RA)} 40 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=RA w=0.5u l=55.5u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 400 2970 0 1 {name=l217 lab=ra}
-C {lab_pin.sym} 400 3030 0 1 {name=l218 lab=s}
-T {RA 28.7k + MSA: PTAT 29 uA x RA cancels the Vbe slope} 440 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3000 0 0 {name=MSS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
-C {lab_pin.sym} 820 2970 0 1 {name=l219 lab=s}
-C {lab_pin.sym} 780 3000 0 0 {name=l220 lab=bias_enb}
-C {lab_pin.sym} 820 3030 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 820 3000 0 1 {name=l222 lab=vss}
-T {MSS: QS base to vss in sleep, QS collector and base both low} 840 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3000 0 0 {name=CFF w=5.5u l=5.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 2970 0 1 {name=l223 lab=vl}
-C {lab_pin.sym} 1200 3030 0 1 {name=l224 lab=s}
-T {CFF 50 fF across RA: lead zero near 100 MHz, PM 54 to 60 deg, landing overshoot 20 mV} 1240 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 3000 0 0 {name=RB w=0.5u l=156u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1600 2970 0 1 {name=l225 lab=s}
-C {lab_pin.sym} 1600 3030 0 1 {name=l226 lab=gsl}
-T {RB 81k: vl = 1.37 Vs + 29 uA x RA = 2.0 V} 1640 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3000 0 0 {name=MSL l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 2020 2970 0 1 {name=l227 lab=gsl}
-C {lab_pin.sym} 1980 3000 0 0 {name=l228 lab=bias_en}
-C {lab_pin.sym} 2020 3030 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 2020 3000 0 1 {name=l230 lab=vss}
-T {MSL 10u: ground leg of the sensor, opened in sleep} 2040 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MNP l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 20 3270 0 1 {name=l231 lab=s}
-C {lab_pin.sym} -20 3300 0 0 {name=l232 lab=vbp}
-C {lab_pin.sym} 20 3330 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 20 3300 0 1 {name=l234 lab=vss}
-T {MNP 10u: 29 uA PTAT from the sensor node} 40 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 3300 0 0 {name=MPP l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
-C {lab_pin.sym} 420 3330 0 1 {name=l235 lab=vbp}
-C {lab_pin.sym} 380 3300 0 0 {name=l236 lab=np2}
-C {lab_pin.sym} 420 3270 0 1 {name=l237 lab=vcca}
-C {lab_pin.sym} 420 3300 0 1 {name=l238 lab=vcca}
-T {MPP 5u: 28 uA PTAT, fast line for MNP and MNG} 440 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 3300 0 0 {name=MND l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 820 3270 0 1 {name=l239 lab=vbp}
-C {lab_pin.sym} 780 3300 0 0 {name=l240 lab=vbp}
-C {lab_pin.sym} 820 3330 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 820 3300 0 1 {name=l242 lab=vss}
-T {MND 10u: half-unit diode for vbp} 840 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3300 0 0 {name=MSD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 1220 3270 0 1 {name=l243 lab=vbp}
-C {lab_pin.sym} 1180 3300 0 0 {name=l244 lab=bias_enb}
-C {lab_pin.sym} 1220 3330 0 1 {name=l245 lab=vss}
-C {lab_pin.sym} 1220 3300 0 1 {name=l246 lab=vss}
-T {MSD: vbp to vss in sleep} 1240 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3300 0 0 {name=MCL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-C {lab_pin.sym} 1620 3270 0 1 {name=l247 lab=vl}
-C {lab_pin.sym} 1580 3300 0 0 {name=l248 lab=bias_enb}
-C {lab_pin.sym} 1620 3330 0 1 {name=l249 lab=vddl}
-C {lab_pin.sym} 1620 3300 0 1 {name=l250 lab=vss}
-T {MCL 20u l=1u: vl to vddl, ramp-down limited} 1640 3340 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 3300 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2000 3270 0 1 {name=l251 lab=vbn}
 C {lab_pin.sym} 2000 3330 0 1 {name=l252 lab=vss}
@@ -460,10 +409,6 @@ C {sg13g2_pr/cap_cpara.sym} 800 3600 0 0 {name=CW4 C=10f model=cparasitic spicep
 C {lab_pin.sym} 800 3570 0 1 {name=l257 lab=vcasc}
 C {lab_pin.sym} 800 3630 0 1 {name=l258 lab=vss}
 T {wire} 840 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 3600 0 0 {name=CW5 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 3570 0 1 {name=l259 lab=vl}
-C {lab_pin.sym} 1200 3630 0 1 {name=l260 lab=vss}
-T {wire} 1240 3640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=CW6 C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 3570 0 1 {name=l261 lab=bias_en}
 C {lab_pin.sym} 1600 3630 0 1 {name=l262 lab=vss}
@@ -476,14 +421,21 @@ C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=CW8 C=10f model=cparasitic spicepre
 C {lab_pin.sym} 0 3870 0 1 {name=l265 lab=iref}
 C {lab_pin.sym} 0 3930 0 1 {name=l266 lab=vss}
 T {wire} 40 3940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=CW9 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 400 3870 0 1 {name=l267 lab=g}
-C {lab_pin.sym} 400 3930 0 1 {name=l268 lab=vss}
-T {wire: feed gate line} 440 3940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 800 3900 0 0 {name=CW10 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 800 3870 0 1 {name=l269 lab=vq2}
 C {lab_pin.sym} 800 3930 0 1 {name=l270 lab=vss}
 T {wire: follower and cascode gate line} 840 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3900 0 0 {name=CW11 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 3870 0 1 {name=l1072 lab=vbtp}
+C {lab_pin.sym} 1200 3930 0 1 {name=l1073 lab=vss}
+T {wire: PTAT gate line to vlreg} 1240 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3900 0 0 {name=MSW l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {lab_pin.sym} 1620 3870 0 1 {name=l1074 lab=cq2}
+C {lab_pin.sym} 1580 3900 0 0 {name=l1075 lab=bias_enb}
+C {lab_pin.sym} 1620 3930 0 1 {name=l1076 lab=vss}
+C {lab_pin.sym} 1620 3900 0 1 {name=l1077 lab=vss}
+T {MSW weak: Q2 collector to vss in sleep, after MSQ has the base down} 1640 3940 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
@@ -494,8 +446,8 @@ C {opin.sym} -300 -280 0 0 {name=p7 lab=vbn}
 C {opin.sym} -300 -260 0 0 {name=p8 lab=vbt}
 C {opin.sym} -300 -240 0 0 {name=p9 lab=vbq}
 C {opin.sym} -300 -220 0 0 {name=p10 lab=vcasc}
-C {opin.sym} -300 -200 0 0 {name=p11 lab=vl}
-T {vbn 0.767 V, vbt 0.768 V, vbq 0.713 V (CE 47 uA), vq2 1.60 V, vcasc 1.80 V, vl 2.00 V, cq2 0.76 V, xs 0.74 V at tt; cell 2.71 mA with the 1.05 mA bleed} -300 4300 0 0 0.2 0.2 {}
+C {opin.sym} -300 -180 0 0 {name=p12 lab=vbtp}
+C {ipin.sym} -300 -200 0 0 {name=p11 lab=vl}
+T {vbn 0.767 V, vbt 0.776 V, vbq 0.71 V, vq2 1.60 V, vcasc 1.80 V, cq2 0.71 V at tt; PTAT 50 uA in Q2, tail 2 4.0 mA} -300 4300 0 0 0.2 0.2 {}
 T {vbq: NMOS follower MF from the MA + QB replica stack; vcasc: multiplier, clamped by MPK to vl + 0.2 V while vl ramps} -300 4330 0 0 0.2 0.2 {}
-T {npn collectors: Q2 and QS behind sg13_hv cascodes gated by vq2/ku (low in sleep); sensor top opened by MSA in sleep} -300 4360 0 0 0.2 0.2 {}
-T {vl loop: 26 MHz crossover, 59 deg phase margin, 34 dB at DC; ramp from bias_en, at most 0.048 V/ns (ff_cold)} -300 4390 0 0 0.2 0.2 {}
+T {npn collectors: Q2 behind sg13_hv cascodes gated by vq2/ku (low in sleep), then tied to vss by MSW; vl comes from vlreg} -300 4360 0 0 0.2 0.2 {}

@@ -24,11 +24,13 @@ B 5 77.5 17.5 82.5 22.5 {name=vbn dir=out}
 T {vbn} 10 14.0 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=vbt dir=out}
 T {vbt} 10 34.0 0 0 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=vbq dir=out}
-T {vbq} 10 54.0 0 0 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=vcasc dir=out}
-T {vcasc} 10 74.0 0 0 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=vl dir=out}
-T {vl} 10 94.0 0 0 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=vbtp dir=out}
+T {vbtp} 10 54.0 0 0 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=vbq dir=out}
+T {vbq} 10 74.0 0 0 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=vcasc dir=out}
+T {vcasc} 10 94.0 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vl dir=in}
+T {vl} -70 14.0 0 0 0.15 0.15 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} -30 125.0 0 0 0.2 0.2 {}
