@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Headroom figures of the idle bench in power-down."""
+"""Headroom figures of the idle bench: before vddl comes up, and in power-down."""
 
 import os
 import sys
@@ -12,10 +12,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log"), errors="replace") as handle:
         log = handle.read()
-    worst = headroom(log, read_device_map("build/spice/probes_idle_pd.map"), "p")
-    print(f"vce_max_v = {worst['vce'][1]:.4f}")
-    print(f"vce_max_v is set by {worst['vce'][0]}")
-    print(f"vbc_max_v = {worst['vbc'][1]:.4f}")
+    for prefix, name in (("p", "vce_max_v"), ("s", "vce_seq_v")):
+        devices = read_device_map(f"build/spice/probes_idle_{'pd' if prefix == 'p' else 'seq'}.map")
+        worst = headroom(log, devices, prefix)
+        print(f"{name} = {worst['vce'][1]:.4f}")
+        print(f"{name} is set by {worst['vce'][0]}")
+        print(f"{name.replace('vce', 'vbc')} = {worst['vbc'][1]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 maypulse idle bench: power-down current and headroom, with vddl coming up 1 us after vcca
 .include $ROOT/spice/maypulse.spice
 .include $ROOT/build/spice/sequencer.spice
-* ngspice takes at most 100 par() measures in a deck, so only the power-down window is probed.
+.include $ROOT/build/spice/probes_idle_seq.sp
 .include $ROOT/build/spice/probes_idle_pd.sp
 .option method=gear reltol=1e-4
 

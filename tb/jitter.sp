@@ -10,7 +10,8 @@ Rvddl vddl_src vddl 1
 Iiref vcca iref 50u
 Vbias_en bias_en 0 {vdd}
 Vbias_enb bias_enb 0 0
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 
 * TAIL 2 STEERED IN
 Vt2en t2en 0 {vdd}

@@ -6,7 +6,8 @@ Vddl vddl 0 {vddl}
 Ven bias_en 0 {vdd}
 Venb bias_enb 0 0
 Iref vcca iref 50u
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 Vvbq vbq vb 0
 
 * LIMITER OUTPUTS
