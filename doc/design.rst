@@ -24,13 +24,20 @@ Signal path
   the current pulse fall two to three times slower than it rose (PSD near 4 GHz), because with the
   limiter's slow edge the base pulse is shaped mostly by the C-R's decay. A 1.95 pF cmim from vb to
   vss returns the charge of each edge locally.
-- **Dummy load on outn.** outn drives an identical C-R into a copy of the CE (npn13G2 Nx=10 with its
-  degeneration) whose collector sits on vddl. Both C-R networks share vbq, so the charge that an edge
-  pushes into vbq through one is taken back through the other. The dummy collector on vddl keeps its
-  Vce under 1.3 V in every state.
-- **Shaper.** The CE is Nx=10 with 1.8 ohm degeneration instead of Nx 4 to 8 with 10 to 15 ohm.
-  Heavier degeneration flattened the top of the current pulse and stretched its fall. A 0.49 pF cmim on vcasc
-  holds the cascode base during the pulse.
+- **Dummy load on outn.** outn drives an identical C-R into a copy of the CE cells (five npn13G2
+  Nx=2 with their degeneration) whose collectors sit on vddl. Both C-R networks share vbq, so the
+  charge that an edge pushes into vbq through one is taken back through the other. The dummy
+  collectors on vddl keep their Vce under 1.3 V in every state.
+- **Shaper.** The CE is five npn13G2 cells of Nx=2, each with its own 8.7 ohm rppd to vss
+  (1.74 ohm in all), instead of one Nx=10 device on 1.8 ohm. Each cell gets its own area draw, so
+  the CE against its six-cell replica differs by about 1.5 mV instead of 3.7 mV. Heavier
+  degeneration (4 ohm) flattened the top of the current pulse and stretched its fall with the
+  present limiter edge, so the degeneration stays low until the outp edge is faster. A 0.49 pF
+  cmim on vcasc holds the cascode base during the pulse.
+- **Wake-up of the cascode node.** When bias_enb falls, the sleep clamp lets go of cen before the
+  bleed runs, and cen followed vcasc up to 1.57 V (CE Vce at ff_cold). A 37 fF cmim from cen to
+  bias_enb kicks cen down by about 0.3 V at that moment, which holds the CE at the sleep value
+  (1.26 V) until the bleed takes over.
 
 Output network
 --------------
@@ -58,9 +65,11 @@ Bias and vl supply
   cell's own bench.
 - **vbq.** The replica diode alone leaves vbq at high impedance. The limiter outputs step down by
   about 1 V when the tails start, and both C-R networks carry that step into vbq. vbq is therefore
-  driven by an sg13_hv NMOS source follower (200 uA) from a replica stack of an NMOS diode on a copy
-  of the CE at 30 uA. An npn13G2 follower could not meet Vbc at ss_cold without a cascode, and with
-  one its Vce exceeded 1.5 V.
+  driven by an sg13_hv NMOS source follower from a replica stack of an NMOS diode on six CE cells
+  at 5 uA each, which sets the CE near 39 uA at tt. The follower runs at 1.6 mA. With 0.2 mA the
+  tail 2 step (about 0.7 pC through C1) left vbq 49 mV low 2 ns later at tt and 69 mV at ss_hot.
+  With 1.6 mA it is within 2 mV at tt and ss_cold and 17 mV at ss_hot. An npn13G2 follower could
+  not meet Vbc at ss_cold without a cascode, and with one its Vce exceeded 1.5 V.
 - **vcasc.** The plan raises the cascode base before vl so the cascode never sees vl with its
   emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so a PMOS
   clamp holds vcasc near vl + 0.2 V while vl ramps. The wake bench then shows cascode Vbc of at most

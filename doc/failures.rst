@@ -30,6 +30,26 @@ C-R differentiator and shaper
 - **CE Vbc reached +0.30 V.** vcasc dipped 200 mV during the pulse through the cascode's Cbc and
   base current. Fix: 0.49 pF cmim on vcasc inside the shaper.
 
+- **Shaper bench ranked the corners backwards.** A fixed 0.57 V, 100 ps erf edge gave 97 mV at
+  ff_hot where the whole circuit gave 348 mV, because the real outp slope runs from 3.4 to
+  8.1 mV/ps over the corners. Fix: the bench drives crdiff and the shaper from the limiter cell
+  with the bench trigger, the bias cell and the real loads.
+- **First monocycle after the tail 2 step 31 % short (tt), 49 % at ss_hot.** The step pushes about
+  0.7 pC through C1 into vbq, which a 0.2 mA follower restores with tau near 2.5 ns. Fix: the
+  follower runs at 1.6 mA. What remains at 2 ns is the limiter's own outp level, which is still
+  settling and makes that edge 23 to 31 % large in the shaper bench (open).
+- **CE Vce 1.57 V at ff_cold during wake-up.** The sleep clamp releases cen before the bleed runs,
+  and cen rose with vcasc to 1.57 V. A wider vl-tracking clamp (MPK 16 um) did not help and pulled
+  the settled vcasc down by 80 mV. Fix: a 37 fF cmim from cen to bias_enb.
+- **Amplitude spread of 12.6 % in ten samples of the shaper bench.** One Nx=10 CE against one Nx=10
+  replica differs by 3.7 mV, and tail 2 from the single 1:8 pair moves by about 5.5 %, which moves
+  the amplitude by 11 % (block run, tail 2 lowered 5 %). Fix: CE and replica from Nx=2 cells with
+  their own draws. The 1:8 pair of the bias cell still sets most of the spread (open).
+- **Lobes 0.5 to 0.6 of each other.** The C-R decay (near 55 ps with the CE's input capacitance),
+  vbq lifting by 40 mV during the pulse, and the slow top of the outp edge keep the current
+  falling about 1.6 times slower than it rises. Larger local return capacitance, a shorter tau and
+  heavier degeneration each moved the ratio by less than 0.06. Not fixed with the 109 ps outp edge (open).
+
 Bias and level shifter
 ----------------------
 

@@ -4,12 +4,23 @@
 import os
 import sys
 
+import numpy as np
+
 import measure
 from headroom import print_headroom
 
 NOMINAL_DURATION = 138e-12    # f(t) with sigma 25 ps
 NOMINAL_PSD = 6.37e9
 SETTLE = 15e-9                # edges this long after ready count as settled
+
+
+def lobe_ratio(time, out, edge):
+    """Positive lobe over the magnitude of the negative lobe, in the window of one rising edge."""
+    _, samples = measure.resample(time, out, edge - measure.LEAD, edge + measure.WINDOW)
+    negative = -float(np.min(samples))
+    if negative <= 0:
+        raise measure.MeasureError(f"no negative lobe at {edge * 1e9:.2f} ns")
+    return float(np.max(samples)) / negative
 
 
 def edge_figures(time, out, trigger, ready):
@@ -25,7 +36,7 @@ def edge_figures(time, out, trigger, ready):
     if len(rises) < 3 or len(falls) < 3:
         raise measure.MeasureError(f"{len(rises)} rising and {len(falls)} falling edges after ready")
     errors = []
-    settled = {"rise": [], "fall": [], "duration": [], "psd": []}
+    settled = {"rise": [], "fall": [], "duration": [], "psd": [], "lobes": []}
     for edge in rises:
         error, pp, span, peak = measure.judge_rise(time, out, edge)
         if error:
@@ -34,6 +45,7 @@ def edge_figures(time, out, trigger, ready):
             settled["rise"].append(pp)
             settled["duration"].append(span)
             settled["psd"].append(peak)
+            settled["lobes"].append(lobe_ratio(time, out, edge))
         elif edge > start + SETTLE:
             settled["rise"].append(pp)
     for edge in falls:
@@ -60,6 +72,7 @@ def main():
     if settled["duration"]:
         print(f"duration_ps = {1e12 * measure.farthest(settled['duration'], NOMINAL_DURATION):.2f}")
         print(f"psd_peak_ghz = {1e-9 * measure.farthest(settled['psd'], NOMINAL_PSD):.3f}")
+        print(f"lobe_ratio = {measure.farthest(settled['lobes'], 1.0):.3f}")
 
     print_headroom(folder, "build/spice/probes_top.map")
 

@@ -16,9 +16,17 @@ xsh col base vcasc vbn vddl bias_enb vss shaper
 
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff
-* Its base load is a copy of the CE with its collector on vddl, so its charge into vbq cancels the real one's.
-xq_dummy vddl base_dummy emitter_dummy vss npn13G2 Nx=10
-xr_dummy emitter_dummy vss vss rppd w=96u l=0.4u b=0 m=1
+* Its base load is a copy of the CE cells with their collectors on vddl, so its charge into vbq cancels the real one's.
+xq_dummy1 vddl base_dummy emitter_dummy1 vss npn13G2 Nx=2
+xr_dummy1 emitter_dummy1 vss vss rppd w=20u l=0.4u b=0 m=1
+xq_dummy2 vddl base_dummy emitter_dummy2 vss npn13G2 Nx=2
+xr_dummy2 emitter_dummy2 vss vss rppd w=20u l=0.4u b=0 m=1
+xq_dummy3 vddl base_dummy emitter_dummy3 vss npn13G2 Nx=2
+xr_dummy3 emitter_dummy3 vss vss rppd w=20u l=0.4u b=0 m=1
+xq_dummy4 vddl base_dummy emitter_dummy4 vss npn13G2 Nx=2
+xr_dummy4 emitter_dummy4 vss vss rppd w=20u l=0.4u b=0 m=1
+xq_dummy5 vddl base_dummy emitter_dummy5 vss npn13G2 Nx=2
+xr_dummy5 emitter_dummy5 vss vss rppd w=20u l=0.4u b=0 m=1
 
 * OUTPUT NETWORK (off core)
 * Coil: 0.85 nH with 3.42 ohm for Q = 10 at 6.4 GHz.
