@@ -39,6 +39,30 @@ Signal path
   bias_enb kicks cen down by about 0.3 V at that moment, which holds the CE at the sleep value
   (1.26 V) until the bleed takes over.
 
+Shaper bench
+------------
+
+The shaper bench drives crdiff and the shaper from the limiter cell with the bench trigger, and
+steers tail 2 in with the trigger low 2.5 ns before the first rising edge. Schematic figures of
+the settled edge:
+
+========  ========  ========  ==========  ======  ========  =============
+Corner    Ipk (mA)  sigma     rise/fall   Lobes   Amp (mV)  vbq at 2 ns
+========  ========  ========  ==========  ======  ========  =============
+tt        8.16      20.0 ps   13.7/22.1   0.51    260       +0.9 mV
+ss_cold   5.83      27.0 ps   22.1/27.9   0.60    146       -1.9 mV
+ss_hot    5.38      23.0 ps   15.3/25.8   0.48    162       -16.7 mV
+ff_cold   11.43     19.1 ps   15.0/20.0   0.60    347       +7.7 mV
+ff_hot    9.29      17.6 ps   12.5/18.6   0.53    324       +4.5 mV
+========  ========  ========  ==========  ======  ========  =============
+
+Rise and fall run between the half and 95 % points of the current pulse. The peak spread
+(5.4 to 11.4 mA) follows the outp slope over the corners, and the fall stays about 1.5 times
+slower than the rise, so neither the shaper_peak and shaper_sigma rows nor the 25 % lobe target
+are met with the present 109 ps outp edge. In ten mismatch samples at tt the amplitude spreads by
+12.9 % (sigma over mean). Lowering tail 2 by 5 % lowers the amplitude by 11 %, so the single 1:8
+pair of the bias cell sets most of that spread.
+
 Output network
 --------------
 
