@@ -17,7 +17,9 @@ DRAWN :=
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
 
-.PHONY: all build layout check test sim-pulse plots montecarlo clean
+CROSSING_BENCHES := limiter shaper loop jitter
+
+.PHONY: all build layout check test sim-pulse plots montecarlo crossings clean
 
 all: build sim-pulse plots
 
@@ -79,6 +81,11 @@ sim-pulse: build
 montecarlo: build
 	-signoff sim signoff/maypulse.toml pulse --corner tt --samples 200 -j 6 --out build/montecarlo > build/montecarlo.log 2>&1
 	$(PYTHON) python/montecarlo.py build/montecarlo/spec/pulse signoff/maypulse.limits.toml doc/montecarlo.rst
+
+# block benches at the crossings of the ranges that the corners leave out, outside CI
+crossings: build
+	-signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low,slow_passives,fast_passives --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1
+	cat build/crossings/spec/table.md
 
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots
