@@ -1,0 +1,72 @@
+maypulse limiter bench: outp edge, gain at threshold and swing with the real loads
+
+* SUPPLIES
+* The limiter has its own vcca branch so that its current can be read alone.
+Vcca vcca_s 0 {vdd}
+Rcca vcca_s vcca 1
+Vlim vcca vcca_lim 0
+Vddl vddl_s 0 {vddl}
+Rddl vddl_s vddl 1
+
+* BIAS, ENABLED, TAIL 2 STEERED IN
+Iref vcca iref 50u
+Vbias_en bias_en 0 {vdd}
+Vbias_enb bias_enb 0 0
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+Vt2en t2en 0 {vdd}
+Vt2enb t2enb 0 0
+
+* TRIGGER: 50 MHz, 300 mV pp differential, 200 ps edges, 50 ohm a side
+* The DC value holds it at threshold for op and ac. The transient starts low and rises at 2 ns.
+Vtp tp_s 0 DC {vdd-0.45} AC 0.5 PULSE({vdd-0.525} {vdd-0.375} 2n 200p 200p 9.8n 20n)
+Vtn tn_s 0 DC {vdd-0.45} AC 0.5 180 PULSE({vdd-0.375} {vdd-0.525} 2n 200p 200p 9.8n 20n)
+Rtp tp_s inp 50
+Rtn tn_s inn 50
+
+* LIMITER
+Xlimiter vcca_lim 0 inp inn outp outn vbn vbt t2en t2enb limiter
+
+* LOADS
+Xcrdiff outp base vbq 0 crdiff
+Xshaper col base vcasc vbn vddl bias_enb 0 shaper
+Lcoil vl coil_mid 0.85n
+Rcoil coil_mid col 3.42
+Xcout col out cap_cmim w=52u l=52u m=1
+Rant out 0 50
+Xcvl vl 0 cap_cmim w=100u l=100u m=4
+Xcrdiff_dummy outn base_dummy vbq 0 crdiff
+Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=10
+Xr_dummy emit_dummy 0 0 rppd w=96u l=0.4u m=1 b=0
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+option sparse
+
+* THRESHOLD
+op
+let limiter_ma = i(vlim)*1e3
+echo limiter_ma = $&limiter_ma
+
+* GAIN AT THRESHOLD
+ac dec 20 10meg 20g
+let gain = v(outp,outn)/v(inp,inn)
+meas ac gain_db find vdb(gain) at=100meg
+
+* RISING EDGE AND SETTLED SWING
+* Both levels are taken settled, so a slow tail after the fast part of the edge counts.
+tran 1p 12.5n
+meas tran outp_low avg v(outp) from=1.5n to=1.95n
+meas tran outp_high avg v(outp) from=11n to=11.9n
+let swing = outp_high - outp_low
+let v10 = outp_low + 0.1*swing
+let v90 = outp_low + 0.9*swing
+meas tran t10 when v(outp)=v10 rise=1 from=1.95n
+meas tran t90 when v(outp)=v90 rise=1 from=1.95n
+let outp_edge_ps = (t90 - t10)*1e12
+let swing_mv = swing*1e3
+echo outp_edge_ps = $&outp_edge_ps
+echo swing_mv = $&swing_mv
+.endc
+.end
