@@ -16,10 +16,12 @@ Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
 Vt2en t2en 0 {vdd}
 Vt2enb t2enb 0 0
 
-* TRIGGER: 50 MHz, 300 mV pp differential, 200 ps edges, 50 ohm a side
+* TRIGGER: 50 MHz, 300 mV pp differential, 50 ohm a side
 * The DC value holds it at threshold for op and ac. The transient starts low and rises at 2 ns.
-Vtp tp_s 0 DC {vdd-0.45} AC 0.5 PULSE({vdd-0.525} {vdd-0.375} 2n 200p 200p 9.8n 20n)
-Vtn tn_s 0 DC {vdd-0.45} AC 0.5 180 PULSE({vdd-0.375} {vdd-0.525} 2n 200p 200p 9.8n 20n)
+* The edge must not set outp: compare trig_edge_ps = 100 and 300 against the 200 ps of the bench.
+.param trig_edge_ps = 200
+Vtp tp_s 0 DC {vdd-0.45} AC 0.5 PULSE({vdd-0.525} {vdd-0.375} 2n {trig_edge_ps*1p} {trig_edge_ps*1p} 9.8n 20n)
+Vtn tn_s 0 DC {vdd-0.45} AC 0.5 180 PULSE({vdd-0.375} {vdd-0.525} 2n {trig_edge_ps*1p} {trig_edge_ps*1p} 9.8n 20n)
 Rtp tp_s inp 50
 Rtn tn_s inn 50
 
@@ -68,5 +70,39 @@ let outp_edge_ps = (t90 - t10)*1e12
 let swing_mv = swing*1e3
 echo outp_edge_ps = $&outp_edge_ps
 echo swing_mv = $&swing_mv
+
+* NPN HEADROOM, ACTIVE
+* Every npn13G2 of the limiter (collector, base, emitter), over the whole transient.
+define upper(a, b) (a + b + abs(a - b))/2
+let vce = v(xlimiter.c1n) - v(xlimiter.t1)
+let vbc = v(inp) - v(xlimiter.c1n)
+let vce = upper(vce, v(xlimiter.c1p) - v(xlimiter.t1))
+let vbc = upper(vbc, v(inn) - v(xlimiter.c1p))
+let vce = upper(vce, v(vcca_lim) - v(xlimiter.f1p))
+let vbc = upper(vbc, v(xlimiter.c1p) - v(vcca_lim))
+let vce = upper(vce, v(vcca_lim) - v(xlimiter.f1n))
+let vbc = upper(vbc, v(xlimiter.c1n) - v(vcca_lim))
+let vce = upper(vce, v(xlimiter.k2n) - v(xlimiter.e2))
+let vbc = upper(vbc, v(xlimiter.f1p) - v(xlimiter.k2n))
+let vce = upper(vce, v(xlimiter.k2p) - v(xlimiter.e2))
+let vbc = upper(vbc, v(xlimiter.f1n) - v(xlimiter.k2p))
+let vce = upper(vce, v(xlimiter.c2n) - v(xlimiter.k2n))
+let vbc = upper(vbc, v(xlimiter.vcb) - v(xlimiter.c2n))
+let vce = upper(vce, v(xlimiter.c2p) - v(xlimiter.k2p))
+let vbc = upper(vbc, v(xlimiter.vcb) - v(xlimiter.c2p))
+let vce = upper(vce, v(xlimiter.cd) - v(xlimiter.e2d))
+let vbc = upper(vbc, v(xlimiter.f1p) - v(xlimiter.cd))
+let vce = upper(vce, v(xlimiter.cd) - v(xlimiter.e2d))
+let vbc = upper(vbc, v(xlimiter.f1n) - v(xlimiter.cd))
+let vce = upper(vce, v(vcca_lim) - v(xlimiter.cd))
+let vbc = upper(vbc, v(vcca_lim) - v(vcca_lim))
+let vce = upper(vce, v(xlimiter.ce2) - v(outp))
+let vbc = upper(vbc, v(xlimiter.c2p) - v(xlimiter.ce2))
+let vce = upper(vce, v(xlimiter.ce2) - v(outn))
+let vbc = upper(vbc, v(xlimiter.c2n) - v(xlimiter.ce2))
+let vce_max_v = vecmax(vce)
+let vbc_max_v = vecmax(vbc)
+echo vce_max_v = $&vce_max_v
+echo vbc_max_v = $&vbc_max_v
 .endc
 .end

@@ -4,257 +4,310 @@ K {}
 V {}
 S {}
 E {}
-T {Q1 Nx=3: 1 mA, ikf/7, re 9.5 ohm for gain} 60 -60 0 0 0.2 0.2 {}
-T {Q2 Nx=3: matches Q1} 460 -60 0 0 0.2 0.2 {}
-T {R1 w=4u l=2.5u: 180 ohm x 1 mA, 0.4 V swing} 40 -260 0 0 0.2 0.2 {}
-T {R2 w=4u l=2.5u: matches R1} 440 -260 0 0 0.2 0.2 {}
-T {R3 w=8u l=0.15u: 13 ohm: gain at threshold 27.6 dB (limit 28), faster outp edge} 40 140 0 0 0.2 0.2 {}
-T {R4 w=8u l=0.15u: matches R3} 440 140 0 0 0.2 0.2 {}
-T {M1 w=800u l=0.5u ng=40: tail 1, 2.0 mA = 40 units} 260 340 0 0 0.2 0.2 {}
-T {c1p, c1n 2.28 V mean, 0.4 V swing} -150 -300 0 0 0.2 0.2 {}
-T {t1 1.30 V} -150 320 0 0 0.2 0.2 {}
-T {Q3 Nx=1: EF 1, 1 mA, fT 310 GHz} 1060 -60 0 0 0.2 0.2 {}
-T {Q4 Nx=1: matches Q3} 1460 -60 0 0 0.2 0.2 {}
-T {M2 w=400u l=0.5u ng=20: EF 1 sink, 1.0 mA = 20 units} 1060 440 0 0 0.2 0.2 {}
-T {M3 w=400u l=0.5u ng=20: matches M2} 1460 440 0 0 0.2 0.2 {}
-T {f1p, f1n 1.41 V mean, s1p, s1n 0.76 V mean} 850 -150 0 0 0.2 0.2 {}
-T {R10 w=0.5u l=1u: 650 ohm hides the sink drain C, 0.65 V drop} 1040 190 0 0 0.2 0.2 {}
-T {R11 w=0.5u l=1u: matches R10} 1440 190 0 0 0.2 0.2 {}
-T {R5 w=30u l=6.2u: 56 ohm x 9 mA, rail 0.5 V below vcca} 2040 -560 0 0 0.2 0.2 {}
-T {C1 58u x 58u: 5 pF, rail bypass} 2340 -560 0 0 0.2 0.2 {}
-T {rail 1.99 V, carries tail 2 and EF 2 (9 mA) in every steering state} 1850 -620 0 0 0.2 0.2 {}
-T {Q5 Nx=6: 4 mA switched, ikf/3, re 4.8 ohm} 2060 -60 0 0 0.2 0.2 {}
-T {Q6 Nx=6: matches Q5} 2460 -60 0 0 0.2 0.2 {}
-T {R6 w=4u l=1.82u: 134 ohm x 4 mA, 540 mV swing; keeps EF 2 Vce under 1.5 V as tail 2 steers in} 2040 -260 0 0 0.2 0.2 {}
-T {R7 w=4u l=1.82u: matches R6} 2440 -260 0 0 0.2 0.2 {}
-T {c2p, c2n 1.71 V mean, 0.57 V swing} 1850 -300 0 0 0.2 0.2 {}
-T {e2 0.75 V} 1850 100 0 0 0.2 0.2 {}
-T {Q9 Nx=2: dump pair, holds t2 at the e2 level} 2860 -260 0 0 0.2 0.2 {}
-T {Q10 Nx=2: matches Q9} 2860 40 0 0 0.2 0.2 {}
-T {R14 w=4u l=0.9u: 75 ohm: dump collectors 0.3 V below rail, Vce under 1.5 V while tail 2 ramps} 2840 -510 0 0 0.2 0.2 {}
-T {cd 1.7 V dumped, rail when steered} 2700 -350 0 0 0.2 0.2 {}
-T {M4 w=100u l=0.45u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2260 240 0 0 0.2 0.2 {}
-T {M5 w=100u l=0.45u ng=4: dump into the rail, matches M4} 2660 240 0 0 0.2 0.2 {}
-T {M6 w=1600u l=0.5u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2260 540 0 0 0.2 0.2 {}
-T {M7 w=40u l=0.45u ng=2: ga to vcca, pair 2 on 0.26 ns after t2en} 3060 -60 0 0 0.2 0.2 {}
-T {M8 w=20u l=0.45u ng=1: gb to vss at t2en} 3060 240 0 0 0.2 0.2 {}
-T {R8 w=0.5u l=40u: 20 k with C2, tail 2 released over 5 ns} 3440 -60 0 0 0.2 0.2 {}
-T {R9 w=0.5u l=40u: matches R8} 3440 240 0 0 0.2 0.2 {}
-T {C2 14u x 14u: slow release of tail 2} 3740 -60 0 0 0.2 0.2 {}
-T {C3 14u x 14u: matches C2} 3740 240 0 0 0.2 0.2 {}
-T {t2 0.65 V steered in, 0.60 V dumped} 1850 520 0 0 0.2 0.2 {}
-T {ga 2.49 V, gb 0 V with t2en high. Their slow crossing releases tail 2 over 5 ns} 2900 -150 0 0 0.2 0.2 {}
-T {Q7 Nx=3: EF 2, 2.5 mA, ikf/3, drives the crdiff edge} 4260 -60 0 0 0.2 0.2 {}
-T {Q8 Nx=3: matches Q7} 4660 -60 0 0 0.2 0.2 {}
-T {M9 w=1000u l=0.5u ng=50: EF 2 sink, 2.5 mA = 50 units} 4260 440 0 0 0.2 0.2 {}
-T {M10 w=1000u l=0.5u ng=50: matches M9} 4660 440 0 0 0.2 0.2 {}
-T {outp, outn 0.87 V mean, 0.57 V swing, s2p, s2n 0.66 V mean} 4050 -150 0 0 0.2 0.2 {}
-T {R12 w=4u l=1u: 82 ohm hides the sink drain C, 0.2 V drop} 4240 190 0 0 0.2 0.2 {}
-T {R13 w=4u l=1u: matches R12} 4640 190 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed once drawn} 0 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
+T {Q1a-c Nx=1 each: pair 1, 1 mA a side, units for a common-centroid layout} 40 -70 0 0 0.2 0.2 {}
+T {Q2a-c: match Q1a-c} 40 230 0 0 0.2 0.2 {}
+T {R1 w=4u l=3u: 220 ohm x 2 mA, 0.44 V swing; no degeneration for gain at threshold} 740 -270 0 0 0.2 0.2 {}
+T {R2: matches R1} 940 -270 0 0 0.2 0.2 {}
+T {M1 w=800u ng=40: tail 1, 2.0 mA = 40 units} 440 530 0 0 0.2 0.2 {}
+T {Q3 Nx=1: EF 1, 1 mA} 1340 -70 0 0 0.2 0.2 {}
+T {Q4: matches Q3} 1640 -70 0 0 0.2 0.2 {}
+T {R10 w=2u l=0.5u: 75 ohm keeps the sink drain C off f1p} 1340 180 0 0 0.2 0.2 {}
+T {R11: matches R10} 1640 180 0 0 0.2 0.2 {}
+T {M2 w=400u ng=20: EF 1 sink, 1.0 mA = 20 units; the f1 fall must keep up with c1} 1340 480 0 0 0.2 0.2 {}
+T {M3: matches M2} 1640 480 0 0 0.2 0.2 {}
+T {Q5a-b Nx=3 each: pair 2, 4 mA switched} 2140 -70 0 0 0.2 0.2 {}
+T {Q6a-b: match Q5a-b} 2140 230 0 0 0.2 0.2 {}
+T {Q11 Nx=8: cascode, density below EF 1 so pair 2 Vbc stays under 0.3 V at ff_hot} 2740 -370 0 0 0.2 0.2 {}
+T {Q12: matches Q11} 3040 -370 0 0 0.2 0.2 {}
+T {R6 w=4u l=1.55u: 114 ohm x 4 mA PTAT, 0.45 V swing at tt} 2740 -670 0 0 0.2 0.2 {}
+T {R7: matches R6} 3040 -670 0 0 0.2 0.2 {}
+T {RB w=0.5u l=8u: 50 uA sets vcb about 0.2 V under vcca} 3440 -670 0 0 0.2 0.2 {}
+T {MB w=20u: one 50 uA unit} 3440 -370 0 0 0.2 0.2 {}
+T {CB 20u x 20u: holds vcb against the cascode base current} 3740 -520 0 0 0.2 0.2 {}
+T {Q9 Nx=2: dump pair, holds t2 at the e2 level} 3340 80 0 0 0.2 0.2 {}
+T {Q10: matches Q9} 3640 80 0 0 0.2 0.2 {}
+T {Q13 Nx=2: diode load, cd tracks f1 within a Vbe in every state} 3940 -70 0 0 0.2 0.2 {}
+T {M4 w=100u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2340 580 0 0 0.2 0.2 {}
+T {M5: dump switch, matches M4} 3340 580 0 0 0.2 0.2 {}
+T {M6 w=1600u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2840 880 0 0 0.2 0.2 {}
+T {M7 w=40u ng=2: ga to vcca, pair 2 on 0.26 ns after t2en} 4340 230 0 0 0.2 0.2 {}
+T {M8 w=20u: gb to vss at t2en} 4340 580 0 0 0.2 0.2 {}
+T {R8 w=0.5u l=40u: 20 k with C2, tail 2 released over 5 ns} 4740 230 0 0 0.2 0.2 {}
+T {R9: matches R8} 4740 580 0 0 0.2 0.2 {}
+T {C2 14u x 14u: slow release of tail 2} 5040 230 0 0 0.2 0.2 {}
+T {C3: matches C2} 5040 580 0 0 0.2 0.2 {}
+T {RC w=8u l=1u: ce2 about 0.15 V under vcca, keeps EF 2 Vce under 1.45 V} 5540 -670 0 0 0.2 0.2 {}
+T {CC 58u x 58u: 5 pF, supplies the C-R edge charge} 5840 -670 0 0 0.2 0.2 {}
+T {Q7 Nx=6: EF 2, 2 mA plus the C-R edge current} 5540 -70 0 0 0.2 0.2 {}
+T {Q8: matches Q7} 5840 -70 0 0 0.2 0.2 {}
+T {R12 w=4u l=2.5u: 185 ohm hides the sink drain C from outp} 5540 180 0 0 0.2 0.2 {}
+T {R13: matches R12} 5840 180 0 0 0.2 0.2 {}
+T {M9 w=800u ng=40: EF 2 sink, 2.0 mA = 40 units} 5540 480 0 0 0.2 0.2 {}
+T {M10: matches M9} 5840 480 0 0 0.2 0.2 {}
+T {Estimated wire loads, removed once drawn} 0 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=c1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=e1p}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=c1p}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=e1n}
-C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 -230 0 1 {name=l9 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 0 -170 0 1 {name=l10 sig_type=std_logic lab=c1n}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 400 -230 0 1 {name=l11 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 400 -170 0 1 {name=l12 sig_type=std_logic lab=c1p}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=8e-6 l=0.15e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 0 170 0 1 {name=l13 sig_type=std_logic lab=e1p}
-C {lab_pin.sym} 0 230 0 1 {name=l14 sig_type=std_logic lab=t1}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R4 w=8e-6 l=0.15e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 400 170 0 1 {name=l15 sig_type=std_logic lab=e1n}
-C {lab_pin.sym} 400 230 0 1 {name=l16 sig_type=std_logic lab=t1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=M1 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=158p ad=152p ps=855.8u pd=815.2u}
-C {lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 220 430 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 400 0 0 {name=l19 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 400 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=c1p}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -30 0 1 {name=l25 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=c1n}
-C {lab_pin.sym} 1420 30 0 1 {name=l27 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 1420 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=M2 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448.2u pd=407.6u}
-C {lab_pin.sym} 1020 470 0 1 {name=l29 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} 1020 530 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 500 0 0 {name=l31 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1020 500 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=M3 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=82p ad=76p ps=448.2u pd=407.6u}
-C {lab_pin.sym} 1420 470 0 1 {name=l33 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 1420 530 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 500 0 0 {name=l35 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1420 500 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=R10 w=0.5e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1000 220 0 1 {name=l37 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 1000 280 0 1 {name=l38 sig_type=std_logic lab=s1p}
-C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=R11 w=0.5e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1400 220 0 1 {name=l39 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 1400 280 0 1 {name=l40 sig_type=std_logic lab=s1n}
-C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=R5 w=30e-6 l=6.2e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2000 -530 0 1 {name=l41 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2000 -470 0 1 {name=l42 sig_type=std_logic lab=rail}
-C {sg13g2_pr/cap_cmim.sym} 2300 -500 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -530 0 1 {name=l43 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 2300 -470 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 2020 -30 0 1 {name=l45 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 1980 0 0 0 {name=l46 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 2020 30 0 1 {name=l47 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2020 0 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 2420 -30 0 1 {name=l49 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 2420 30 0 1 {name=l51 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R6 w=4e-6 l=1.82e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2000 -230 0 1 {name=l53 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 2000 -170 0 1 {name=l54 sig_type=std_logic lab=c2n}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=R7 w=4e-6 l=1.82e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2400 -230 0 1 {name=l55 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 2400 -170 0 1 {name=l56 sig_type=std_logic lab=c2p}
-C {sg13g2_pr/npn13G2.sym} 2800 -200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 -230 0 1 {name=l57 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 2780 -200 0 0 {name=l58 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 2820 -170 0 1 {name=l59 sig_type=std_logic lab=e2d}
-C {lab_pin.sym} 2820 -200 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 70 0 1 {name=l61 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 2780 100 0 0 {name=l62 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 2820 130 0 1 {name=l63 sig_type=std_logic lab=e2d}
-C {lab_pin.sym} 2820 100 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 -450 0 0 {name=R14 w=4e-6 l=0.9e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2800 -480 0 1 {name=l65 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 2800 -420 0 1 {name=l66 sig_type=std_logic lab=cd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=M4 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.5p ad=19p ps=152.1u pd=101.5u}
-C {lab_pin.sym} 2220 270 0 1 {name=l67 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2220 330 0 1 {name=l68 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2180 300 0 0 {name=l69 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 2220 300 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 300 0 0 {name=M5 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.5p ad=19p ps=152.1u pd=101.5u}
-C {lab_pin.sym} 2620 270 0 1 {name=l71 sig_type=std_logic lab=e2d}
-C {lab_pin.sym} 2620 330 0 1 {name=l72 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2580 300 0 0 {name=l73 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 2620 300 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=M6 l=0.5u w=1600u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=310p ad=304p ps=1671u pd=1630u}
-C {lab_pin.sym} 2220 570 0 1 {name=l75 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2220 630 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 600 0 0 {name=l77 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2220 600 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=M7 l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=7.6p ps=81.36u pd=40.76u}
-C {lab_pin.sym} 3020 30 0 1 {name=l79 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3020 -30 0 1 {name=l80 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2980 0 0 0 {name=l81 sig_type=std_logic lab=t2enb}
-C {lab_pin.sym} 3020 0 0 1 {name=l82 sig_type=std_logic lab=vcca}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 300 0 0 {name=M8 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 270 0 1 {name=l5 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 20 330 0 1 {name=l7 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 20 300 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 30 0 1 {name=l11 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 220 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 270 0 1 {name=l13 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} 180 300 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 330 0 1 {name=l15 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 220 300 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 380 0 0 0 {name=l18 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 420 30 0 1 {name=l19 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 420 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 270 0 1 {name=l21 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 420 330 0 1 {name=l23 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 420 300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=R1 w=4e-6 l=3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 700 -230 0 1 {name=l25 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 700 -170 0 1 {name=l26 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R2 w=4e-6 l=3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 900 -230 0 1 {name=l27 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 900 -170 0 1 {name=l28 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M1 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=142.8p ad=136p ps=854.3u pd=813.6u}
+C {lab_pin.sym} 420 570 0 1 {name=l29 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 380 600 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 630 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -30 0 1 {name=l33 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 1280 0 0 0 {name=l34 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} 1320 30 0 1 {name=l35 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 1320 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -30 0 1 {name=l37 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 1580 0 0 0 {name=l38 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 1620 30 0 1 {name=l39 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 1620 0 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=R10 w=2e-6 l=0.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1300 220 0 1 {name=l41 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 1300 280 0 1 {name=l42 sig_type=std_logic lab=s1p}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=R11 w=2e-6 l=0.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 1600 220 0 1 {name=l43 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 1600 280 0 1 {name=l44 sig_type=std_logic lab=s1n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 550 0 0 {name=M2 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=74.8p ad=68p ps=447.5u pd=406.8u}
+C {lab_pin.sym} 1320 520 0 1 {name=l45 sig_type=std_logic lab=s1p}
+C {lab_pin.sym} 1280 550 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 580 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 550 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 550 0 0 {name=M3 l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=74.8p ad=68p ps=447.5u pd=406.8u}
+C {lab_pin.sym} 1620 520 0 1 {name=l49 sig_type=std_logic lab=s1n}
+C {lab_pin.sym} 1580 550 0 0 {name=l50 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1620 580 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 550 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2120 -30 0 1 {name=l53 sig_type=std_logic lab=k2n}
+C {lab_pin.sym} 2080 0 0 0 {name=l54 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 2120 30 0 1 {name=l55 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2120 0 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 300 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2120 270 0 1 {name=l57 sig_type=std_logic lab=k2p}
+C {lab_pin.sym} 2080 300 0 0 {name=l58 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 2120 330 0 1 {name=l59 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2120 300 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2300 0 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2320 -30 0 1 {name=l61 sig_type=std_logic lab=k2n}
+C {lab_pin.sym} 2280 0 0 0 {name=l62 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 2320 30 0 1 {name=l63 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2320 0 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2300 300 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2320 270 0 1 {name=l65 sig_type=std_logic lab=k2p}
+C {lab_pin.sym} 2280 300 0 0 {name=l66 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 2320 330 0 1 {name=l67 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2320 300 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2700 -300 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2720 -330 0 1 {name=l69 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 2680 -300 0 0 {name=l70 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2720 -270 0 1 {name=l71 sig_type=std_logic lab=k2n}
+C {lab_pin.sym} 2720 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 -300 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 3020 -330 0 1 {name=l73 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 2980 -300 0 0 {name=l74 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 3020 -270 0 1 {name=l75 sig_type=std_logic lab=k2p}
+C {lab_pin.sym} 3020 -300 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=R6 w=4e-6 l=1.55e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2700 -630 0 1 {name=l77 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 2700 -570 0 1 {name=l78 sig_type=std_logic lab=c2n}
+C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=R7 w=4e-6 l=1.55e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 3000 -630 0 1 {name=l79 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3000 -570 0 1 {name=l80 sig_type=std_logic lab=c2p}
+C {sg13g2_pr/rppd.sym} 3400 -600 0 0 {name=RB w=0.5e-6 l=8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 3400 -630 0 1 {name=l81 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3400 -570 0 1 {name=l82 sig_type=std_logic lab=vcb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -300 0 0 {name=MB l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 3020 270 0 1 {name=l83 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3020 330 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2980 300 0 0 {name=l85 sig_type=std_logic lab=t2en}
-C {lab_pin.sym} 3020 300 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=R8 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3400 -30 0 1 {name=l87 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3400 30 0 1 {name=l88 sig_type=std_logic lab=t2en}
-C {sg13g2_pr/rppd.sym} 3400 300 0 0 {name=R9 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3400 270 0 1 {name=l89 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3400 330 0 1 {name=l90 sig_type=std_logic lab=t2enb}
-C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 -30 0 1 {name=l91 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 3700 30 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3700 300 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 270 0 1 {name=l93 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 3700 330 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 4220 -30 0 1 {name=l95 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 4180 0 0 0 {name=l96 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 4220 30 0 1 {name=l97 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 4220 0 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4600 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 4620 -30 0 1 {name=l99 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 4580 0 0 0 {name=l100 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 4620 30 0 1 {name=l101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4620 0 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 500 0 0 {name=M9 l=0.5u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=196p ad=190p ps=1060u pd=1019u}
-C {lab_pin.sym} 4220 470 0 1 {name=l103 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 4220 530 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4180 500 0 0 {name=l105 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 4220 500 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 500 0 0 {name=M10 l=0.5u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=196p ad=190p ps=1060u pd=1019u}
-C {lab_pin.sym} 4620 470 0 1 {name=l107 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 4620 530 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4580 500 0 0 {name=l109 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 4620 500 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 4200 250 0 0 {name=R12 w=4e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 4200 220 0 1 {name=l111 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 4200 280 0 1 {name=l112 sig_type=std_logic lab=s2p}
-C {sg13g2_pr/rppd.sym} 4600 250 0 0 {name=R13 w=4e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 4600 220 0 1 {name=l113 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4600 280 0 1 {name=l114 sig_type=std_logic lab=s2n}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C10 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l115 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1000 0 0 {name=C11 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 150 970 0 1 {name=l117 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 150 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=C12 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 970 0 1 {name=l119 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 1030 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1000 0 0 {name=C13 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 450 970 0 1 {name=l121 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 450 1030 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C14 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 970 0 1 {name=l123 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 600 1030 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1000 0 0 {name=C15 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 750 970 0 1 {name=l125 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 750 1030 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=C16 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 970 0 1 {name=l127 sig_type=std_logic lab=t2en}
-C {lab_pin.sym} 900 1030 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1000 0 0 {name=C17 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1050 970 0 1 {name=l129 sig_type=std_logic lab=t2enb}
-C {lab_pin.sym} 1050 1030 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C18 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 1 {name=l131 sig_type=std_logic lab=rail}
-C {lab_pin.sym} 1200 1030 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1000 0 0 {name=C19 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1350 970 0 1 {name=l133 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 1350 1030 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1000 0 0 {name=C20 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 1 {name=l135 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 1500 1030 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1650 1000 0 0 {name=C21 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1650 970 0 1 {name=l137 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 1650 1030 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C22 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 1 {name=l139 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 1800 1030 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 1000 0 0 {name=C23 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1950 970 0 1 {name=l141 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 1950 1030 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -330 0 1 {name=l83 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 3380 -300 0 0 {name=l84 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3420 -270 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -300 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 -450 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -480 0 1 {name=l87 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 3700 -420 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3300 150 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3320 120 0 1 {name=l89 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 3280 150 0 0 {name=l90 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 3320 180 0 1 {name=l91 sig_type=std_logic lab=e2d}
+C {lab_pin.sym} 3320 150 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3600 150 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3620 120 0 1 {name=l93 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 3580 150 0 0 {name=l94 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 3620 180 0 1 {name=l95 sig_type=std_logic lab=e2d}
+C {lab_pin.sym} 3620 150 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3900 0 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3920 -30 0 1 {name=l97 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3880 0 0 0 {name=l98 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 3920 30 0 1 {name=l99 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 3920 0 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 650 0 0 {name=M4 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.5p ad=17p ps=152u pd=101.4u}
+C {lab_pin.sym} 2320 620 0 1 {name=l101 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2280 650 0 0 {name=l102 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2320 680 0 1 {name=l103 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2320 650 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 650 0 0 {name=M5 l=0.45u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.5p ad=17p ps=152u pd=101.4u}
+C {lab_pin.sym} 3320 620 0 1 {name=l105 sig_type=std_logic lab=e2d}
+C {lab_pin.sym} 3280 650 0 0 {name=l106 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 3320 680 0 1 {name=l107 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 3320 650 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 950 0 0 {name=M6 l=0.5u w=1600u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=278.8p ad=272p ps=1668u pd=1627u}
+C {lab_pin.sym} 2820 920 0 1 {name=l109 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2780 950 0 0 {name=l110 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2820 980 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 950 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 300 0 0 {name=M7 l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=6.8p ps=81.36u pd=40.68u}
+C {lab_pin.sym} 4320 330 0 1 {name=l113 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 4280 300 0 0 {name=l114 sig_type=std_logic lab=t2enb}
+C {lab_pin.sym} 4320 270 0 1 {name=l115 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 4320 300 0 1 {name=l116 sig_type=std_logic lab=vcca}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 650 0 0 {name=M8 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 4320 620 0 1 {name=l117 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 4280 650 0 0 {name=l118 sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 4320 680 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 650 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4700 300 0 0 {name=R8 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 4700 270 0 1 {name=l121 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 4700 330 0 1 {name=l122 sig_type=std_logic lab=t2en}
+C {sg13g2_pr/rppd.sym} 4700 650 0 0 {name=R9 w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 4700 620 0 1 {name=l123 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 4700 680 0 1 {name=l124 sig_type=std_logic lab=t2enb}
+C {sg13g2_pr/cap_cmim.sym} 5000 300 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 270 0 1 {name=l125 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 5000 330 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5000 650 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 620 0 1 {name=l127 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 5000 680 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 5500 -600 0 0 {name=RC w=8e-6 l=1e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 5500 -630 0 1 {name=l129 sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 5500 -570 0 1 {name=l130 sig_type=std_logic lab=ce2}
+C {sg13g2_pr/cap_cmim.sym} 5800 -600 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5800 -630 0 1 {name=l131 sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5800 -570 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5500 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 5520 -30 0 1 {name=l133 sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5480 0 0 0 {name=l134 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 5520 30 0 1 {name=l135 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5520 0 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5800 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 5820 -30 0 1 {name=l137 sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5780 0 0 0 {name=l138 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 5820 30 0 1 {name=l139 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5820 0 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 5500 250 0 0 {name=R12 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 5500 220 0 1 {name=l141 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5500 280 0 1 {name=l142 sig_type=std_logic lab=s2p}
+C {sg13g2_pr/rppd.sym} 5800 250 0 0 {name=R13 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 5800 220 0 1 {name=l143 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5800 280 0 1 {name=l144 sig_type=std_logic lab=s2n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 550 0 0 {name=M9 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=142.8p ad=136p ps=854.3u pd=813.6u}
+C {lab_pin.sym} 5520 520 0 1 {name=l145 sig_type=std_logic lab=s2p}
+C {lab_pin.sym} 5480 550 0 0 {name=l146 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5520 580 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5520 550 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 550 0 0 {name=M10 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=142.8p ad=136p ps=854.3u pd=813.6u}
+C {lab_pin.sym} 5820 520 0 1 {name=l149 sig_type=std_logic lab=s2n}
+C {lab_pin.sym} 5780 550 0 0 {name=l150 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5820 580 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5820 550 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C20 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l153 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 1430 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 1400 0 0 {name=C21 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 150 1370 0 1 {name=l155 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 150 1430 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=C22 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 1 {name=l157 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 300 1430 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 450 1400 0 0 {name=C23 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 450 1370 0 1 {name=l159 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 450 1430 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=C24 C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 1 {name=l161 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 600 1430 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 750 1400 0 0 {name=C25 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 750 1370 0 1 {name=l163 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 750 1430 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1400 0 0 {name=C26 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 1 {name=l165 sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 900 1430 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 1400 0 0 {name=C27 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1050 1370 0 1 {name=l167 sig_type=std_logic lab=t2enb}
+C {lab_pin.sym} 1050 1430 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=C28 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 1 {name=l169 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} 1200 1430 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 1400 0 0 {name=C29 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1350 1370 0 1 {name=l171 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 1350 1430 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=C30 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 1 {name=l173 sig_type=std_logic lab=f1p}
+C {lab_pin.sym} 1500 1430 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1650 1400 0 0 {name=C31 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1650 1370 0 1 {name=l175 sig_type=std_logic lab=f1n}
+C {lab_pin.sym} 1650 1430 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=C32 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 1 {name=l177 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 1800 1430 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1950 1400 0 0 {name=C33 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1950 1370 0 1 {name=l179 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 1950 1430 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1400 0 0 {name=C34 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 1 {name=l181 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2100 1430 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2250 1400 0 0 {name=C35 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2250 1370 0 1 {name=l183 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2250 1430 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=C36 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2400 1370 0 1 {name=l185 sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 2400 1430 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2550 1400 0 0 {name=C37 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2550 1370 0 1 {name=l187 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2550 1430 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
