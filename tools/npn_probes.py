@@ -73,7 +73,8 @@ def main():
     if not found:
         sys.exit(f"npn_probes: no {NPN} under {args.cell}")
 
-    # Parallel devices share one pair of measures, since ngspice takes at most 100 par() a deck.
+    # Parallel devices share one pair of measures. Each difference is a B-source node, because
+    # ngspice takes at most 99 par() expressions in a deck.
     groups = {}
     for device, collector, base, emitter in found:
         groups.setdefault((collector, base, emitter), []).append(device)
@@ -82,8 +83,10 @@ def main():
     names = []
     for index, ((collector, base, emitter), members) in enumerate(groups.items()):
         tag = f"{args.prefix}{index}"
-        lines.append(f".meas tran vce_{tag} max par('{voltage(collector)}-{voltage(emitter)}') {args.window}".rstrip())
-        lines.append(f".meas tran vbc_{tag} max par('{voltage(base)}-{voltage(collector)}') {args.window}".rstrip())
+        lines.append(f"bprobe_vce_{tag} probe_vce_{tag} 0 v={voltage(collector)}-{voltage(emitter)}")
+        lines.append(f"bprobe_vbc_{tag} probe_vbc_{tag} 0 v={voltage(base)}-{voltage(collector)}")
+        lines.append(f".meas tran vce_{tag} max v(probe_vce_{tag}) {args.window}".rstrip())
+        lines.append(f".meas tran vbc_{tag} max v(probe_vbc_{tag}) {args.window}".rstrip())
         names.append(f"{tag} {','.join(members)}")
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -308,6 +308,20 @@ C {lab_pin.sym} 2400 1430 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2550 1400 0 0 {name=C37 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2550 1370 0 1 {name=l187 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 2550 1430 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 1400 0 0 {name=MTP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4320 1430 0 1 {name=lmtpd sig_type=std_logic lab=outp}
+C {lab_pin.sym} 4280 1400 0 0 {name=lmtpg sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 4320 1370 0 1 {name=lmtps sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 4320 1400 0 1 {name=lmtpb sig_type=std_logic lab=vcca}
+T {MTP 1u/4u: ties outp to vcca while t2en is low, about 10 uA; EF 2 is off in sleep} 4340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 1400 0 0 {name=MTN l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4720 1430 0 1 {name=lmtnd sig_type=std_logic lab=outn}
+C {lab_pin.sym} 4680 1400 0 0 {name=lmtng sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 4720 1370 0 1 {name=lmtns sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 4720 1400 0 1 {name=lmtnb sig_type=std_logic lab=vcca}
+T {MTN 1u/4u: same for outn} 4740 1440 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
