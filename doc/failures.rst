@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor-level circuit, with its cause and fix.
+Each failure met while building and revising the transistor-level circuit, with its cause and fix.
 Figures are from schematic simulations at tt unless a corner is named.
 
 Limiter
@@ -17,8 +17,28 @@ Limiter
 - **Tail 2 took 12 ns to steer in.** Dumping straight into the rail moved the tail node by 0.5 V,
   which kicked vbt through the tail's gate-drain capacitance. Fix: a dump pair with its bases on the
   EF 1 outputs holds the tail node within 50 mV, so steering takes 0.26 ns.
-- **outp edge 109 ps against the planned 40 ps (open).** Pair 1 stays linear over the 200 ps trigger
-  edge, and the pair 2 emitter node dips across the switch and tail capacitance.
+- **outp edge 248 ps against the planned 40 ps.** With both levels taken settled (limiter bench),
+  three causes showed. EF 2 on the pair 2 rail pulled it down 37 mV on each edge, recovering with
+  about 280 ps. EF 2's 23.5 ohm against the C-R's 40 ohm made outp jump to 0.6 of the step and creep.
+  The pair 2 emitter node e2 follows the falling EF 1 output and carries about 1 pF of tail and
+  switch capacitance, so the pair starves at the crossing (an ideal source with 0 fF gave 38 ps,
+  with 200 fF 77 ps). Fix so far: EF 2 on its own decoupled collector node, EF 2 Nx=6 with a 2 mA
+  sink behind 185 ohm, an undegenerated pair 1, which gives 119 ps. The e2 limit is open.
+- **Single-ended drive of pair 2.** It removed the e2 dip (33 ps) but left e2 at a fixed level
+  that put xq5 at Vce 1.54 V (tt) and 1.76 V (ss_cold). Dropped.
+- **No rail drop held pair 2 at both ends.** With an rppd drop pair 2 sat at Vce 1.67 V at ss_cold
+  while Vbc was 0.28 V at ff_hot, since the EF 1 Vbe falls with temperature while the drop rises.
+  Fix: an npn Nx=8 cascode with its base 0.23 V under vcca, so pair 2's Vce plus Vbc is one Vbe.
+- **EF 2 at Vce 1.529 V (ff_hot) and Vbc 0.40 V** with its collectors 0.33 V under the rail. Fix:
+  EF 2 collectors on ce2, about 0.15 V under vcca.
+- **Dump pair at Vce 1.57 V with vddl off.** Its collectors sat at vcca, two Vbe over e2d. Fix: a
+  diode-connected load (Q13).
+- **Cross-coupled pair 1 load and pair 1 degeneration.** The first raised pair 1 Vbc to 0.48 V and
+  slowed the edge, the second cut the crossing slope by 43 % and raised the jitter estimate to
+  0.755 ps at ff_cold. Both dropped.
+- **outp and outn floated in sleep.** With the EF 2 sinks off nothing held them, and the sleeping
+  circuit's operating point at ss_cold converged or not with the order of the matrix. Fix: weak
+  sg13_hv PMOS ties to vcca while t2en is low.
 
 C-R differentiator and shaper
 -----------------------------
@@ -52,6 +72,17 @@ C-R differentiator and shaper
 
 Bias and level shifter
 ----------------------
+
+- **PTAT current 9.7 % high.** Delta-Vbe was 58.6 mV against VT ln 8 = 53.8 mV, because the mirror
+  gave Q1 about 55 uA. Fix: RW 1.20 kohm, and the 1:8 pair from repeated Nx=1 instances.
+- **Regulator phase margin 53.7 degrees at ff_hot.** The feed gate pole sat too near the crossover.
+  Fix: CFF 0.16 pF.
+- **vl ramp 0.052 V/ns at ff_cold.** Fix: the feed limit mirror MNI 28 um.
+- **vl at 1.92 V after the PTAT correction.** Fix: MPP 5.6 um.
+- **No operating point in the active block bench at the hot corners** with the repeated PTAT
+  instances self-heating. Fix: selft=0 on them.
+- **Nodes floating in sleep** (the Q2 and QS collectors, the QS emitter leg, node x). Fix: weak
+  sg13_hv ties.
 
 - **Level shifter edge of 1 to 2 ns.** The 20:1 NMOS to PMOS ratio makes the PMOS-driven latch
   edge slow. Fix: both outputs are driven from the node that the NMOS pulls down, so a rising input
@@ -98,6 +129,13 @@ Whole circuit
 Benches
 -------
 
+- **The idle bench stopped at "More than 99 function calls to par()".** The repeated instances put
+  140 par() measures in its two probe files. Fix: parallel devices share one measure, and each
+  Vce and Vbc is a B-source node that a plain measure reads.
+- **The pulse bench hid the first edge after ready.** It judged amplitude on settled edges only.
+  Fix: every rising edge after ready counts, and the output's level just before an edge is taken
+  off before the 10 % points and the PSD.
+
 - **Measures of par() expressions failed** under a `.save` list, since ngspice keeps only the saved
   vectors. Fix: the headroom benches save every node.
 - **The reference current flowed the wrong way** in the jitter bench (the source was drawn from the
@@ -107,3 +145,11 @@ Benches
   to 21 GHz, and the integration interpolates at the band edges.
 - **Measure names shadowed node names** (a result named vl hid the node vector vl). Fix: result names
   carry a suffix.
+
+Sequencer
+---------
+
+- **A trigger between tail2_en and ready fired a monocycle before ready.** tail2_en led ready by
+  one clock. Fix: one flop steers tail 2 in, and ready is that flop's output ANDed with the level
+  shifter's own copy of t2en brought back to vddl, so ready rises about 1 ns after its clock edge,
+  once tail 2 is steered.
