@@ -37,7 +37,16 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # A via stack from bottom to top metal with its lower left corner at x y.
+# The generator centres the lower metals inside the top metal's square, so both end
+# metals are painted over the whole footprint to let a wire join it anywhere.
 proc stack {instance bottom top x y {cuts 2}} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::via $instance metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+    select cell $instance
+    set footprint [box values]
+    select clear
+    box {*}[lmap value $footprint {format %gum $value}]
+    paint $bottom
+    paint $top
+    return $footprint
 }

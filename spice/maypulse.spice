@@ -7,13 +7,13 @@ xls_bias vcca vss vddl bias_en_l bias_en bias_enb bias_on lshift
 xls_tail vcca vss vddl tail2_en_l t2en t2enb tail2_on lshift
 
 * BIAS
-xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 xvlreg vcca vss vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 
 * SIGNAL PATH
 xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb limiter
 xcr outp base vbq vss crdiff
-xsh col base vcasc vbn vddl bias_enb vss shaper
+xsh col base vcasc vbn vddl bias_enb vss nq shaper
 
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff

@@ -9,7 +9,7 @@ Iref vcca iref 50u
 
 * BIAS AND REGULATOR
 * The loop is broken at the sense tap: Vprobe carries the voltage injection and Iprobe the current injection.
-xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl sense vlreg
 Vprobe vl sense dc 0 ac 0
 Iprobe 0 sense dc 0 ac 0
@@ -18,7 +18,7 @@ Iprobe 0 sense dc 0 ac 0
 * The shaper at rest draws its 1 mA bleed and the CE current through the coil. outp sits at its rest level.
 Voutp outp 0 {vdd - 1.8}
 xcr outp base vbq 0 crdiff
-xsh col base vcasc vbn vddl bias_enb 0 shaper
+xsh col base vcasc vbn vddl bias_enb 0 nq shaper
 Lcoil vl coil_mid 0.85n
 Rcoil coil_mid col 3.42
 xcout col out cap_cmim w=52u l=52u m=1

@@ -10,7 +10,7 @@ Rddl vddl_s vddl 1
 Ven bias_en 0 {vdd}
 Venb bias_enb 0 0
 Iref vcca iref 50u
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 Vbase_cut vbq vb 0
 
@@ -19,7 +19,7 @@ Vbase_cut vbq vb 0
 * and the first rising edge, 2 ns after outp settles low, shows what is left on vbq.
 Vt2 t2_s 0 PWL(0 0 3n 0 3.1n {vddl})
 Rt2 t2_s t2l 50
-Xls vcca 0 vddl t2l t2en t2enb lshift
+Xls vcca 0 vddl t2l t2en t2enb t2on lshift
 
 * TRIGGER: 50 MHz, 300 mV pp differential, 200 ps edges, 50 ohm a side
 * Rising crossings at 5.5 ns (first after the step) and 25.5 ns (settled), falling at 15.5 ns.
@@ -31,7 +31,7 @@ Rtn tn_s trig_n 50
 * SIGNAL PATH
 Xlim vcca 0 trig_p trig_n outp outn vbn vbt t2en t2enb limiter
 Xcr outp base vb 0 crdiff
-Xsh colm base vcasc vbn vddl bias_enb 0 shaper
+Xsh colm base vcasc vbn vddl bias_enb 0 nq shaper
 Xcrd outn based vb 0 crdiff
 XQd1 vddl based emd1 0 npn13G2 Nx=2
 XRd1 emd1 0 0 rppd w=20u l=0.4u m=1 b=0

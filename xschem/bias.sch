@@ -266,57 +266,7 @@ C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=vq2}
 C {lab_pin.sym} 380 1200 0 0 {name=l92 lab=vq2}
 C {lab_pin.sym} 420 1230 0 1 {name=l93 lab=nq}
 C {lab_pin.sym} 420 1200 0 1 {name=l94 lab=vss}
-T {MA 16u at 30 uA: 0.75 x the density of MF, offsets the Vds (CLM) of MF} 440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 800 1200 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 820 1170 0 1 {name=l1001 lab=nq}
-C {lab_pin.sym} 780 1200 0 0 {name=l1002 lab=nq}
-C {lab_pin.sym} 820 1230 0 1 {name=l1003 lab=er1}
-C {lab_pin.sym} 820 1200 0 1 {name=l1004 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RR1 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 1200 1170 0 1 {name=l1005 lab=er1}
-C {lab_pin.sym} 1200 1230 0 1 {name=l1006 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2400 1200 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2420 1170 0 1 {name=l1007 lab=nq}
-C {lab_pin.sym} 2380 1200 0 0 {name=l1008 lab=nq}
-C {lab_pin.sym} 2420 1230 0 1 {name=l1009 lab=er2}
-C {lab_pin.sym} 2420 1200 0 1 {name=l1010 lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=RR2 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2400 1470 0 1 {name=l1011 lab=er2}
-C {lab_pin.sym} 2400 1530 0 1 {name=l1012 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 1200 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2820 1170 0 1 {name=l1013 lab=nq}
-C {lab_pin.sym} 2780 1200 0 0 {name=l1014 lab=nq}
-C {lab_pin.sym} 2820 1230 0 1 {name=l1015 lab=er3}
-C {lab_pin.sym} 2820 1200 0 1 {name=l1016 lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 1500 0 0 {name=RR3 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 2800 1470 0 1 {name=l1017 lab=er3}
-C {lab_pin.sym} 2800 1530 0 1 {name=l1018 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3200 1200 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 3220 1170 0 1 {name=l1019 lab=nq}
-C {lab_pin.sym} 3180 1200 0 0 {name=l1020 lab=nq}
-C {lab_pin.sym} 3220 1230 0 1 {name=l1021 lab=er4}
-C {lab_pin.sym} 3220 1200 0 1 {name=l1022 lab=vss}
-C {sg13g2_pr/rppd.sym} 3200 1500 0 0 {name=RR4 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3200 1470 0 1 {name=l1023 lab=er4}
-C {lab_pin.sym} 3200 1530 0 1 {name=l1024 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3600 1200 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 3620 1170 0 1 {name=l1025 lab=nq}
-C {lab_pin.sym} 3580 1200 0 0 {name=l1026 lab=nq}
-C {lab_pin.sym} 3620 1230 0 1 {name=l1027 lab=er5}
-C {lab_pin.sym} 3620 1200 0 1 {name=l1028 lab=vss}
-C {sg13g2_pr/rppd.sym} 3600 1500 0 0 {name=RR5 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 3600 1470 0 1 {name=l1029 lab=er5}
-C {lab_pin.sym} 3600 1530 0 1 {name=l1030 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 1200 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 4020 1170 0 1 {name=l1031 lab=nq}
-C {lab_pin.sym} 3980 1200 0 0 {name=l1032 lab=nq}
-C {lab_pin.sym} 4020 1230 0 1 {name=l1033 lab=er6}
-C {lab_pin.sym} 4020 1200 0 1 {name=l1034 lab=vss}
-C {sg13g2_pr/rppd.sym} 4000 1500 0 0 {name=RR6 w=20u l=0.4u m=1 b=0 model=rppd spiceprefix=X body=vss}
-C {lab_pin.sym} 4000 1470 0 1 {name=l1035 lab=er6}
-C {lab_pin.sym} 4000 1530 0 1 {name=l1036 lab=vss}
-T {QB1-QB6 Nx=2: six cells of the CE unit at 5 uA each, own area draws; CE (five cells) near 38 uA} 840 1240 0 0 0.15 0.15 {}
-T {RR1-RR6 20u/0.4u: the CE cell degeneration, same rppd} 1240 1240 0 0 0.15 0.15 {}
+T {MA 16u at 30 uA: 0.75 x the density of MF, offsets the Vds (CLM) of MF; nq feeds the replica cells QB1-QB6, drawn in the shaper beside the CE} 440 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MF l=0.5u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.246e-10 ad=1.216e-10 ps=0.00068492 pd=0.00066432}
 C {lab_pin.sym} 1620 1170 0 1 {name=l101 lab=vcca}
@@ -488,6 +438,7 @@ C {opin.sym} -300 -240 0 0 {name=p9 lab=vbq}
 C {opin.sym} -300 -220 0 0 {name=p10 lab=vcasc}
 C {opin.sym} -300 -180 0 0 {name=p12 lab=vbtp}
 C {ipin.sym} -300 -200 0 0 {name=p11 lab=vl}
+C {iopin.sym} -300 -160 0 0 {name=p13 lab=nq}
 T {vbn 0.767 V, vbt 0.776 V, vbq 0.70 V (CE 38 uA), vq2 1.60 V, vcasc 1.80 V, cq2 0.71 V at tt; PTAT 50 uA in Q2, tail 2 4.0 mA} -300 4300 0 0 0.2 0.2 {}
-T {vbq: NMOS follower MF from the MA + QB replica stack; vcasc: multiplier, clamped by MPK to vl + 0.2 V while vl ramps} -300 4330 0 0 0.2 0.2 {}
+T {vbq: NMOS follower MF from the MA + replica stack (QB1-QB6 in the shaper, on nq); vcasc: multiplier, clamped by MPK to vl + 0.2 V while vl ramps} -300 4330 0 0 0.2 0.2 {}
 T {npn collectors: Q2 behind sg13_hv cascodes gated by vq2/ku (low in sleep), then tied to vss by MSW; vl comes from vlreg} -300 4360 0 0 0.2 0.2 {}

@@ -32,5 +32,7 @@ B 5 77.5 97.5 82.5 102.5 {name=vcasc dir=out}
 T {vcasc} 10 94.0 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vl dir=in}
 T {vl} -70 14.0 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=nq dir=inout}
+T {nq} -70 34.0 0 0 0.15 0.15 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} -30 125.0 0 0 0.2 0.2 {}

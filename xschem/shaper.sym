@@ -29,5 +29,8 @@ L 4 -100 50 -80 50 {}
 T {bias_enb} -75 43 0 0 0.2 0.2 {}
 L 4 100 10 80 10 {}
 T {vss} 48 3 0 0 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=nq dir=inout}
+L 4 100 50 80 50 {}
+T {nq} 48 43 0 0 0.2 0.2 {}
 T {@symname} -30 50 0 0 0.2 0.2 {}
 T {@name} -30 70 0 0 0.2 0.2 {}
