@@ -36,6 +36,12 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# A label that is no port, which names an inner net in the extracted netlist for probes.
+proc tag {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 # A via stack from bottom to top metal with its lower left corner at x y.
 # The generator centres the lower metals inside the top metal's square, so both end
 # metals are painted over the whole footprint to let a wire join it anywhere.

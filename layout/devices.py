@@ -3,6 +3,7 @@
 Run by klayout -zz -r layout/devices.py -rd out=FILE -rd devices="NAME=PCELL:KEY=VALUE,... ..."
 with KLAYOUT_PATH pointing at the kit's klayout folder. Each NAME becomes a top cell
 holding one flattened instance of the kit's SG13_dev PCell with those parameters.
+The key rotate=90 (or 180, 270) turns the device counterclockwise about its origin.
 """
 
 import pya
@@ -22,12 +23,13 @@ for entry in devices.split():  # noqa: F821 (set by klayout -rd)
         params["Nx"] = int(params["Nx"])
     if "b" in params:
         params["b"] = int(params["b"])
+    quarter_turns = int(params.pop("rotate", "0")) // 90
     declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
         raise SystemExit(f"devices.py: no PCell {pcell}")
     variant = layout.add_pcell_variant(library, declaration.id(), params)
     cell = layout.create_cell(name)
-    cell.insert(pya.CellInstArray(variant, pya.Trans()))
+    cell.insert(pya.CellInstArray(variant, pya.Trans(quarter_turns, False, 0, 0)))
     cell.flatten(True)
 
 for index in list(layout.each_top_cell()):
