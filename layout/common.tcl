@@ -36,8 +36,23 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+# A label that is no port, which names an inner net in the extracted netlist for probes.
+proc tag {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 # A via stack from bottom to top metal with its lower left corner at x y.
+# The generator centres the lower metals inside the top metal's square, so both end
+# metals are painted over the whole footprint to let a wire join it anywhere.
 proc stack {instance bottom top x y {cuts 2}} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::via $instance metalbot $bottom metaltop $top nxcuts $cuts nycuts $cuts
+    select cell $instance
+    set footprint [box values]
+    select clear
+    box {*}[lmap value $footprint {format %gum $value}]
+    paint $bottom
+    paint $top
+    return $footprint
 }
