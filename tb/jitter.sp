@@ -10,7 +10,7 @@ Rvddl vddl_src vddl 1
 Iiref vcca iref 50u
 Vbias_en bias_en 0 {vdd}
 Vbias_enb bias_enb 0 0
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 
 * TAIL 2 STEERED IN
@@ -29,10 +29,18 @@ Xlimiter vcca 0 inp inn outp outn vbn vbt t2en t2enb limiter
 Xcrdiff outp base vbq 0 crdiff
 Lcoil vl col 0.85n
 Xcvl vl 0 cap_cmim w=100u l=100u m=4
-Xshaper col base vcasc vbn vddl bias_enb 0 shaper
+Xshaper col base vcasc vbn vddl bias_enb 0 nq shaper
 Xcrdiff_dummy outn base_dummy vbq 0 crdiff
-Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=10
-Xr_dummy emit_dummy 0 0 rppd w=96u l=0.4u m=1 b=0
+Xq_dummy1 vddl base_dummy emit_dummy1 0 npn13G2 Nx=2
+Xr_dummy1 emit_dummy1 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy2 vddl base_dummy emit_dummy2 0 npn13G2 Nx=2
+Xr_dummy2 emit_dummy2 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy3 vddl base_dummy emit_dummy3 0 npn13G2 Nx=2
+Xr_dummy3 emit_dummy3 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy4 vddl base_dummy emit_dummy4 0 npn13G2 Nx=2
+Xr_dummy4 emit_dummy4 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy5 vddl base_dummy emit_dummy5 0 npn13G2 Nx=2
+Xr_dummy5 emit_dummy5 0 0 rppd w=23u l=0.5u m=1 b=0
 
 * RPPD NOISE CHECK: a divider of two kit resistors, separate from the limiter
 Vdiv div_top 0 DC 1 AC 1

@@ -12,7 +12,8 @@ Rddl vddl_s vddl 1
 Iref vcca iref 50u
 Vbias_en bias_en 0 {vdd}
 Vbias_enb bias_enb 0 0
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
+Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 Vt2en t2en 0 {vdd}
 Vt2enb t2enb 0 0
 
@@ -30,15 +31,23 @@ Xlimiter vcca_lim 0 inp inn outp outn vbn vbt t2en t2enb limiter
 
 * LOADS
 Xcrdiff outp base vbq 0 crdiff
-Xshaper col base vcasc vbn vddl bias_enb 0 shaper
+Xshaper col base vcasc vbn vddl bias_enb 0 nq shaper
 Lcoil vl coil_mid 0.85n
 Rcoil coil_mid col 3.42
 Xcout col out cap_cmim w=52u l=52u m=1
 Rant out 0 50
 Xcvl vl 0 cap_cmim w=100u l=100u m=4
 Xcrdiff_dummy outn base_dummy vbq 0 crdiff
-Xq_dummy vddl base_dummy emit_dummy 0 npn13G2 Nx=10
-Xr_dummy emit_dummy 0 0 rppd w=96u l=0.4u m=1 b=0
+Xq_dummy1 vddl base_dummy emit_dummy1 0 npn13G2 Nx=2
+Xr_dummy1 emit_dummy1 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy2 vddl base_dummy emit_dummy2 0 npn13G2 Nx=2
+Xr_dummy2 emit_dummy2 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy3 vddl base_dummy emit_dummy3 0 npn13G2 Nx=2
+Xr_dummy3 emit_dummy3 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy4 vddl base_dummy emit_dummy4 0 npn13G2 Nx=2
+Xr_dummy4 emit_dummy4 0 0 rppd w=23u l=0.5u m=1 b=0
+Xq_dummy5 vddl base_dummy emit_dummy5 0 npn13G2 Nx=2
+Xr_dummy5 emit_dummy5 0 0 rppd w=23u l=0.5u m=1 b=0
 
 .options method=gear reltol=1e-4
 
