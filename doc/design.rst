@@ -80,10 +80,9 @@ Bias and vl supply
 - **vl regulator.** The plan holds vl with a resistor feed and a shunt clamp. That network gave an
   RC near 20 ns, failed the ramp limit at ff and sagged at ss. vl is instead fed by a
   current-limited sg13_hv PMOS (3 mA at most) inside a series loop whose sensor is a Vbe multiplier
-  with a PTAT current. This adds a feedback amplifier, which the plan did not have. A loop-gain run
-  of the bias cell at tt gives 26.6 MHz crossover and 58 degrees of phase margin, and a 0.3 mA load
-  step settles without ringing. Corners of the loop are not yet run, and the specification's
-  stability item for it stands in the pending list.
+  with a PTAT current. The regulator is its own leaf cell, ``vlreg``, fed by the bias cell's PTAT
+  PMOS gate line (vbtp), with a separate sense pin that the top ties to vl. A 0.16 pF lead
+  capacitor (CFF) across the sensor's upper resistor holds the phase margin at ff_hot.
 - **Ramp start.** The feed limit is taken from the iref line, so the vl ramp starts at bias_en and
   vl is within 50 mV of its value 20.7 ns after bias_en at tt (24.1 ns at ss_cold), in the bias
   cell's own bench.
@@ -105,23 +104,39 @@ Feedback loops
 --------------
 
 The vl regulator is the one feedback amplifier of the design, and it is not in the plan. No cell
-is self-biased: every bias line starts from iref. The regulator's stability is shown only by the
-bias cell's own loop-gain run at tt (58 degrees, 26.6 MHz), which is not a bench of this
-repository yet, so it stands in the pending list.
+is self-biased: every bias line starts from iref. The loop bench (``tb/loop.sp``) breaks the loop
+at the sense pin with Tian's method (a 0 V probe source and a current probe) and loads vl with
+cvl, the coil, cout into 50 ohm, and the shaper with its C-R for the bleed. Schematic, one
+``signoff sim`` run a corner:
+
+========  ===========  ===========  ============  ======
+Corner    Phase (deg)  Gain (dB)    Unity (MHz)   vl (V)
+========  ===========  ===========  ============  ======
+tt        64.7         21.6         27.6          2.00
+ss_cold   72.4         24.5         21.7          1.97
+ss_hot    72.1         22.5         19.9          2.02
+ff_cold   63.5         21.8         33.6          1.97
+ff_hot    59.0         19.6         32.3          2.00
+========  ===========  ===========  ============  ======
 
 Sequencer
 ---------
 
-tail2_en rises one clock before ready, so the pair 2 current has a full clock period to settle
-before a trigger that arrives right after ready. ready stays registered on the rising clock edge,
-so the bench trigger, which crosses its threshold 2.5 ns after a rising edge, still arrives 2.5 ns
-after ready. With wake_cycles = 5 ready follows bias_en by five clocks, 32.6 to 35.0 ns after en in
-the wake bench at tt.
+One flop steers tail 2 in (tail2_en), and ready is that flop ANDed with the level shifter's own
+copy of t2en brought back to vddl (its ``done`` output). ready therefore rises only once tail 2 is
+being steered, about 1 ns after its clock edge at tt, and drops with en at once. An earlier
+version raised tail2_en one clock before ready, and a trigger edge in that clock period fired a
+monocycle before ready (W2). Since a trigger that meets pair 2 without tail 2 leaves outp high, a
+trigger edge before ready now sends nothing, and one after ready meets a steered tail. The wake
+bench places trigger edges 0.4 ns after the ready clock edge (before ready) and 2.5 ns before it
+(in the clock period before), and the project rows wake_early_trigger and wake_quiet_early judge
+them. With wake_cycles = 5, ready follows en by about 35.8 ns at tt.
 
 Level shifter
 -------------
 
 The output stage is driven from the node that the strong NMOS pulls down, so a rising input passes
-in about 250 ps and a falling one takes 1.7 to 2.1 ns. The slow fall suits both uses. No static
+in about 250 ps and a falling one takes 1.7 to 2.1 ns. A small sg13_hv inverter on vddl, followed
+by a core inverter, gives ``done``, a vddl copy of the output that the sequencer uses for ready. The slow fall suits both uses. No static
 current flows, and with vddl at 0 V the cell comes up disabled (out low, outb at vcca) at tt, ss and
 ff for vcca ramps of 10 ns and 1 us.
