@@ -12,7 +12,8 @@ Rddl vddl_s vddl 1
 Iref vcca iref 50u
 Vbias_en bias_en 0 {vdd}
 Vbias_enb bias_enb 0 0
-Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbq vcasc vl bias
+Xbias vcca 0 vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl bias
+Xvlreg vcca 0 vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 Vt2en t2en 0 {vdd}
 Vt2enb t2enb 0 0
 

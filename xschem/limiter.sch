@@ -6,7 +6,7 @@ S {}
 E {}
 T {Q1a-c Nx=1 each: pair 1, 1 mA a side, units for a common-centroid layout} 40 -70 0 0 0.2 0.2 {}
 T {Q2a-c: match Q1a-c} 40 230 0 0 0.2 0.2 {}
-T {R1 w=4u l=3u: 220 ohm x 2 mA, 0.44 V swing; no degeneration for gain at threshold} 740 -270 0 0 0.2 0.2 {}
+T {R1 w=4u l=1.8u: 134 ohm x 2 mA, 0.27 V still switches pair 2; low gain keeps outp noise and jitter down} 740 -270 0 0 0.2 0.2 {}
 T {R2: matches R1} 940 -270 0 0 0.2 0.2 {}
 T {M1 w=800u ng=40: tail 1, 2.0 mA = 40 units} 440 530 0 0 0.2 0.2 {}
 T {Q3 Nx=1: EF 1, 1 mA} 1340 -70 0 0 0.2 0.2 {}
@@ -38,8 +38,8 @@ T {C2 14u x 14u: slow release of tail 2} 5040 230 0 0 0.2 0.2 {}
 T {C3: matches C2} 5040 580 0 0 0.2 0.2 {}
 T {RC w=8u l=1u: ce2 about 0.15 V under vcca, keeps EF 2 Vce under 1.45 V} 5540 -670 0 0 0.2 0.2 {}
 T {CC 58u x 58u: 5 pF, supplies the C-R edge charge} 5840 -670 0 0 0.2 0.2 {}
-T {Q7 Nx=6: EF 2, 2 mA plus the C-R edge current} 5540 -70 0 0 0.2 0.2 {}
-T {Q8: matches Q7} 5840 -70 0 0 0.2 0.2 {}
+T {Q7a-b Nx=5 each: EF 2, 2 mA plus the C-R edge current; Nx=10 a side sets the outp rise} 5540 -70 0 0 0.2 0.2 {}
+T {Q8a-b: match Q7a-b} 5840 -70 0 0 0.2 0.2 {}
 T {R12 w=4u l=2.5u: 185 ohm hides the sink drain C from outp} 5540 180 0 0 0.2 0.2 {}
 T {R13: matches R12} 5840 180 0 0 0.2 0.2 {}
 T {M9 w=800u ng=40: EF 2 sink, 2.0 mA = 40 units} 5540 480 0 0 0.2 0.2 {}
@@ -75,10 +75,10 @@ C {lab_pin.sym} 420 270 0 1 {name=l21 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 330 0 1 {name=l23 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 420 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=R1 w=4e-6 l=3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=R1 w=4e-6 l=1.8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 700 -230 0 1 {name=l25 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 700 -170 0 1 {name=l26 sig_type=std_logic lab=c1n}
-C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R2 w=4e-6 l=3e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R2 w=4e-6 l=1.8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 900 -230 0 1 {name=l27 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 900 -170 0 1 {name=l28 sig_type=std_logic lab=c1p}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M1 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -226,16 +226,26 @@ C {lab_pin.sym} 5500 -570 0 1 {name=l130 sig_type=std_logic lab=ce2}
 C {sg13g2_pr/cap_cmim.sym} 5800 -600 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5800 -630 0 1 {name=l131 sig_type=std_logic lab=ce2}
 C {lab_pin.sym} 5800 -570 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5500 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 5520 -30 0 1 {name=l133 sig_type=std_logic lab=ce2}
-C {lab_pin.sym} 5480 0 0 0 {name=l134 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 5520 30 0 1 {name=l135 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 5520 0 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5800 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 5820 -30 0 1 {name=l137 sig_type=std_logic lab=ce2}
-C {lab_pin.sym} 5780 0 0 0 {name=l138 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 5820 30 0 1 {name=l139 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 5820 0 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5500 0 0 0 {name=Q7a model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 5520 -30 0 1 {name=lq7ac sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5480 0 0 0 {name=lq7ab sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 5520 30 0 1 {name=lq7ae sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5520 0 0 1 {name=lq7as sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5650 0 0 0 {name=Q7b model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 5670 -30 0 1 {name=lq7bc sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5630 0 0 0 {name=lq7bb sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 5670 30 0 1 {name=lq7be sig_type=std_logic lab=outp}
+C {lab_pin.sym} 5670 0 0 1 {name=lq7bs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5800 0 0 0 {name=Q8a model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 5820 -30 0 1 {name=lq8ac sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5780 0 0 0 {name=lq8ab sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 5820 30 0 1 {name=lq8ae sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5820 0 0 1 {name=lq8as sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 5950 0 0 0 {name=Q8b model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 5970 -30 0 1 {name=lq8bc sig_type=std_logic lab=ce2}
+C {lab_pin.sym} 5930 0 0 0 {name=lq8bb sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 5970 30 0 1 {name=lq8be sig_type=std_logic lab=outn}
+C {lab_pin.sym} 5970 0 0 1 {name=lq8bs sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 5500 250 0 0 {name=R12 w=4e-6 l=2.5e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 5500 220 0 1 {name=l141 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 5500 280 0 1 {name=l142 sig_type=std_logic lab=s2p}
