@@ -23,7 +23,11 @@ Limiter
   The pair 2 emitter node e2 follows the falling EF 1 output and carries about 1 pF of tail and
   switch capacitance, so the pair starves at the crossing (an ideal source with 0 fF gave 38 ps,
   with 200 fF 77 ps). Fix so far: EF 2 on its own decoupled collector node, EF 2 Nx=6 with a 2 mA
-  sink behind 185 ohm, an undegenerated pair 1, which gives 119 ps. The e2 limit is open.
+  sink behind 185 ohm, an undegenerated pair 1 and EF 2 of Nx=10 a side (EF 2 drives the C-R, and
+  c2p rose at only 6.3 mV/ps against 30 mV/ps on c2n), which gives 78 to 131 ps over the corners.
+  The e2 limit is open. M4 as a saturated common-gate device took M6 out of saturation and cost
+  6 to 8 % of swing, and neither a smaller cascode nor wider loads with a larger tail moved the edge
+  by more than 6 ps.
 - **Single-ended drive of pair 2.** It removed the e2 dip (33 ps) but left e2 at a fixed level
   that put xq5 at Vce 1.54 V (tt) and 1.76 V (ss_cold). Dropped.
 - **No rail drop held pair 2 at both ends.** With an rppd drop pair 2 sat at Vce 1.67 V at ss_cold
@@ -36,12 +40,27 @@ Limiter
 - **Cross-coupled pair 1 load and pair 1 degeneration.** The first raised pair 1 Vbc to 0.48 V and
   slowed the edge, the second cut the crossing slope by 43 % and raised the jitter estimate to
   0.755 ps at ff_cold. Both dropped.
+- **Jitter estimate 0.63 ps at ff_cold.** Nearly all outp noise was input noise (the 50 ohm
+  trigger resistors 37 %, pair 1 50 %) times the gain, while the crossing slope is set by the
+  stages' speed (about 10 mV/ps against the 46 mV/ps that gain times input slope would give).
+  Fix: 134 ohm pair 1 loads, gain 26.2 dB at tt, 0.21 to 0.39 ps over the corners.
 - **outp and outn floated in sleep.** With the EF 2 sinks off nothing held them, and the sleeping
   circuit's operating point at ss_cold converged or not with the order of the matrix. Fix: weak
   sg13_hv PMOS ties to vcca while t2en is low.
 
 C-R differentiator and shaper
 -----------------------------
+
+- **crdiff LVS open at R1's MINUS end.** The kit's via generator centres its lower metals inside
+  the TopMetal1 square. Fix: the layout's via stack paints both end metals over the footprint.
+- **GDS write failed on a timestamp mismatch.** A saved crdiff.mag was loaded by the next run.
+  Fix: the scripts write GDS only.
+- **TM1.a at the C7 lead.** The lead left a 0.82 um TopMetal1 tab beside the plate. Fix: it
+  overlaps the plate by 3 um.
+- **DRC device recognition broke** (nSDB.e, CntB.h1 in every npn13G2) when the PCells' texts were
+  stripped. Fix: the texts stay.
+- **Extracted emitter nets renamed,** so a bench probe of the shaper's emitter node failed. Fix:
+  those nets are labelled in the top cell.
 
 - **Lopsided current pulse, PSD peak 4.2 GHz.** With 12 ohm degeneration and tau 70 to 90 ps the
   current followed the C-R's exponential tail, and the C-R charge lifted the high-impedance vbq
