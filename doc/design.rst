@@ -1,25 +1,46 @@
 Design notes
 ============
 
-This note records where the first transistor-level circuit departs from the plan, and why.
-Every figure names its run. All of them come from schematic netlists (no layout is drawn yet).
+This note records where the transistor-level circuit departs from the plan, and why. Every figure
+names its run and says whether it comes from the schematic or from extracted layout.
 
 Signal path
 -----------
 
-- **Limiter.** The plan's two pairs and two follower pairs are kept. Pair 1 is npn13G2 Nx=3 with
-  13 ohm degeneration, pair 2 Nx=6, because Nx=1 devices near 2 mA gave only 12.5 dB. The gain at
-  threshold is 26.9 dB and the outp swing 0.54 V (134 ohm loads), more than the plan's 0.45 V,
-  because the base pulse scales with the outp slope. The
-  followers' sinks sit behind rppd isolation resistors (650 ohm for EF 1, 82 ohm for EF 2), which
-  hide their drain capacitance. Tail 2 is steered by an sg13_hv pair between pair 2 and a dump pair
-  of npn13G2 whose bases follow the EF 1 outputs, so the tail node does not move when the current
-  is steered. The dump pair's collectors sit 0.3 V below the rail on their own rppd (75 ohm). The steering gates are released through 20 kohm and a small cmim, so tail 2 fades
-  over about 5 ns when t2en falls.
-- **outp edge.** The plan asks for 40 ps. We see about 109 ps (10 to 90 %) with the 200 ps bench
-  trigger, because pair 1 stays linear over much of the input edge. The edge shapes the base pulse
-  together with the C-R, so the C-R and the shaper are tuned against the real limiter rather than
-  against a 40 ps edge.
+- **Limiter.** Two pairs with two follower pairs, as planned. Pair 1 is undegenerated, three
+  Nx=1 units a side on a 2 mA tail with 134 ohm loads, and EF 1 runs at 1 mA behind 75 ohm. Pair 2
+  is two Nx=3 units a side with an npn13G2 Nx=8 cascode whose bases sit about 0.23 V under vcca
+  (an rppd from vcca with a 50 uA vbn unit and a 20 um cmim). With the cascode, pair 2's Vce plus
+  Vbc is one Vbe at every corner, which no fixed rail drop achieved (Vce 1.67 V at ss_cold against
+  Vbc 0.28 V at ff_hot). The pair 2 loads go to vcca. EF 2 is two Nx=5 units a side on its own
+  collector node ce2, about 0.15 V under vcca and bypassed by 5 pF, with 2 mA sinks behind 185 ohm.
+  Tail 2 (4 mA, PTAT from vbt) is steered by sg13_hv switches between pair 2 and a dump pair whose
+  bases follow the EF 1 outputs and whose collectors see a diode-connected load, so neither the
+  tail node nor the dump pair's Vce moves when vddl is off. Weak sg13_hv PMOS tie outp and outn to
+  vcca while t2en is low, because nothing else holds them in sleep.
+- **Limiter figures.** The limiter bench (``tb/limiter.sp``, the limiter with the bias cell, the
+  bench trigger through 50 ohm and its real loads) and the jitter bench, schematic, one
+  ``signoff sim`` run a corner:
+
+  ========  ====================  ========  =======  ====  =======  =======  ==========
+  Corner    outp edge (ps) at     Swing     Gain     mA    Vce max  Vbc max  Jitter
+            100/200/300 ps trig.  (mV)      (dB)           (V)      (V)      est. (ps)
+  ========  ====================  ========  =======  ====  =======  =======  ==========
+  tt        77.9 / 103.6 / 129.0  462       26.2     12.6  1.228    0.265    0.245
+  ss_cold   83.5 / 108.0 / 131.6  355       26.4     10.5  1.298    0.257    0.389
+  ss_hot    104.0 / 130.5 / 156.8 501       23.9     11.8  1.182    0.291    0.234
+  ff_cold   54.9 / 77.6 / 101.3   406       29.3     13.4  1.284    0.266    0.371
+  ff_hot    70.8 / 96.9 / 122.9   551       25.8     14.6  1.164    0.284    0.213
+  ========  ====================  ========  =======  ====  =======  =======  ==========
+
+- **outp edge.** The plan asks for at most 40 ps and this limiter gives 78 to 131 ps with the
+  200 ps bench trigger, still following the trigger edge (about 25 ps for each 100 ps of trigger
+  edge). The pair 2 emitter node e2 follows the falling EF 1 output and carries about 1 pF of tail
+  and switch capacitance, so the pair starves while pair 1's outputs cross. Every way round it
+  that we tried (a cascode or npn steering under e2, single-ended drive of pair 2, a saturated
+  common-gate switch) breaks the Vce 1.45 V or Vbc 0.3 V bound at ss_cold or ff_hot, since e2 has
+  only about 0.36 V at ss_cold. The edge stays open, with its attempts in doc/failures.rst, and
+  the C-R and the shaper are tuned on the real limiter output.
 - **C-R differentiator.** 1.18 pF in series and 40 ohm to vb. The plan's tau of 60 to 90 ps made
   the current pulse fall two to three times slower than it rose (PSD near 4 GHz), because with the
   limiter's slow edge the base pulse is shaped mostly by the C-R's decay. A 1.95 pF cmim from vb to
