@@ -3,8 +3,8 @@ source layout/common.tcl
 
 # SIZES (um)
 set c1_side 28        ;# C1 1.18 pF, in to out
-set c2_side 36        ;# C2 1.95 pF, vb return
-set r1_width 5        ;# R1 40 ohm
+set c2_side 60        ;# C2 5.4 pF, vb return
+set r1_width 4.44     ;# R1 45 ohm
 set r1_length 0.5
 set gap 2.0           ;# C1 to C2 bottom plates
 

@@ -4,7 +4,7 @@ source layout/common.tcl
 # SIZES (um)
 set cell_nx 2             ;# CE and replica cells, npn13G2 Nx
 set cascode_nx 8          ;# Q2
-set emitter_width 23      ;# R1A-R1E and RR1-RR6, 8.7 ohm
+set emitter_width 40      ;# R1A-R1E and RR1-RR6, 5.0 ohm
 set emitter_length 0.5
 set bleed_width 400       ;# M1, 1 mA
 set bleed_length 0.5

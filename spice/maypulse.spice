@@ -19,15 +19,15 @@ xsh col base vcasc vbn vddl bias_enb vss nq shaper
 xcr_dummy outn base_dummy vbq vss crdiff
 * Its base load is a copy of the CE cells with their collectors on vddl, so its charge into vbq cancels the real one's.
 xq_dummy1 vddl base_dummy emitter_dummy1 vss npn13G2 Nx=2
-xr_dummy1 emitter_dummy1 vss vss rppd w=23u l=0.5u b=0 m=1
+xr_dummy1 emitter_dummy1 vss vss rppd w=40u l=0.5u b=0 m=1
 xq_dummy2 vddl base_dummy emitter_dummy2 vss npn13G2 Nx=2
-xr_dummy2 emitter_dummy2 vss vss rppd w=23u l=0.5u b=0 m=1
+xr_dummy2 emitter_dummy2 vss vss rppd w=40u l=0.5u b=0 m=1
 xq_dummy3 vddl base_dummy emitter_dummy3 vss npn13G2 Nx=2
-xr_dummy3 emitter_dummy3 vss vss rppd w=23u l=0.5u b=0 m=1
+xr_dummy3 emitter_dummy3 vss vss rppd w=40u l=0.5u b=0 m=1
 xq_dummy4 vddl base_dummy emitter_dummy4 vss npn13G2 Nx=2
-xr_dummy4 emitter_dummy4 vss vss rppd w=23u l=0.5u b=0 m=1
+xr_dummy4 emitter_dummy4 vss vss rppd w=40u l=0.5u b=0 m=1
 xq_dummy5 vddl base_dummy emitter_dummy5 vss npn13G2 Nx=2
-xr_dummy5 emitter_dummy5 vss vss rppd w=23u l=0.5u b=0 m=1
+xr_dummy5 emitter_dummy5 vss vss rppd w=40u l=0.5u b=0 m=1
 
 * OUTPUT NETWORK (off core)
 * Coil: 0.85 nH with 3.42 ohm for Q = 10 at 6.4 GHz.

@@ -39,15 +39,15 @@ Rant out 0 50
 Xcvl vl 0 cap_cmim w=100u l=100u m=4
 Xcrdiff_dummy outn base_dummy vbq 0 crdiff
 Xq_dummy1 vddl base_dummy emit_dummy1 0 npn13G2 Nx=2
-Xr_dummy1 emit_dummy1 0 0 rppd w=23u l=0.5u m=1 b=0
+Xr_dummy1 emit_dummy1 0 0 rppd w=40u l=0.5u m=1 b=0
 Xq_dummy2 vddl base_dummy emit_dummy2 0 npn13G2 Nx=2
-Xr_dummy2 emit_dummy2 0 0 rppd w=23u l=0.5u m=1 b=0
+Xr_dummy2 emit_dummy2 0 0 rppd w=40u l=0.5u m=1 b=0
 Xq_dummy3 vddl base_dummy emit_dummy3 0 npn13G2 Nx=2
-Xr_dummy3 emit_dummy3 0 0 rppd w=23u l=0.5u m=1 b=0
+Xr_dummy3 emit_dummy3 0 0 rppd w=40u l=0.5u m=1 b=0
 Xq_dummy4 vddl base_dummy emit_dummy4 0 npn13G2 Nx=2
-Xr_dummy4 emit_dummy4 0 0 rppd w=23u l=0.5u m=1 b=0
+Xr_dummy4 emit_dummy4 0 0 rppd w=40u l=0.5u m=1 b=0
 Xq_dummy5 vddl base_dummy emit_dummy5 0 npn13G2 Nx=2
-Xr_dummy5 emit_dummy5 0 0 rppd w=23u l=0.5u m=1 b=0
+Xr_dummy5 emit_dummy5 0 0 rppd w=40u l=0.5u m=1 b=0
 
 .options method=gear reltol=1e-4
 

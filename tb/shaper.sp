@@ -34,15 +34,15 @@ Xcr outp base vb 0 crdiff
 Xsh colm base vcasc vbn vddl bias_enb 0 nq shaper
 Xcrd outn based vb 0 crdiff
 XQd1 vddl based emd1 0 npn13G2 Nx=2
-XRd1 emd1 0 0 rppd w=23u l=0.5u m=1 b=0
+XRd1 emd1 0 0 rppd w=40u l=0.5u m=1 b=0
 XQd2 vddl based emd2 0 npn13G2 Nx=2
-XRd2 emd2 0 0 rppd w=23u l=0.5u m=1 b=0
+XRd2 emd2 0 0 rppd w=40u l=0.5u m=1 b=0
 XQd3 vddl based emd3 0 npn13G2 Nx=2
-XRd3 emd3 0 0 rppd w=23u l=0.5u m=1 b=0
+XRd3 emd3 0 0 rppd w=40u l=0.5u m=1 b=0
 XQd4 vddl based emd4 0 npn13G2 Nx=2
-XRd4 emd4 0 0 rppd w=23u l=0.5u m=1 b=0
+XRd4 emd4 0 0 rppd w=40u l=0.5u m=1 b=0
 XQd5 vddl based emd5 0 npn13G2 Nx=2
-XRd5 emd5 0 0 rppd w=23u l=0.5u m=1 b=0
+XRd5 emd5 0 0 rppd w=40u l=0.5u m=1 b=0
 
 * OUTPUT NETWORK
 * Vcol reads the cascode collector current, the CE pulse on top of the bleed.
