@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before any circuit was drawn (findings DR1 to DR13), and a second
-reading of the plan and the specification raised three more cases (R1 to R3). Each line names the
+reading of the plan and the specification raised three more cases (R1 to R3). A review of the
+first whole circuit raised W1 to W10. Each line names the
 bench, row or test that covers the case and its last result. Results are from schematic runs at tt
 named in the table; the corners are run by ``signoff run`` in CI, and what is unmet there stands in
 ``signoff/pending``.
@@ -96,3 +97,53 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - serious
      - cout 4 pF, cvl 60 pF, ramp 0.05 V/ns, wake_cycles = 5
      - row duration; network calculation in doc/design.rst; duration 125.8 to 160.7 ps at the corners that run; 2 pF and 20 pF gave 229 ps in the network calculation
+   * - W1
+     - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
+     - serious
+     - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it
+     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); row wake_first_pulse: the first edge is now 19.0 % larger than settled at tt and 14.3 % at ss_hot (wake bench, schematic with extracted crdiff and shaper), because outp's low level creeps for about 10 ns after tail 2 is steered in; matching the dump pair's density to pair 2 cut the shaper bench's first-edge error from 30 to 21 % in a trial run. Open, pending
+   * - W2
+     - A trigger between tail2_en and ready fired a monocycle before ready
+     - serious
+     - one flop steers tail 2, ready waits for the level shifter's copy of t2en
+     - project rows wake_early_trigger and wake_quiet_early (trigger 0.4 ns after the ready clock edge, and 2.5 ns before it); at tt quiet 9.9 and 10.0 mV, first pulse error 0.07 and 0.12 % (wake bench)
+   * - W3
+     - Mismatch spread amplitude by about 20 %
+     - serious
+     - CE and replica as five and six Nx=2 cells with their own emitter resistors, drawn in one common-centroid row; the 1:8 PTAT pair from repeated Nx=1 instances
+     - rows amp_rise_mismatch and function_mismatch (10 samples) and make montecarlo (doc/montecarlo.rst, 200 samples); the shaper block deck gave 14.4 % sigma over mean, over the 10 % target, set by the limiter swing's own spread. Open
+   * - W4
+     - EF 2 at Vce 1.529 V at ff_hot
+     - serious
+     - EF 2 collectors on their own node ce2, about 0.15 V under vcca; pair 2 cascode; diode load on the dump pair
+     - row vce_active and the limiter bench's vce_max_v; limiter Vce at most 1.30 V at every corner (limiter bench), vce_active 1.23 to 1.30 V (pulse bench)
+   * - W5
+     - Shaper bench drove an edge the limiter never gives
+     - moderate
+     - the bench drives crdiff and the shaper from the limiter cell with the bench trigger
+     - tb/shaper.sp; rows shaper_peak and shaper_sigma judge it, pending (7.2 to 17 mA)
+   * - W6
+     - No operating point at ss_cold
+     - serious
+     - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
+     - every bench at ss_cold in CI; the pulse bench runs at ss_cold with no option (248 mV, 154 ps, 5.03 GHz)
+   * - W7
+     - vl regulator stability shown at tt only
+     - serious
+     - regulator in its own leaf vlreg; loop bench with Tian's method
+     - rows vl_loop_phase_margin and vl_loop_gain_margin; 59.0 to 72.4 degrees and 19.6 to 24.5 dB over the corners (loop bench); planted fault vlreg_kick_cap is caught
+   * - W8
+     - Lobes -178 / +95 mV, PSD 5.4 GHz, 4.555 GHz at ss_cold
+     - serious
+     - C-R re-centred (45 ohm, 5.4 pF return), CE degeneration 1.0 ohm, faster limiter edge
+     - pulse bench lobe_ratio: 0.49 to 0.54 over the corners against the 0.75 target; PSD 5.03 to 6.72 GHz. The lobes stay open, since outp approaches its high level slowly and outn falls late
+   * - W9
+     - make failed on a fresh machine (no matplotlib, no pytest)
+     - serious
+     - make builds build/venv from requirements.txt and runs every Python step in it
+     - make and make check on a clean clone with an empty HOME (README)
+   * - W10
+     - outp edge 109 ps against 40 ps; amplitude followed the trigger edge
+     - serious
+     - EF 2 off the pair 2 rail and sized for the C-R, undegenerated pair 1, pair 2 cascode
+     - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 78 to 131 ps at 200 ps over the corners, still about 25 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
