@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/maypulse.sim.pulse/spec/pulse/tt
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := crdiff shaper
+DRAWN := crdiff shaper limiter
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
 

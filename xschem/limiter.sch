@@ -44,7 +44,6 @@ T {R12 w=4u l=2.5u: 185 ohm hides the sink drain C from outp} 5540 180 0 0 0.2 0
 T {R13: matches R12} 5840 180 0 0 0.2 0.2 {}
 T {M9 w=800u ng=40: EF 2 sink, 2.0 mA = 40 units} 5540 480 0 0 0.2 0.2 {}
 T {M10: matches M9} 5840 480 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed once drawn} 0 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=c1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -264,60 +263,6 @@ C {lab_pin.sym} 5820 520 0 1 {name=l149 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 5780 550 0 0 {name=l150 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5820 580 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5820 550 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C20 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 1 {name=l153 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 1430 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1400 0 0 {name=C21 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 150 1370 0 1 {name=l155 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 150 1430 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=C22 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 1 {name=l157 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 1430 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1400 0 0 {name=C23 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 450 1370 0 1 {name=l159 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 450 1430 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=C24 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 1 {name=l161 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 600 1430 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1400 0 0 {name=C25 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 750 1370 0 1 {name=l163 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 750 1430 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1400 0 0 {name=C26 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 900 1370 0 1 {name=l165 sig_type=std_logic lab=t2en}
-C {lab_pin.sym} 900 1430 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1400 0 0 {name=C27 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1050 1370 0 1 {name=l167 sig_type=std_logic lab=t2enb}
-C {lab_pin.sym} 1050 1430 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=C28 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 1 {name=l169 sig_type=std_logic lab=c1p}
-C {lab_pin.sym} 1200 1430 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1400 0 0 {name=C29 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1350 1370 0 1 {name=l171 sig_type=std_logic lab=c1n}
-C {lab_pin.sym} 1350 1430 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=C30 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1500 1370 0 1 {name=l173 sig_type=std_logic lab=f1p}
-C {lab_pin.sym} 1500 1430 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1650 1400 0 0 {name=C31 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1650 1370 0 1 {name=l175 sig_type=std_logic lab=f1n}
-C {lab_pin.sym} 1650 1430 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=C32 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 1370 0 1 {name=l177 sig_type=std_logic lab=c2p}
-C {lab_pin.sym} 1800 1430 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 1400 0 0 {name=C33 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1950 1370 0 1 {name=l179 sig_type=std_logic lab=c2n}
-C {lab_pin.sym} 1950 1430 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1400 0 0 {name=C34 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2100 1370 0 1 {name=l181 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 2100 1430 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 1400 0 0 {name=C35 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2250 1370 0 1 {name=l183 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 2250 1430 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=C36 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2400 1370 0 1 {name=l185 sig_type=std_logic lab=ce2}
-C {lab_pin.sym} 2400 1430 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 1400 0 0 {name=C37 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2550 1370 0 1 {name=l187 sig_type=std_logic lab=vcb}
-C {lab_pin.sym} 2550 1430 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4300 1400 0 0 {name=MTP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 4320 1430 0 1 {name=lmtpd sig_type=std_logic lab=outp}
@@ -332,6 +277,28 @@ C {lab_pin.sym} 4680 1400 0 0 {name=lmtng sig_type=std_logic lab=t2en}
 C {lab_pin.sym} 4720 1370 0 1 {name=lmtns sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 4720 1400 0 1 {name=lmtnb sig_type=std_logic lab=vcca}
 T {MTN 1u/4u: same for outn} 4740 1440 0 0 0.15 0.15 {}
+T {QD1-QD2 Nx=1: row-end dummies of pair 1, all terminals on vss} 560 -70 0 0 0.2 0.2 {}
+T {QD3-QD4 Nx=3: row-end dummies of pair 2, all terminals on vss} 2460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 -30 0 1 {name=lqd10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=lqd11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 30 0 1 {name=lqd12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=lqd13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 270 0 1 {name=lqd20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 300 0 0 {name=lqd21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 330 0 1 {name=lqd22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 300 0 1 {name=lqd23 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2500 0 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2520 -30 0 1 {name=lqd30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 0 0 0 {name=lqd31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 30 0 1 {name=lqd32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 0 0 1 {name=lqd33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2500 300 0 0 {name=QD4 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2520 270 0 1 {name=lqd40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 300 0 0 {name=lqd41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 330 0 1 {name=lqd42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 300 0 1 {name=lqd43 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
