@@ -104,7 +104,7 @@ proc collector_y {nx flip} {
     return $span
 }
 
-# Dummy: collector, base and emitter joined on a side bar, tied to a substrate tap.
+# Row-end dummy with collector, base and emitter joined on a side bar and tied to a substrate tap
 proc dummy {instance cell nx left side} {
     npn $instance $cell $nx $left 0
     set right [expr {$left + 1.85 * $nx}]
@@ -126,9 +126,9 @@ proc dummy {instance cell nx left side} {
 }
 
 # MOS FINGERS
-# Drains (odd fingers) go up through via1 columns to a metal2 plate over the device;
-# sources (even fingers) run down into a metal1 strap below the device.
-# The gate is a poly strip above the diffusion with contacts on every gate and a metal1 line.
+# Drains (odd fingers) go up through via1 columns to a metal2 plate over the device, and
+# sources (even fingers) run down into a metal1 strap below it. The gate is a poly strip
+# above the diffusion with a contact on every gate and a metal1 line over them.
 proc fingers {instance cell x y ng length width {via_from 0.5}} {
     set pitch [expr {$length + 0.38}]
     set right [expr {$x + $ng * $pitch + 0.3}]
@@ -252,7 +252,7 @@ wire metal2 [expr {$q9_x - 0.925}] -0.785 [expr {$q10_x + 2.775}] 0.77
 set e2d_drop [expr {($q9_x + 2.775 + $q10_x - 0.925) / 2.0 - 0.35}]
 lead ve2d $e2d_drop 0 [bottom_track 6]
 
-# Q13: base tied to its collector at the side, emitter lifted to the cd track
+# Q13 with its base tied to the collector at the side and its emitter lifted to the cd track
 npn xq13 lim_q9 2 [expr {$q13_x - 0.925}] 0
 set q13_left [expr {$q13_x - 0.925}]
 set q13_right [expr {$q13_x + 2.775}]
@@ -361,13 +361,13 @@ foreach entry [list [list xm1 lim_m1 $m1_x $tail1_fingers] [list xm2 lim_m2 $m2_
 }
 wire metal2 [expr {$pair1_centre - 0.7}] $sink_top [expr {$pair1_centre + 0.7}] 0
 
-# Tail 2 on vbt; its drain plate is t2
+# Tail 2 on vbt with t2 on its drain plate
 set m6_right [fingers xm6 lim_m6 $m6_x $row_y $tail2_fingers 0.5 $finger_width]
 drain_plate $m6_x [expr {$row_y + 0.5}] $m6_right $sink_top
 riser vxm6g [expr {$m6_x + 0.2}] [expr {$sink_top + 0.33}] $vbt_y
 tag t2 metal2 [expr {$m6_x + 2.0}] [expr {$row_y + 2.0}] [expr {$m6_x + 3.0}] [expr {$row_y + 3.0}]
 
-# Steering M4 and M5: sources on a t2 strap into the M6 plate, drains from e2 and e2d
+# Steering M4 and M5 with sources on a t2 strap into the M6 plate
 set steer_top [expr {$steer_y + $steer_width / $steer_fingers}]
 foreach name {xm4 xm5} x [list $m4_x $m5_x] gate [list $ga_y $gb_y] {
     set right [fingers $name lim_m4 $x $steer_y $steer_fingers 0.45 [expr {$steer_width / $steer_fingers}] 1.5]
@@ -401,7 +401,7 @@ for {set x [expr {$vss_left + 1.0}]} {$x < $vss_right - 1.0} {set x [expr {$x + 
 }
 
 # RIGHT BLOCK
-# MB on vbn holds vcb with RB and CB; M7, M8, R8, R9, C2 and C3 release tail 2.
+# MB, RB and CB hold vcb. M7, M8, R8, R9, C2 and C3 release tail 2.
 set mb_right [fingers xmb lim_mb $mb_x $row_y 1 0.5 $finger_width]
 set mb_drain [expr {$mb_x + 0.83}]
 lead vxmbd $mb_drain [expr {$row_y + 0.5}] [bottom_track 4]
@@ -439,7 +439,7 @@ set t2enb_x [expr {$m7_x + 2.3}]
 wire metal1 [expr {$m7_right - 0.5}] [expr {$sink_top + 0.33}] [expr {$t2enb_x + 0.7}] [expr {$sink_top + 0.93}]
 stack vt2enb metal1 metal4 $t2enb_x [expr {$sink_top + 0.33}]
 
-# R8 and R9 stand beside M7; the ga and gb leads reach their bottom ends.
+# R8 and R9 beside M7, fed at their bottom ends by ga and gb
 set r8_x [expr {$ntap_x + 3.0}]
 set r9_x [expr {$r8_x + 2.0}]
 set release_y [expr {$row_y + 2.0}]
@@ -457,7 +457,7 @@ lead vgb9 $gb_column $gb_low $gb_y
 stack vxr9m metal1 metal2 [expr {$r9_x - 0.1}] $gb_low
 wire metal1 [expr {$r9_x + 0.02}] $gb_low [expr {$r9_x + 0.48}] [expr {$release_y - 0.13}]
 
-# t2en spine to the R8 top; t2enb lead to the R9 top
+# t2en and t2enb to the resistor tops
 set t2en_low [expr {$release_top + 0.03}]
 stack vt2en8 metal3 metal4 $spine_x $t2en_low
 track $t2en_low $spine_x [expr {$r8_x + 0.6}]
@@ -469,7 +469,7 @@ track $t2enb_low $t2enb_x [expr {$r9_x + 0.6}]
 stack vxr9p metal1 metal3 [expr {$r9_x - 0.1}] $t2enb_low
 wire metal1 [expr {$r9_x + 0.02}] [expr {$release_top + 0.13}] [expr {$r9_x + 0.48}] [expr {$t2enb_low + 0.1}]
 
-# Capacitors: bottom plates on one metal5 spine down to the vss strap
+# Capacitors with their bottom plates on one metal5 spine to the vss strap
 set cap_x [expr {$r9_x + 7.0}]
 set c3_y [expr {$row_y + 1.0}]
 set c2_y [expr {$c3_y + $c2_side + 2.0}]
@@ -487,7 +487,7 @@ stack vxcaps metal2 metal5 $vss_stack $vss_bottom
 wire metal5 $vss_stack [expr {$vss_bottom - 1.0}] [expr {$cc_x + 2.0}] [expr {$vss_bottom + 0.7}]
 wire metal5 [expr {$cc_x - 1.0}] [expr {$vss_bottom - 1.0}] [expr {$cc_x + 2.0}] [expr {$cc_y + 1.0}]
 
-# Top plates: ga and gb come in on TopMetal1 from stacks left of the plates
+# ga and gb top plates on TopMetal1 from stacks left of the plates
 set lead_x [expr {$cap_x - 3.0}]
 stack vc2 metal3 metal6 $lead_x $ga_y
 wire metal6 $lead_x $ga_y [expr {$cap_x + 3.0}] [expr {$ga_y + 2.1}]
@@ -502,7 +502,7 @@ stack vcb metal3 metal6 $vcb_stack [bottom_track 4]
 wire metal6 $vcb_stack [bottom_track 4] [expr {$cap_x + 3.0}] [expr {[bottom_track 4] + 2.1}]
 track [bottom_track 4] [expr {$q11_x + 2.425}] [expr {$vcb_stack + 1.0}]
 
-# ce2: RC above EF 2 and the CC top plate at the end of the track
+# RC above EF 2 and the CC top plate at the end of the ce2 track
 set rc_x [expr {$ef2_last + 5.0}]
 set rc_y [expr {$resistor_top - $ce2_length}]
 place xrc lim_rc $rc_x $rc_y
@@ -513,7 +513,7 @@ wire metal6 $ce2_stack [top_track 4] [expr {$cc_x + 3.0}] [expr {[top_track 4] +
 track [top_track 4] [expr {$ef2_first - 1.5}] [expr {$ce2_stack + 1.0}]
 
 # OUTPUT TIES MTP AND MTN
-# Each sits beside its output lead in its own well with a tap; drain to the lead, gate on t2en.
+# Each sits beside its output lead in its own well with a tap, with its gate on t2en.
 set tie_y 13.6
 set cell_top [expr {$rail_top + 1.5}]
 foreach name {xmtp xmtn} column $outputs {
