@@ -84,6 +84,32 @@ are met with the present 109 ps outp edge. In ten mismatch samples at tt the amp
 12.9 % (sigma over mean). Lowering tail 2 by 5 % lowers the amplitude by 11 %, so the single 1:8
 pair of the bias cell sets most of that spread.
 
+Drawn core
+----------
+
+The limiter, crdiff and the shaper are drawn by one Magic Tcl script a cell (``layout/``, run by
+``make layout``). Devices are the kit's own: rppd, npn13G2 and sg13_hv MOS come from the kit's
+KLayout PCells (``layout/devices.py``) and are read into Magic read-only, so rppd keeps its
+EXTBlock layer, and cap_cmim comes from the KLayout PCell or Magic's generator. Each cell has its
+own configuration of kind analog (``signoff/CELL.toml``) with the five corners, zero DRC errors,
+an LVS match and one row on the extracted cell.
+
+- **limiter** (410 x 68 um). Pair 1 is interdigitated (D A B B A A B D) and pair 2 is common
+  centroid (D Q5a Q6a Q6b Q5b D). The dummies are npn13G2 with every terminal on vss, shown in
+  the schematic as QD1 to QD4. Loads, both follower pairs and their isolation resistors are drawn
+  alike, and outp and outn leave at the top edge on metal4 leads of equal length (10.2 fF each
+  extracted). Row: gain at threshold, 23.9 to 29.2 dB extracted against 21 to 32 dB.
+- **crdiff.** R1 sits in the gap between C1 and C2 so that its ends reach the C1 bottom plate and
+  the C2 top plate directly. Row: the C-R's decay time constant on the five CE cells, 40 to 75 ps.
+- **shaper.** The CE cells and the replica cells share one row (QB1 to QB3, Q1A to Q1E, QB4 to
+  QB6), so the CE and its replica have one centroid, each cell over its own emitter resistor. The
+  cascode's emitter joins the CE collectors through one wide metal2 plate. Row: collector current
+  peak on the limiter's edge, 6 to 19 mA.
+
+The cells are not yet placed together in one core layout. outp and outn are routed alike inside
+the limiter, but their leads to crdiff and its copy exist only in the SPICE top, and the outn dummy
+CE cells are schematic devices there.
+
 Output network
 --------------
 

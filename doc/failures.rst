@@ -44,6 +44,16 @@ Limiter
   trigger resistors 37 %, pair 1 50 %) times the gain, while the crossing slope is set by the
   stages' speed (about 10 mV/ps against the 46 mV/ps that gain times input slope would give).
   Fix: 134 ohm pair 1 loads, gain 26.2 dB at tt, 0.21 to 0.39 ps over the corners.
+- **pSD.b between EF 2 cells.** An Nx=5 cell's pSD is 14.1 um wide, so a 14.4 um pitch left
+  0.30 um. Fix: 14.6 um pitch.
+- **LU.a at M7.** The well tap sat at the foot of a 20 um well, over 20 um from its top. Fix: tap
+  at mid height.
+- **M2.f beside the vss strap.** Drain plates started 0.5 um from the 1.1 um strap, under the wide
+  metal spacing. Fix: the plates start 0.5 um higher.
+- **V1.b at the vcb capacitor's stack.** Its via1 overlapped the strap's via1 array. Fix: that
+  stack starts on metal2.
+- **Cascode Vbc 0.303 V at ff_hot in the extracted limiter** (0.284 V on the schematic), an
+  overshoot on the edge since extraction adds only capacitance. Open.
 - **outp and outn floated in sleep.** With the EF 2 sinks off nothing held them, and the sleeping
   circuit's operating point at ss_cold converged or not with the order of the matrix. Fix: weak
   sg13_hv PMOS ties to vcca while t2en is low.
