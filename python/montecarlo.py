@@ -51,6 +51,18 @@ def limits(lock_path):
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
+def extracted_cells(folder):
+    """Subcircuits of the first sample's netlist that carry extracted wire capacitance."""
+    path = os.path.join(folder, "tt_sample_1", "cells.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SampleError(f"cannot read {path}: {error}") from error
+    return [m.group(1) for m in re.finditer(r"^\.subckt (\S+).*?^\.ends", text, re.M | re.S)
+            if re.search(r"^Cw", m.group(0), re.M)]
+
+
 def statistics(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else 0.0
@@ -88,13 +100,16 @@ def summarise(folder, lock_path):
     return len(paths), len(samples), table, failures
 
 
-def page(count, good, table, failures):
+def page(count, good, table, failures, extracted=()):
     def bound(row, low, high):
         return " to ".join(f"{x:g}" for x in (low, high) if x is not None) if row else "none"
+    drawn = ", ".join(extracted) if extracted else "none"
     lines = ["Monte Carlo run of the pulse bench", "==================================", "",
-             f"``make montecarlo`` ran the pulse bench at tt over {count} fixed-seed mismatch samples of the",
-             "schematic netlists (``signoff sim signoff/maypulse.toml pulse --corner tt --samples "
-             f"{count}``). {good} samples gave every figure.", "",
+             "This page is written by ``python/montecarlo.py`` from the run of ``make montecarlo``.", "",
+             f"The pulse bench ran at tt over {count} fixed-seed mismatch samples "
+             f"(``signoff sim signoff/maypulse.toml pulse --corner tt --samples {count}``). "
+             f"Cells simulated as extracted layout: {drawn}. The others are schematic. "
+             f"{good} samples gave every figure.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Limit", "     - Mean", "     - Sigma", "     - Least", "     - Greatest"]
     for figure, row, (low, high), mean, sigma, least, greatest in table:
@@ -110,10 +125,11 @@ def main():
         sys.exit("usage: montecarlo.py RUN_FOLDER LOCKED_LIMITS OUTPUT_RST")
     try:
         count, good, table, failures = summarise(sys.argv[1], sys.argv[2])
+        extracted = extracted_cells(sys.argv[1])
     except SampleError as error:
         sys.exit(f"montecarlo: {error}")
     with open(sys.argv[3], "w") as handle:
-        handle.write(page(count, good, table, failures))
+        handle.write(page(count, good, table, failures, extracted))
     print(f"{count} samples, {len(failures)} failures, written to {sys.argv[3]}")
 
 

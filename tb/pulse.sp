@@ -14,10 +14,11 @@ Ren en_s en 50
 Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u)
 Cready ready 0 10f
 
-* A 10 ps step limit gave figures within 0.6 % of a 5 ps one at tt, in half the time.
+* A 7 ps step limit gives figures within 0.2 % of a 5 ps one (ff_hot, 394 mV); 10 ps stopped on a
+* timestep error at ff_hot with the extracted limiter.
 .control
 set num_threads=1
-tran 2p 101n 0 10p
+tran 2p 101n 0 7p
 wrdata pulse.txt v(out) v(trig_p,trig_n) v(ready) v(xdut.outp)
 .endc
 .end

@@ -21,8 +21,9 @@ Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u {t_drop} 50u {t_drop + 100p} 0
 + {t_drop + 1n} 0 {t_drop + 2n} 50u {t_sleep} 50u {t_sleep + 100p} 0)
 Cready ready 0 10f
 
-* A 10 ps step limit gave amplitudes within 0.6 % of a 5 ps one at tt (first_err_pct 26.8 against 27.5 %), in half the time.
-.tran 2p {190n+t_late} 0 10p
+* A 7 ps step limit, as in the pulse bench: 10 ps gave amplitudes within 0.6 % of 5 ps at tt, but
+* stopped the pulse bench on a timestep error at ff_hot with the extracted limiter.
+.tran 2p {190n+t_late} 0 7p
 
 .control
 set num_threads=1

@@ -49,3 +49,12 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(montecarlo.SampleError):
         montecarlo.summarise(str(tmp_path), LOCK)
+
+
+def test_extracted_cells_are_named():
+    assert montecarlo.extracted_cells(CASES) == ["crdiff"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(montecarlo.SampleError):
+        montecarlo.extracted_cells(str(tmp_path))
