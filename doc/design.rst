@@ -41,20 +41,21 @@ Signal path
   common-gate switch) breaks the Vce 1.45 V or Vbc 0.3 V bound at ss_cold or ff_hot, since e2 has
   only about 0.36 V at ss_cold. The edge stays open, with its attempts in doc/failures.rst, and
   the C-R and the shaper are tuned on the real limiter output.
-- **C-R differentiator.** 1.18 pF in series and 40 ohm to vb. The plan's tau of 60 to 90 ps made
-  the current pulse fall two to three times slower than it rose (PSD near 4 GHz), because with the
-  limiter's slow edge the base pulse is shaped mostly by the C-R's decay. A 1.95 pF cmim from vb to
-  vss returns the charge of each edge locally.
+- **C-R differentiator.** 1.18 pF in series and 45 ohm to vb, tau near 55 ps. The plan's tau of
+  60 to 90 ps made the current pulse fall two to three times slower than it rose (PSD near
+  4 GHz), because with the limiter's slow edge the base pulse is shaped mostly by the C-R's decay.
+  A 5.4 pF cmim from vb to vss returns the charge of each edge locally. It was 1.95 pF, but outn
+  falls 100 to 250 ps after outp rises, so the dummy takes its charge back late and vb rose 40 mV
+  during the pulse.
 - **Dummy load on outn.** outn drives an identical C-R into a copy of the CE cells (five npn13G2
   Nx=2 with their degeneration) whose collectors sit on vddl. Both C-R networks share vbq, so the
   charge that an edge pushes into vbq through one is taken back through the other. The dummy
   collectors on vddl keep their Vce under 1.3 V in every state.
-- **Shaper.** The CE is five npn13G2 cells of Nx=2, each with its own 8.7 ohm rppd to vss
-  (1.74 ohm in all), instead of one Nx=10 device on 1.8 ohm. Each cell gets its own area draw, so
-  the CE against its six-cell replica differs by about 1.5 mV instead of 3.7 mV. Heavier
-  degeneration (4 ohm) flattened the top of the current pulse and stretched its fall with the
-  present limiter edge, so the degeneration stays low until the outp edge is faster. A 0.49 pF
-  cmim on vcasc holds the cascode base during the pulse.
+- **Shaper.** The CE is five npn13G2 cells of Nx=2, each with its own 5.0 ohm rppd to vss
+  (1.0 ohm in all), and its replica six equal cells beside them in the drawn row. Each cell gets its
+  own area draw. Heavier degeneration (3 to 5 ohm in all) stretched the fall of the current pulse
+  and did not narrow its spread over the corners, which follows the limiter's swing (355 to
+  552 mV) and edge. A 0.49 pF cmim on vcasc holds the cascode base during the pulse.
 - **Wake-up of the cascode node.** When bias_enb falls, the sleep clamp lets go of cen before the
   bleed runs, and cen followed vcasc up to 1.57 V (CE Vce at ff_cold). A 37 fF cmim from cen to
   bias_enb kicks cen down by about 0.3 V at that moment, which holds the CE at the sleep value
@@ -64,51 +65,35 @@ Shaper bench
 ------------
 
 The shaper bench drives crdiff and the shaper from the limiter cell with the bench trigger, and
-steers tail 2 in with the trigger low 2.5 ns before the first rising edge. Schematic figures of
-the settled edge:
+steers tail 2 in with the trigger low 2.5 ns before the first rising edge. The collector current
+peak of the settled edge, extracted crdiff and shaper with the schematic limiter
+(``signoff run signoff/shaper.toml``): 11.3 mA at tt, 8.3 mA at ss_cold, 7.2 mA at ss_hot,
+17.0 mA at ff_cold and 12.0 mA at ff_hot. The spread is a factor of 2.4 against the plan's 8 to
+12 mA, and the sigma runs from 15.3 ps (ff_hot) to 27.7 ps (ss_cold) against 21 to 30 ps, so both
+plan rows stay pending. The lobe ratio of the output stays near 0.5 (0.47 to 0.62 in the pulse
+bench), because outp approaches its high level slowly and outn falls late.
 
-========  ========  ========  ==========  ======  ========  =============
-Corner    Ipk (mA)  sigma     rise/fall   Lobes   Amp (mV)  vbq at 2 ns
-========  ========  ========  ==========  ======  ========  =============
-tt        8.16      20.0 ps   13.7/22.1   0.51    260       +0.9 mV
-ss_cold   5.83      27.0 ps   22.1/27.9   0.60    146       -1.9 mV
-ss_hot    5.38      23.0 ps   15.3/25.8   0.48    162       -16.7 mV
-ff_cold   11.43     19.1 ps   15.0/20.0   0.60    347       +7.7 mV
-ff_hot    9.29      17.6 ps   12.5/18.6   0.53    324       +4.5 mV
-========  ========  ========  ==========  ======  ========  =============
+Whole circuit
+-------------
 
-Rise and fall run between the half and 95 % points of the current pulse. The peak spread
-(5.4 to 11.4 mA) follows the outp slope over the corners, and the fall stays about 1.5 times
-slower than the rise, so neither the shaper_peak and shaper_sigma rows nor the 25 % lobe target
-are met with the present 109 ps outp edge. In ten mismatch samples at tt the amplitude spreads by
-12.9 % (sigma over mean). Lowering tail 2 by 5 % lowers the amplitude by 11 %, so the single 1:8
-pair of the bias cell sets most of that spread.
+The pulse bench with all three core cells extracted, one ``signoff sim`` run a corner (ff_hot
+with the 7 ps step limit of the committed bench):
 
-Drawn core
-----------
+========  ========  ========  ==========  ========  ======  =======
+Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
+                    (mV)      (ps)        (GHz)             (V)
+========  ========  ========  ==========  ========  ======  =======
+tt        327.4     3.60      134.3       5.708     0.51    1.228
+ss_cold   185.2     3.98      171.6       4.756     0.57    1.297
+ss_hot    198.7     2.39      149.5       5.020     0.48    1.209
+ff_cold   438.5     5.50      143.8       5.737     0.62    1.283
+ff_hot    393.7     2.67      120.2       6.665     0.53    1.269
+========  ========  ========  ==========  ========  ======  =======
 
-The limiter, crdiff and the shaper are drawn by one Magic Tcl script a cell (``layout/``, run by
-``make layout``). Devices are the kit's own: rppd, npn13G2 and sg13_hv MOS come from the kit's
-KLayout PCells (``layout/devices.py``) and are read into Magic read-only, so rppd keeps its
-EXTBlock layer, and cap_cmim comes from the KLayout PCell or Magic's generator. Each cell has its
-own configuration of kind analog (``signoff/CELL.toml``) with the five corners, zero DRC errors,
-an LVS match and one row on the extracted cell.
-
-- **limiter** (410 x 68 um). Pair 1 is interdigitated (D A B B A A B D) and pair 2 is common
-  centroid (D Q5a Q6a Q6b Q5b D). The dummies are npn13G2 with every terminal on vss, shown in
-  the schematic as QD1 to QD4. Loads, both follower pairs and their isolation resistors are drawn
-  alike, and outp and outn leave at the top edge on metal4 leads of equal length (10.2 fF each
-  extracted). Row: gain at threshold, 23.9 to 29.2 dB extracted against 21 to 32 dB.
-- **crdiff.** R1 sits in the gap between C1 and C2 so that its ends reach the C1 bottom plate and
-  the C2 top plate directly. Row: the C-R's decay time constant on the five CE cells, 40 to 75 ps.
-- **shaper.** The CE cells and the replica cells share one row (QB1 to QB3, Q1A to Q1E, QB4 to
-  QB6), so the CE and its replica have one centroid, each cell over its own emitter resistor. The
-  cascode's emitter joins the CE collectors through one wide metal2 plate. Row: collector current
-  peak on the limiter's edge, 6 to 19 mA.
-
-The cells are not yet placed together in one core layout. outp and outn are routed alike inside
-the limiter, but their leads to crdiff and its copy exist only in the SPICE top, and the outn dummy
-CE cells are schematic devices there.
+Every locked row of the pulse bench is met at every corner. The issue's margins for extraction
+(200 mV, 5.0 GHz) are missed at ss_cold and, for the amplitude, at ss_hot. Extraction cost about
+11 % of amplitude at ss_cold against the schematic (248 to 185 mV in runs before the limiter was
+drawn and after).
 
 Output network
 --------------
