@@ -90,10 +90,11 @@ ff_cold   438.5     5.50      143.8       5.737     0.62    1.283
 ff_hot    393.7     2.67      120.2       6.665     0.53    1.269
 ========  ========  ========  ==========  ========  ======  =======
 
-Every locked row of the pulse bench is met at every corner. The issue's margins for extraction
-(200 mV, 5.0 GHz) are missed at ss_cold and, for the amplitude, at ss_hot. Extraction cost about
-11 % of amplitude at ss_cold against the schematic (248 to 185 mV in runs before the limiter was
-drawn and after).
+Every locked row of the pulse bench is met at every corner. The margins we aimed at before
+drawing (200 mV, a PSD peak of at least 5.0 GHz) are missed at ss_cold and, for the amplitude, at
+ss_hot. Drawing the limiter cost 16 % of amplitude at tt (388 to 327 mV) and 25 % at ss_cold
+(248 to 185 mV) against its schematic with estimated wire loads, because its extracted outp edge
+is slower (111 against 103 ps at tt in the limiter bench).
 
 Output network
 --------------
