@@ -96,6 +96,30 @@ ss_hot. Drawing the limiter cost 16 % of amplitude at tt (388 to 327 mV) and 25 
 (248 to 185 mV) against its schematic with estimated wire loads, because its extracted outp edge
 is slower (111 against 103 ps at tt in the limiter bench).
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the block benches once, outside CI, at ss_cold and at three crossings that
+the five corners leave out (``tb/crossings.toml``): ff_hot_low (fast and 85 C at 2.375 V),
+slow_passives (rppd and cap_cmim wcs, npn13G2 and MOS fast, 27 C, 2.5 V) and fast_passives
+(passives bcs, transistors slow). The drawn cells are extracted. Figures of its one run:
+
+==============  ========  =========  ==========  ==========  =============  ==========
+Crossing        Gain      outp edge  Jitter      Ipk (mA) /  Shaper bench   Loop PM /
+                (dB)      (ps)       est. (ps)   sigma (ps)  amp (mV)       GM (deg/dB)
+==============  ========  =========  ==========  ==========  =============  ==========
+ss_cold         26.4      117.6      0.449       6.9 / 28.1  181            72.4 / 24.5
+ff_hot_low      24.7      108.7      0.214       7.4 / 18.7  265            62.5 / 19.9
+slow_passives   28.9      107.5      0.400       16.4 / 22.8 505            70.1 / 23.1
+fast_passives   23.3      116.5      0.224       5.3 / 20.8  178            59.5 / 20.1
+==============  ========  =========  ==========  ==========  =============  ==========
+
+Every block works at every crossing, and every limiter npn13G2 stays at Vce 1.30 V or less and Vbc
+0.300 V or less. No locked row is missed there. The shaper's peak and sigma miss the plan's
+8 to 12 mA and 21 to 30 ps, as at the corners (rows shaper_peak and shaper_sigma, pending), and
+the fast-passives case gives the smallest shaper-bench amplitude (178 mV, above the 150 mV
+limit but under the 200 mV we aimed at).
+
 Output network
 --------------
 
