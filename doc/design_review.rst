@@ -101,7 +101,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
      - serious
      - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it
-     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); row wake_first_pulse: the first edge is now 19.0 % larger than settled at tt and 14.3 % at ss_hot (wake bench, schematic with extracted crdiff and shaper), because outp's low level creeps for about 10 ns after tail 2 is steered in; matching the dump pair's density to pair 2 cut the shaper bench's first-edge error from 30 to 21 % in a trial run. Open, pending
+     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); row wake_first_pulse: the first edge is now larger than settled, 17.8 % at tt and 11.4 to 23.6 % over the corners (wake bench, core extracted, CI run), because outp's low level creeps for about 10 ns after tail 2 is steered in; matching the dump pair's density to pair 2 cut the shaper bench's first-edge error from 30 to 21 % in a trial run. Open, pending
    * - W2
      - A trigger between tail2_en and ready fired a monocycle before ready
      - serious
@@ -111,12 +111,12 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Mismatch spread amplitude by about 20 %
      - serious
      - CE and replica as five and six Nx=2 cells with their own emitter resistors, drawn in one common-centroid row; the 1:8 PTAT pair from repeated Nx=1 instances
-     - rows amp_rise_mismatch and function_mismatch (10 samples) and make montecarlo (doc/montecarlo.rst, 200 samples); the shaper block deck gave 14.4 % sigma over mean, over the 10 % target, set by the limiter swing's own spread. Open
+     - rows amp_rise_mismatch and function_mismatch (10 samples) and make montecarlo (doc/montecarlo.rst, 200 samples); 200 samples in doc/montecarlo.rst (before the limiter was drawn): 0 failures, 261 mV least, sigma 13.6 % of the mean, over the 10 % target, set mostly by the limiter swing's own spread. Open
    * - W4
      - EF 2 at Vce 1.529 V at ff_hot
      - serious
      - EF 2 collectors on their own node ce2, about 0.15 V under vcca; pair 2 cascode; diode load on the dump pair
-     - row vce_active and the limiter bench's vce_max_v; limiter Vce at most 1.30 V at every corner (limiter bench), vce_active 1.23 to 1.30 V (pulse bench)
+     - row vce_active and the limiter bench's vce_max_v; limiter Vce at most 1.30 V at every corner (limiter bench), vce_active 1.2974 V worst (ss_cold, CI run, core extracted)
    * - W5
      - Shaper bench drove an edge the limiter never gives
      - moderate
@@ -126,17 +126,17 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - No operating point at ss_cold
      - serious
      - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
-     - every bench at ss_cold in CI; the pulse bench runs at ss_cold with no option (248 mV, 154 ps, 5.03 GHz)
+     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 184.1 mV and a 4.746 GHz PSD peak (CI run, core extracted)
    * - W7
      - vl regulator stability shown at tt only
      - serious
      - regulator in its own leaf vlreg; loop bench with Tian's method
-     - rows vl_loop_phase_margin and vl_loop_gain_margin; 59.0 to 72.4 degrees and 19.6 to 24.5 dB over the corners (loop bench); planted fault vlreg_kick_cap is caught
+     - rows vl_loop_phase_margin and vl_loop_gain_margin; worst 58.96 degrees and 19.58 dB (ff_hot, CI run); 59.5 degrees and 19.9 dB worst at the crossings; planted fault vlreg_kick_cap is caught
    * - W8
      - Lobes -178 / +95 mV, PSD 5.4 GHz, 4.555 GHz at ss_cold
      - serious
      - C-R re-centred (45 ohm, 5.4 pF return), CE degeneration 1.0 ohm, faster limiter edge
-     - pulse bench lobe_ratio: 0.49 to 0.54 over the corners against the 0.75 target; PSD 5.03 to 6.72 GHz. The lobes stay open, since outp approaches its high level slowly and outn falls late
+     - pulse bench lobe_ratio: 0.48 to 0.62 over the corners against the 0.75 target; PSD 4.75 to 6.67 GHz (core extracted). The lobes stay open, since outp approaches its high level slowly and outn falls late
    * - W9
      - make failed on a fresh machine (no matplotlib, no pytest)
      - serious

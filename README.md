@@ -23,10 +23,58 @@ Every row of the specification and of the project, with its limit and its worst 
 five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_hot 2.625 V
 1.26 V; cold -40 C, hot 85 C). The limiter, crdiff and the shaper are drawn, so every bench that
 holds them simulates their extracted netlists; bias, vlreg, lshift and the sequencer are
-schematic. Figures are from RESULTS_RUN. Rows that are not met everywhere, and parts not built,
-are listed in [signoff/pending](signoff/pending) and printed by CI.
+schematic. Figures are from one `.ci/run` of this tree on a clean clone with an empty HOME
+(`signoff run` on every configuration). signoff labels a whole-circuit run "schematic" while any
+cell in it is, so the Netlist column says where the drawn core was extracted. Rows that are not
+met everywhere, and parts not built, are listed in [signoff/pending](signoff/pending) and printed
+by CI.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 | tt | core extracted | met |
+| function | at most 0 | 0 | tt | core extracted | met |
+| function_mismatch | at most 0 | 0 | tt sample 1 | core extracted | met |
+| amp_rise | at least 150 mV | 184.09 mV | ss_cold | core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 284.51 mV | tt sample 3 | core extracted | met |
+| amp_rise_stretch | at least 250 mV | 184.09 mV | ss_cold | core extracted | missed (stretch) |
+| amp_fall | at most 15 mV | 5.5 mV | ff_cold | core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.38 mV | tt sample 7 | core extracted | met |
+| duration | at least 100, at most 220 ps | 120.21 ps | ff_hot | core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.746 GHz | ss_cold | core extracted | met |
+| vce_active | at most 1.5 V | 1.2974 V | ss_cold | core extracted | met |
+| vce_wake | at most 1.5 V | 1.4069 V | tt | core extracted | met |
+| vce_idle | at most 1.5 V | 1.26 V | ff_cold | core extracted | met |
+| wake_time | at most 40 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | core extracted | met |
+| wake_time_stretch | at most 25 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | core extracted | missed (stretch) |
+| wake_first_pulse | at most 10 % | 23.574 % | ss_cold en_phase_ns=0.2 | core extracted | missed, pending |
+| wake_quiet | at most 15 mV | 13.18 mV | ff_cold en_phase_ns=0.2 | core extracted | met |
+| pd_current | at most 2 uA | 0.27445 uA | ff_hot | core extracted | met |
+| active_power | at most 50 mW | 41.932 mW | tt | core extracted | met |
+| jitter | at most 0.5 ps | 0.4544 ps | ff_cold | core extracted | met |
+| vl_loop_phase_margin | at least 45 deg | 58.961 deg | ff_hot | core extracted | met |
+| vl_loop_gain_margin | at least 10 dB | 19.581 dB | ff_hot | core extracted | met |
+| model_agreement | at most 10 % | not built |  |  | pending |
+| logic_bench | at most 0 | not built |  |  | pending |
+| logic_reset | at most 0 | not built |  |  | pending |
+| flow_setup_slack | at least 0 ns | not built |  |  | pending |
+| flow_hold_slack | at least 0 ns | not built |  |  | pending |
+| flow_violations | at most 0 | not built |  |  | pending |
+| wake_early_trigger | at most 10 % | 1.09 % | ss_hot en_phase_ns=0.2 trig_lag_ns=-2.5 | core extracted | met |
+| wake_quiet_all | at most 15 mV | 13.18 mV | ff_cold en_phase_ns=0.2 | core extracted | met |
+| wake_quiet_early | at most 15 mV | 12.349 mV | ff_cold en_phase_ns=0.2 trig_lag_ns=-2.5 | core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | 13.933 mA | ff_cold | core extracted | missed, pending |
+| shaper_sigma | at least 21, at most 30 ps | 18.698 ps | ff_hot | core extracted | missed, pending |
+
+Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
+
+| Configuration | Row | Limit | Figures over the five corners |
+|---|---|---|---|
+| signoff/limiter.toml | limiter_gain_db | 21 to 32 dB | 23.89 (ss_hot) to 29.25 dB (ff_cold) |
+| signoff/crdiff.toml | cr_tau_ps | 40 to 75 ps | 51.7 (ff_hot) to 72.9 ps (ss_cold) |
+| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.34 (ss_hot) to 17.25 mA (ff_cold) |
+
+Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
+long (vl_loop_phase_margin fails) and crdiff's R1 via stack left out (LVS fails).
 
 The 200-sample Monte Carlo run of the pulse bench at tt (`make montecarlo`, outside CI) is in
 [doc/montecarlo.rst](doc/montecarlo.rst). It ran before the limiter was drawn (crdiff and the
@@ -45,7 +93,11 @@ make check    # build, the Python tests, and signoff run on every configuration 
 Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
-CI_TIME
+A whole `.ci/run` on a clean clone took 4944 s (82 minutes) on 8 cores and ended SIGNOFF OPEN
+(every failing item on the pending list; limiter, crdiff and shaper SIGNOFF PASS). That is far
+over the 25 minutes of the plan and the 30 minutes that CI aims at. Most of it is the wake bench:
+five runs a corner, of which the two with an early trigger run 210 ns and took up to 22 CPU
+minutes each at ss_cold and ff_hot with the extracted limiter.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples) and
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out).
