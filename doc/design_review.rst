@@ -21,22 +21,22 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps, fwhm_ps) and rows psd_peak, duration; PSD 5.52 GHz and duration 147 ps at tt (pulse, schematic); shaper bench sigma 32.5 ps at tt, above the plan's 30 ps, pending
+     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.746 to 6.665 GHz and duration 120 to 172 ps over the corners (CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
      - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; amplitude 174.7 to 356.7 mV and PSD 4.91 to 6.49 GHz over tt, ss_hot, ff_cold, ff_hot; ss_cold gives no run, pending
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 184.1 (ss_cold) to 439.6 mV (ff_cold), all met (CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
      - rail 0.5 V below vcca by an rppd drop
-     - pulse bench vbc_max_v and row function at ss_cold; pulse vbc_max_v 0.197 V at tt, 0.40 V at ff_hot (limiter pair 2); function met at every corner that runs
+     - pulse bench vbc_max_v and row function at ss_cold; function met at every corner; pair 2 sits under an npn cascode, Vbc at most 0.30 V in the limiter bench
    * - DR4
      - vl settles too slowly for the wake count
      - serious
      - held vl, current-limited ramp from vddl
-     - rows wake_time, wake_first_pulse, wake_quiet; wake_time 35.0 ns and wake_quiet 10.3 mV at tt; ss_cold gives no run, pending
+     - rows wake_time, wake_first_pulse, wake_quiet; wake_time 36.25 ns and wake_quiet 13.18 mV worst over the corners (CI run); wake_first_pulse missed (W1), pending
    * - DR5
      - Lobe order
      - moderate
@@ -46,32 +46,32 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Jitter budget used the wrong slope
      - serious
      - gain at threshold 22 to 28 dB
-     - row jitter; jitter bench gain_db; jitter 0.319 ps at tt with 26.9 dB gain; 0.524 ps at ss_cold, pending
+     - row jitter; 0.4544 ps worst (ff_cold, CI run) with gain 23.9 to 29.3 dB
    * - DR7
      - No window for the shaper stack with a vcca-following vl
      - serious
      - vl held near 2.0 V, cascode base near 2 Vbe + 0.2 V
-     - pulse bench vce_max_v, vbc_max_v; row vce_active; vce_active 1.4966 V at tt, 1.5745 V at ff_cold (shaper CE), pending
+     - pulse bench vce_max_v, vbc_max_v; row vce_active 1.2974 V worst (CI run)
    * - DR8
      - npn13G2 sinks over 1.5 V
      - serious
      - every tail and follower sink is an sg13_hv NMOS
-     - rows vce_active, vce_wake, vce_idle; vce_idle 1.20 V at tt; vce_wake 1.518 V at tt from the limiter dump pair, pending
+     - rows vce_active, vce_wake, vce_idle; 1.2974, 1.4069 and 1.26 V worst (CI run)
    * - DR9
      - Tail 2 on too slowly and off too fast
      - serious
      - tail 2 biased at bias_en and steered at tail2_en, released over about 5 ns
-     - row wake_first_pulse and the wake bench's sleep_mvpp; first pulse 1.18 % at tt, 12.3 % at ss_hot (pending); sleep_mvpp 2.4 mV at tt
+     - row wake_first_pulse and the wake bench's sleep_mvpp; tail 2 now steers in with ready, and the first pulse is too large rather than too small (W1, pending); sleep_mvpp 2.3 mV at tt
    * - DR10
      - Sleep protection depends on vddl
      - moderate
      - clamps to vddl, level shifter comes up disabled
-     - idle bench vce_seq_v; vce_seq_v 1.39 V at tt, 1.57 V at ss_cold (limiter dump pair); no locked row, stated in doc/design.rst
+     - idle bench vce_seq_v; 1.06 V at tt, limiter at most 1.15 V with vddl off (limiter designer's idle runs); no locked row
    * - DR11
      - Power-down current through the cascode bias
      - serious
      - resistive bias legs opened in sleep
-     - row pd_current; pd_current 0.324 uA at ff_hot
+     - row pd_current; 0.274 uA at ff_hot (CI run)
    * - DR12
      - Cascode sees vl at wake-up
      - serious
@@ -81,22 +81,22 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - CI time
      - moderate
      - 25 minutes allowed
-     - CI wall time in the README; .ci/run on a clean clone 18.7 min on 8 cores (README)
+     - CI wall time in the README; 82 minutes on 8 cores for the clean-clone run, over the 25 minutes allowed, mostly the wake bench (open)
    * - R1
      - A trigger right after ready meets an unsettled pair 2
      - serious
      - tail2_en one clock before ready
-     - project row wake_early_trigger (trigger 0.4 ns after the ready clock edge); 5.44 % at tt, 22.3 % at ss_hot, pending
+     - replaced by the W2 fix (ready follows the steered tail 2); project row wake_early_trigger 1.09 % worst (CI run)
    * - R2
      - vl clamped at sleep entry, and a 1 ns drop of en, send output above 15 mV
      - serious
      - vl falls at most 0.05 V/ns, like its rise
-     - project row wake_quiet_all (before ready, after a 1 ns en drop, at sleep entry); 10.3 mV at tt (pre-ready part; drop 6.7 mV, sleep entry 2.4 mV); ss_cold gives no run, pending
+     - project rows wake_quiet_all and wake_quiet_early; 13.18 and 12.35 mV worst (ff_cold, CI run)
    * - R3
      - cout 2 pF and cvl 20 pF add a third lobe, duration near 235 ps
      - serious
      - cout 4 pF, cvl 60 pF, ramp 0.05 V/ns, wake_cycles = 5
-     - row duration; network calculation in doc/design.rst; duration 125.8 to 160.7 ps at the corners that run; 2 pF and 20 pF gave 229 ps in the network calculation
+     - row duration; network calculation in doc/design.rst; duration 120 to 172 ps over the corners
    * - W1
      - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
      - serious
