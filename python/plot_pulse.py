@@ -11,21 +11,21 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
-from post_pulse import SETTLE  # noqa: E402
 
 
 def main(path, folder):
-    time, (out, trigger, ready) = measure.load_wrdata(path, 3)
+    time, (out, trigger, ready, _) = measure.load_wrdata(path, 4)
     ready_at = measure.crossings(time, ready, 0.5 * ready.max())[0][0]
     rises, _ = measure.crossings(time, trigger)
-    edge = [t for t in rises if t > ready_at + SETTLE and t < time[-1] - measure.WINDOW][0]
+    # the last rising edge of the run, the most settled one
+    edge = [t for t in rises if ready_at < t < time[-1] - measure.WINDOW][-1]
     grid, samples = measure.resample(time, out, edge - measure.LEAD, edge + measure.WINDOW)
     amplitude, sigma, centre, _ = measure.fit_monocycle(grid, samples)
     os.makedirs(folder, exist_ok=True)
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     near = np.abs(grid - centre) < 250e-12
-    axis.plot(1e12 * (grid[near] - centre), 1e3 * samples[near], label="schematic, tt")
+    axis.plot(1e12 * (grid[near] - centre), 1e3 * samples[near], label="tt, core extracted")
     axis.plot(1e12 * (grid[near] - centre), 1e3 * measure.monocycle(grid[near], amplitude, sigma, centre), "--",
               label=f"f(t) fit, sigma {1e12 * sigma:.1f} ps")
     axis.set_xlabel("time from the zero crossing (ps)")
