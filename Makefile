@@ -19,7 +19,7 @@ LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
 
 CROSSING_BENCHES := limiter shaper loop jitter
 
-.PHONY: all build layout check test sim-pulse plots montecarlo crossings clean
+.PHONY: all build layout check test sim-pulse plots montecarlo crossings spectrum clean
 
 all: build sim-pulse plots
 
@@ -86,6 +86,16 @@ montecarlo: build
 crossings: build
 	-signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot_low,slow_passives,fast_passives --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1
 	cat build/crossings/spec/table.md
+
+# model parameters at tt and a 400-pulse train at 50 MHz against the FCC indoor mask, outside CI;
+# the check is written whether the mask is met or not
+MODEL_RUN := build/model_sim/spec/model/tt
+spectrum: build
+	signoff sim signoff/maypulse.toml model --corner tt --samples 0 --out build/model_sim
+	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --out build/model --plots > build/model.log 2>&1
+	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --duty 0.01 --out build/model_duty > build/model_duty.log 2>&1
+	cat build/model.log build/model_duty.log
+	cp build/model/model_psd.png build/model/model_train.png doc/plots/
 
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots
