@@ -1,0 +1,3 @@
+# The platform's adjustment of 0.05 is raised to 0.3, which shortens detailed routing.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
