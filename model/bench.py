@@ -75,10 +75,11 @@ def edge_window(time, value, edge):
 def block_parameters(folder):
     time, (out,) = measure.load_wrdata(os.path.join(folder, "shaper.txt"), 1)
     grid, rise = edge_window(time, out, BLOCK_RISE)
-    rise_model, rise_centre, rise_residual = monocycle.fit(grid, rise)
+    rise_model, rise_centre, rise_residual, rise_scale = monocycle.fit(grid, rise)
     grid_fall, fall = edge_window(time, out, BLOCK_FALL)
-    fall_model, fall_centre, _ = monocycle.fit(grid_fall, fall)
-    return rise_model, rise_centre - BLOCK_RISE, rise_residual, fall_model, measure.peak_to_peak(rise), measure.peak_to_peak(fall)
+    fall_model, _, _, _ = monocycle.fit(grid_fall, fall)
+    return (rise_model, rise_centre - BLOCK_RISE, rise_residual, rise_scale, fall_model,
+            measure.peak_to_peak(rise), measure.peak_to_peak(fall))
 
 
 def jitter_rms(folder, text):
@@ -111,7 +112,7 @@ def main():
     simulate(folder, deck(folder, "whole", "tb/pulse.sp", [("tran 2p 101n 0 7p", f"tran 2p {WHOLE_STOP} 0 7p"),
                                                            (f".include {ROOT}/build/spice/probes_top.sp\n", "")]))
 
-    rise, delay, residual, fall, block_pp, fall_pp = block_parameters(folder)
+    rise, delay, residual, scale, fall, block_pp, fall_pp = block_parameters(folder)
     jitter = jitter_rms(folder, jitter_text)
     fitted = params.Parameters(os.environ.get("SIGNOFF_CORNER", "unknown"), rise, fall, jitter)
     fitted.dump(os.path.join(folder, "params.json"))
@@ -129,6 +130,7 @@ def main():
     print(f"ring_tau_ps = {1e12 * rise.ring_tau:.1f}")
     print(f"ring_freq_ghz = {1e-9 * rise.ring_freq:.2f}")
     print(f"fit_residual_pct = {100 * residual:.2f}")
+    print(f"fit_scale = {scale:.4f}")
     print(f"fall_pp_mv = {1e3 * fall_pp:.3f}")
     print(f"jitter_rms_ps = {1e12 * jitter:.4f}")
     print(f"edge_delay_ps = {1e12 * delay:.1f}")

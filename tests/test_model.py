@@ -19,7 +19,7 @@ CASES = os.path.join(HERE, "cases", "model")
 
 
 def quiet(pp):
-    return Monocycle(pp, SIGMA, 0.0, 100e-12, 5e9, 0.0, 0.0)
+    return Monocycle(pp, SIGMA, SIGMA, 0.0, 100e-12, 5e9, 0.0)
 
 
 def line_dbm(pp, prf, freq):
@@ -40,16 +40,28 @@ def test_peak_to_peak_of_f():
     shape = quiet(-0.3)(t)
     assert measure.peak_to_peak(shape) == pytest.approx(0.3, rel=1e-4)
     assert t[np.argmin(shape)] == pytest.approx(-SIGMA, abs=0.2e-12)
+    assert np.allclose(shape, measure.monocycle(t, monocycle.area_for_pp(-0.3, SIGMA), SIGMA, 0.0))
+
+
+def test_unequal_lobes():
+    t = np.arange(-0.5e-9, 0.5e-9, 0.1e-12)
+    shape = Monocycle(-0.3, 15e-12, 30e-12, 0.0, 100e-12, 5e9, 0.0)(t)
+    assert measure.peak_to_peak(shape) == pytest.approx(0.3, rel=1e-4)
+    assert measure.lobe_ratio(shape) == pytest.approx(0.5, rel=1e-3)
+    assert t[np.argmin(shape)] == pytest.approx(-15e-12, abs=0.2e-12)
+    assert t[np.argmax(shape)] == pytest.approx(30e-12, abs=0.2e-12)
 
 
 def test_fit_recovers_a_known_monocycle_and_its_ringing():
     t = np.arange(-0.5e-9, 2e-9, 0.25e-12)
-    truth = Monocycle(-0.3, SIGMA, 0.04, 200e-12, 3e9, 0.5, 60e-12)
-    fitted, centre, residual = monocycle.fit(t, truth(t))
+    truth = Monocycle(-0.3, 18e-12, 34e-12, -0.04, 200e-12, 3e9, 40e-12)
+    fitted, centre, residual, scale = monocycle.fit(t, truth(t))
     assert fitted.pp == pytest.approx(-0.3, rel=0.02)
-    assert fitted.sigma == pytest.approx(SIGMA, rel=0.04)
+    assert fitted.sigma_lead == pytest.approx(18e-12, rel=0.04)
+    assert fitted.sigma_trail == pytest.approx(34e-12, rel=0.04)
     assert measure.peak_to_peak(fitted(t - centre)) == pytest.approx(measure.peak_to_peak(truth(t)), rel=0.01)
     assert residual < 0.02
+    assert scale == pytest.approx(1.0, abs=0.02)
 
 
 def test_fit_keeps_the_sign():
@@ -130,7 +142,7 @@ def test_short_or_uneven_trains_fail():
 # PARAMETER FILE
 
 def test_parameter_file_round_trip(tmp_path):
-    fitted = params.Parameters("ss_cold", Monocycle(-0.2, 27e-12, 0.01, 80e-12, 4e9, 0.2, 30e-12), quiet(0.004), 0.5e-12)
+    fitted = params.Parameters("ss_cold", Monocycle(-0.2, 20e-12, 30e-12, 0.01, 80e-12, 4e9, 30e-12), quiet(0.004), 0.5e-12)
     fitted.dump(tmp_path / "params.json")
     assert params.load(tmp_path / "params.json") == fitted
 
@@ -153,7 +165,7 @@ def test_block_parameters_of_a_known_run(tmp_path):
     time = np.arange(0, 28e-9, 0.5e-12)
     out = quiet(-0.3)(time - bench.BLOCK_RISE - 150e-12) + quiet(0.004)(time - bench.BLOCK_FALL - 150e-12)
     write_pairs(tmp_path / "shaper.txt", time, out + 0.01)
-    rise, delay, residual, fall, block_pp, fall_pp = bench.block_parameters(str(tmp_path))
+    rise, delay, residual, scale, fall, block_pp, fall_pp = bench.block_parameters(str(tmp_path))
     assert rise.pp == pytest.approx(-0.3, rel=0.01)
     assert delay == pytest.approx(150e-12, abs=1e-12)
     assert block_pp == pytest.approx(0.3, rel=0.01)

@@ -1,4 +1,4 @@
-"""One monocycle: the Gaussian first derivative plus a damped ringing term."""
+"""One monocycle: the Gaussian first derivative with unequal lobes, plus a damped ringing term."""
 
 import math
 from dataclasses import dataclass
@@ -10,98 +10,127 @@ class ModelError(Exception):
     """A parameter set or an input that the model cannot use."""
 
 
-def gaussian_derivative(t, amplitude, sigma):
-    """f(t) = -A t / (sqrt(2 pi) sigma^3) exp(-t^2 / (2 sigma^2))."""
-    return -amplitude * t / (math.sqrt(2 * math.pi) * sigma**3) * np.exp(-t**2 / (2 * sigma**2))
+def gaussian_derivative(t, amplitude, sigma_lead, sigma_trail=None):
+    """f(t) = -A t / (sqrt(2 pi) s s(t)^2) exp(-t^2 / (2 s(t)^2)).
+
+    s(t) is sigma_lead before the zero crossing and sigma_trail after it, and s is their
+    mean. With equal sigmas this is the specification's f(t). The lobes stand in the
+    ratio sigma_lead / sigma_trail, as the derivative of a current pulse that rises
+    faster than it falls.
+    """
+    sigma_trail = sigma_lead if sigma_trail is None else sigma_trail
+    t = np.asarray(t, dtype=float)
+    local = np.where(t < 0, sigma_lead, sigma_trail)
+    mean = 0.5 * (sigma_lead + sigma_trail)
+    return -amplitude * t / (math.sqrt(2 * math.pi) * mean * local**2) * np.exp(-t**2 / (2 * local**2))
 
 
-def area_for_pp(pp, sigma):
+def area_for_pp(pp, sigma_lead, sigma_trail=None):
     """A of f(t) whose peak-to-peak is pp volts.
 
-    The extremes sit at t = -+sigma, so pp = 2 A exp(-1/2) / (sqrt(2 pi) sigma^2).
+    The extremes sit at t = -sigma_lead and +sigma_trail, so
+    pp = A exp(-1/2) / (sqrt(2 pi) s) (1 / sigma_lead + 1 / sigma_trail).
     """
-    return pp * math.sqrt(2 * math.pi) * sigma**2 * math.exp(0.5) / 2
+    sigma_trail = sigma_lead if sigma_trail is None else sigma_trail
+    mean = 0.5 * (sigma_lead + sigma_trail)
+    return pp * math.sqrt(2 * math.pi) * mean * math.exp(0.5) / (1 / sigma_lead + 1 / sigma_trail)
 
 
-def ringing(t, amplitude, tau, freq, phase):
-    """r(t) = B exp(-t / tau) sin(2 pi f t + phi) for t >= 0, nothing before."""
+def ringing(t, amplitude, tau, freq):
+    """r(t) = B exp(-t / tau) sin(2 pi f t) for t >= 0, nothing before, so it starts from 0."""
+    t = np.asarray(t, dtype=float)
     after = t >= 0
-    value = np.zeros_like(t, dtype=float)
-    value[after] = amplitude * np.exp(-t[after] / tau) * np.sin(2 * math.pi * freq * t[after] + phase)
+    value = np.zeros_like(t)
+    value[after] = amplitude * np.exp(-t[after] / tau) * np.sin(2 * math.pi * freq * t[after])
     return value
 
 
 @dataclass
 class Monocycle:
-    """A monocycle centred on t = 0 with its ringing, which starts at ring_start."""
+    """A monocycle centred on its zero crossing, with its ringing starting at ring_start."""
 
     pp: float              # V, of f(t) alone, signed like its A (negative: negative lobe first)
-    sigma: float           # s
-    ring_amplitude: float  # V
+    sigma_lead: float      # s
+    sigma_trail: float     # s
+    ring_amplitude: float  # V, signed
     ring_tau: float        # s
     ring_freq: float       # Hz
-    ring_phase: float      # rad
     ring_start: float      # s
+
+    @property
+    def sigma(self):
+        return 0.5 * (self.sigma_lead + self.sigma_trail)
 
     def __call__(self, t):
         t = np.asarray(t, dtype=float)
-        main = gaussian_derivative(t, area_for_pp(self.pp, self.sigma), self.sigma)
-        tail = ringing(t - self.ring_start, self.ring_amplitude, self.ring_tau, self.ring_freq, self.ring_phase)
-        return main + tail
+        main = gaussian_derivative(t, area_for_pp(self.pp, self.sigma_lead, self.sigma_trail),
+                                   self.sigma_lead, self.sigma_trail)
+        return main + ringing(t - self.ring_start, self.ring_amplitude, self.ring_tau, self.ring_freq)
 
 
 # FIT
-# pp, sigma and the centre of f(t) come from a grid over sigma and centre with the
-# amplitude solved linearly. The ringing is then fitted to what f(t) leaves, with its
-# sine and cosine parts solved linearly on a grid of start, decay and frequency. The
-# two fits take turns, since a ringing that overlaps the main lobe moves sigma.
+# A of f(t) is solved linearly on a grid of the two sigmas and the centre, first coarse
+# and then fine about the best point. The ringing is then fitted to what f(t) leaves,
+# with its amplitude solved linearly on a grid of start, decay and frequency. The two
+# fits take turns, since a ringing that overlaps the main lobe moves the sigmas.
 
-SIGMAS = np.arange(8e-12, 80e-12, 0.5e-12)
-RING_TAUS = np.array([20e-12, 40e-12, 70e-12, 120e-12, 200e-12, 350e-12, 600e-12])
-RING_FREQS = np.arange(0.5e9, 14.01e9, 0.5e9)
+SIGMAS = (8e-12, 90e-12)
+RING_TAUS = np.array([20e-12, 30e-12, 40e-12, 70e-12, 120e-12, 200e-12, 350e-12, 600e-12, 1000e-12])
+RING_FREQS = np.arange(0.25e9, 12.01e9, 0.25e9)
+RING_STARTS = (-2.0, 4.0)   # in mean sigma
 FIT_STEP = 1e-12
 ROUNDS = 3
 
 
-def _fit_main(t, v, turn):
-    centres = np.arange(turn - 40e-12, turn + 40e-12, 1e-12)
+def _search(t, v, leads, trails, centres):
     best = None
-    for sigma in SIGMAS:
-        shapes = gaussian_derivative(t[None, :] - centres[:, None], 1.0, sigma)
-        gains = shapes @ v / np.sum(shapes * shapes, axis=1)
-        errors = np.sum((v[None, :] - gains[:, None] * shapes) ** 2, axis=1)
-        index = int(np.argmin(errors))
-        if best is None or errors[index] < best[0]:
-            best = (errors[index], gains[index], sigma, centres[index])
-    return best[1:]
+    for lead in leads:
+        for trail in trails:
+            shapes = gaussian_derivative(t[None, :] - centres[:, None], 1.0, lead, trail)
+            gains = shapes @ v / np.sum(shapes * shapes, axis=1)
+            errors = np.sum((v[None, :] - gains[:, None] * shapes) ** 2, axis=1)
+            index = int(np.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (errors[index], gains[index], lead, trail, centres[index])
+    return best
+
+
+def _fit_main(t, v, turn):
+    coarse = np.arange(SIGMAS[0], SIGMAS[1], 2e-12)
+    _, _, lead, trail, centre = _search(t, v, coarse, coarse, np.arange(turn - 40e-12, turn + 40e-12, 2e-12))
+    fine = np.arange(-2e-12, 2.01e-12, 0.25e-12)
+    _, area, lead, trail, centre = _search(t, v, np.maximum(lead + fine, SIGMAS[0]), np.maximum(trail + fine, SIGMAS[0]),
+                                           centre + fine)
+    return area, lead, trail, centre
 
 
 def _fit_ring(t, rest, sigma):
-    best = (0.0, RING_TAUS[0], RING_FREQS[0], 0.0, 0.0, float(np.sum(rest**2)))
+    total = float(np.sum(rest**2))
+    best = (0.0, RING_TAUS[0], RING_FREQS[0], 0.0, total)
     omega = 2 * math.pi * RING_FREQS[:, None]
-    for start in np.arange(-2 * sigma, 6 * sigma, 2e-12):
+    for start in np.arange(RING_STARTS[0] * sigma, RING_STARTS[1] * sigma, FIT_STEP):
         s = np.maximum(t - start, 0.0)
-        after = t >= start
-        sine, cosine = np.sin(omega * s) * after, np.cos(omega * s) * after
+        sine = np.sin(omega * s)
         for tau in RING_TAUS:
-            decay = np.exp(-s / tau)
-            ds, dc = sine * decay, cosine * decay
-            ss, cc, sc = np.sum(ds * ds, axis=1), np.sum(dc * dc, axis=1), np.sum(ds * dc, axis=1)
-            sr, cr = ds @ rest, dc @ rest
-            det = ss * cc - sc * sc
-            ok = det > 1e-12 * ss * cc
-            a = np.where(ok, (sr * cc - cr * sc) / np.where(ok, det, 1), 0.0)
-            b = np.where(ok, (cr * ss - sr * sc) / np.where(ok, det, 1), 0.0)
-            errors = np.sum(rest**2) - (a * sr + b * cr)
+            basis = sine * np.exp(-s / tau)
+            norms = np.sum(basis * basis, axis=1)
+            projections = basis @ rest
+            gains = np.where(norms > 0, projections / np.where(norms > 0, norms, 1.0), 0.0)
+            errors = total - gains * projections
             index = int(np.argmin(errors))
-            if errors[index] < best[5]:
-                best = (math.hypot(a[index], b[index]), tau, RING_FREQS[index], math.atan2(b[index], a[index]),
-                        start, float(errors[index]))
+            if errors[index] < best[4]:
+                best = (float(gains[index]), tau, RING_FREQS[index], start, float(errors[index]))
     return best
 
 
 def fit(t, v):
-    """Fit a Monocycle to one sampled monocycle. Returns (Monocycle, centre, rms residual over peak)."""
+    """Fit a Monocycle to one sampled monocycle.
+
+    The least-squares fit sets the shape. Its peak-to-peak can differ from the samples'
+    by a per cent or two, so f(t) and the ringing are scaled together to the measured
+    peak-to-peak, which is the figure the model must carry. Returns (Monocycle, centre,
+    rms residual over peak, scale applied).
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or len(t) < 50:
@@ -117,11 +146,13 @@ def fit(t, v):
 
     ring = np.zeros_like(samples)
     for _ in range(ROUNDS):
-        area, sigma, centre = _fit_main(grid, samples - ring, turn)
-        main = gaussian_derivative(grid - centre, area, sigma)
-        amplitude, tau, freq, phase, start, error = _fit_ring(grid - centre, samples - main, sigma)
-        ring = ringing(grid - centre - start, amplitude, tau, freq, phase)
-    pp = 2 * area * math.exp(-0.5) / (math.sqrt(2 * math.pi) * sigma**2)
-    model = Monocycle(pp, sigma, amplitude, tau, freq, phase, start)
+        area, lead, trail, centre = _fit_main(grid, samples - ring, turn)
+        main = gaussian_derivative(grid - centre, area, lead, trail)
+        amplitude, tau, freq, start, _ = _fit_ring(grid - centre, samples - main, 0.5 * (lead + trail))
+        ring = ringing(grid - centre - start, amplitude, tau, freq)
+    mean = 0.5 * (lead + trail)
+    pp = area * math.exp(-0.5) / (math.sqrt(2 * math.pi) * mean) * (1 / lead + 1 / trail)
+    scale = float(np.ptp(samples) / np.ptp(main + ring))
+    model = Monocycle(pp * scale, lead, trail, amplitude * scale, tau, freq, start)
     residual = samples - model(grid - centre)
-    return model, centre, math.sqrt(np.mean(residual**2)) / peak
+    return model, centre, math.sqrt(np.mean(residual**2)) / peak, scale

@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass
 
 from .monocycle import ModelError, Monocycle
 
-FIELDS = ("pp", "sigma", "ring_amplitude", "ring_tau", "ring_freq", "ring_phase", "ring_start")
+FIELDS = ("pp", "sigma_lead", "sigma_trail", "ring_amplitude", "ring_tau", "ring_freq", "ring_start")
 
 
 @dataclass
@@ -37,8 +37,8 @@ def _monocycle(record, name):
     if not isinstance(part, dict):
         raise ModelError(f"{name}: missing")
     values = {key: _number(part, key, f"{name}.") for key in FIELDS}
-    if values["sigma"] <= 0 or values["ring_tau"] <= 0 or values["ring_freq"] <= 0:
-        raise ModelError(f"{name}: sigma, ring_tau and ring_freq must be positive")
+    if min(values["sigma_lead"], values["sigma_trail"], values["ring_tau"], values["ring_freq"]) <= 0:
+        raise ModelError(f"{name}: the sigmas, ring_tau and ring_freq must be positive")
     return Monocycle(**values)
 
 
