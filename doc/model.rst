@@ -15,18 +15,23 @@ later, its residue:
 
    v(t) = \sum_k p(t - t_k - d_k) + \sum_k q(t - t_k - T/2 - d'_k)
 
-   p(t) = f(t) + B e^{-(t - t_r)/\tau} \sin(2 \pi f_r (t - t_r) + \varphi)\,u(t - t_r)
+   p(t) = f(t) + B e^{-(t - t_r)/\tau} \sin(2 \pi f_r (t - t_r))\,u(t - t_r)
 
-   f(t) = -\frac{A t}{\sqrt{2\pi}\,\sigma^3} e^{-t^2 / 2\sigma^2},
-   \qquad V_{pp}(f) = \frac{2 A e^{-1/2}}{\sqrt{2\pi}\,\sigma^2}
+   f(t) = -\frac{A t}{\sqrt{2\pi}\,\bar\sigma\,s(t)^2} e^{-t^2 / 2 s(t)^2},
+   \qquad s(t) = \sigma_1 \; (t < 0), \quad \sigma_2 \; (t \ge 0)
 
-f(t) is the specification's monocycle. The damped term holds what the transistors add to
-it, mainly the unequal lobes (the positive lobe is about half of the negative one) and
-the slow droop lobe. q(t) has the same form, fitted to the falling edge. The edge jitter
-d_k is Gaussian with the rms of the jitter bench, from a fixed seed. It is the only noise
-term, because the jitter bench's .noise estimate already holds the limiter's noise at
-the edge, and the shaper and the output network add no timing noise of their own in the
-model.
+   V_{pp}(f) = \frac{A e^{-1/2}}{\sqrt{2\pi}\,\bar\sigma}
+   \left(\frac{1}{\sigma_1} + \frac{1}{\sigma_2}\right),
+   \qquad \bar\sigma = \frac{\sigma_1 + \sigma_2}{2}
+
+With sigma_1 = sigma_2 this is the specification's f(t). The transistors' collector
+current rises faster than it falls, so the two lobes of its derivative stand in the
+ratio sigma_1 / sigma_2 (about 0.5 at tt). The damped term holds what is left, mainly a
+short ringing after the positive lobe. It starts from zero, so the monocycle has no step.
+q(t) has the same form, fitted to the falling edge. The edge jitter d_k is Gaussian with
+the rms of the jitter bench, from a fixed seed. It is the only noise term, because the
+jitter bench's .noise estimate already holds the limiter's noise at the edge, and the
+shaper and the output network add no timing noise of their own in the model.
 
 Parameters
 ----------
@@ -41,19 +46,26 @@ corner's header and netlist, with the drawn core extracted:
 - the whole-circuit pulse bench from power-down, with the sequencer, cut at 71 ns. Its
   second rising edge after ready is the transistor amplitude that the model must match.
 
-The fit solves A linearly on a grid of sigma (8 to 80 ps) and centre, then solves the
-sine and cosine parts of the damped term linearly on a grid of start, decay (20 to
-600 ps) and frequency (0.5 to 14 GHz). The two fits take turns three times, since a
-ringing that overlaps the main lobe moves sigma. The output level just before each edge
-is taken off first, as in the pulse bench.
+The fit solves A linearly on a grid of the two sigmas (8 to 90 ps) and the centre, first
+coarse and then fine, then solves the amplitude of the damped term linearly on a grid of
+start, decay (20 to 1000 ps) and frequency (0.25 to 12 GHz). The two fits take turns
+three times, since a ringing that overlaps the main lobe moves the sigmas. The output
+level just before each edge is taken off first, as in the pulse bench. The least-squares
+shape then misses the measured peak-to-peak by a per cent or two, so f(t) and the damped
+term are scaled together to the block run's peak-to-peak, which is the figure the model
+carries into the spectrum. The scale and the rms residual are printed. On the tt block
+run they were 1.033 and 1.0 % of the peak, and the model's PSD peak, lobe ratio and
+duration were 5.87 GHz, 0.50 and 136 ps against the block run's 5.71 GHz, 0.48 and 137 ps
+(refit of a model-bench run at tt, before the final CI run).
 
 The bench prints amp_err_pct, the model's peak-to-peak against the transistors' at that
 corner (the specification allows 10 %), and the fitted parameters, and writes them to
 ``params.json`` in its run folder. It exits non-zero when a simulation fails or a
 waveform cannot be fitted.
 
-The model's amplitude and the transistors' differ only by what the block run leaves out:
-the sequencer, the level shifter of tail 2 and the real wake-up history. A slip in a
+Because the amplitude is the block run's, amp_err_pct measures what the block run
+leaves out of the whole circuit: the sequencer, the level shifter of tail 2, the top
+level's wiring of outp and outn, and the real wake-up history. A slip in a
 shared cell moves both alike, so model_agreement does not catch it. The planted C-R
 fault (C1 drawn about twice too large) is caught by the C-R time-constant row of
 ``signoff/crdiff.toml`` instead, on a two-minute bench.

@@ -11,7 +11,7 @@ from . import params, spectrum, train
 from .monocycle import ModelError
 
 
-def plot(folder, time, value, freq, dbm, title):
+def plot(folder, time, value, freq, dbm, prf, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -21,21 +21,27 @@ def plot(folder, time, value, freq, dbm, title):
     axes.plot(1e9 * time[shown], 1e3 * value[shown], lw=1)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("antenna (mV)")
-    axes.set_title(f"first pulses of the train, {title}", fontsize=9)
+    axes.set_title(f"first monocycle of the train, {title}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "model_train.png"), dpi=100)
     plt.close(figure)
 
+    # The largest 1 MHz band of each PRF-wide stretch is drawn, so the plot shows the
+    # line levels rather than the gaps between them.
     figure, axes = plt.subplots(figsize=(6, 3))
+    chunk = max(1, int(round(prf / (freq[1] - freq[0]))))
+    count = int(np.sum(freq < 14e9)) // chunk
+    tops = dbm[:count * chunk].reshape(count, chunk).max(axis=1)
+    centres = freq[:count * chunk].reshape(count, chunk).mean(axis=1)
+    axes.plot(1e-9 * centres, tops, lw=1, label="model, 1 MHz band on each line")
     band = freq < 14e9
-    axes.plot(1e-9 * freq[band], dbm[band], lw=0.6, label="model, 1 MHz bands")
     axes.step(1e-9 * freq[band], spectrum.mask(freq[band]), where="post", color="k", lw=1.2, label="FCC indoor mask")
     axes.set_ylim(-110, 0)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("average EIRP (dBm/MHz)")
     axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=7, loc="lower center")
+    axes.legend(fontsize=7, loc="lower right")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "model_psd.png"), dpi=100)
@@ -68,7 +74,7 @@ def main(argv=None):
         json.dump(result, handle, indent=1)
         handle.write("\n")
     if args.plots:
-        plot(args.out, time, value, freq, dbm, f"{fitted.corner}, {args.prf / 1e6:g} MHz PRF, duty {args.duty:g}")
+        plot(args.out, time, value, freq, dbm, args.prf, f"{fitted.corner}, {args.prf / 1e6:g} MHz PRF, duty {args.duty:g}")
     for key in ("average_highest_dbm", "average_highest_hz", "average_margin_db", "average_worst_hz", "peak_dbm", "peak_margin_db"):
         print(f"{key} = {result[key]:.6g}")
     print("mask: " + ("met" if result["passes"] else "missed"))
