@@ -19,7 +19,7 @@ LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
 
 CROSSING_BENCHES := limiter shaper loop jitter
 
-.PHONY: all build layout check test sim-pulse plots montecarlo crossings spectrum clean
+.PHONY: all build layout check test sim-pulse plots montecarlo crossings spectrum temperature datasheet clean
 
 all: build sim-pulse plots
 
@@ -96,6 +96,15 @@ spectrum: build
 	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --duty 0.01 --out build/model_duty > build/model_duty.log 2>&1
 	cat build/model.log build/model_duty.log
 	cp build/model/model_psd.png build/model/model_train.png doc/plots/
+
+# the pulse bench at tt from -40 to 85 C, outside CI
+temperature: build
+	-signoff sim tb/temperature.toml pulse --corner tt_m40,tt_0,tt,tt_55,tt_85 --samples 0 -j 5 --out build/temperature > build/temperature.log 2>&1
+	cat build/temperature/spec/table.md
+
+# datasheet curves from the last signoff run of signoff/maypulse.toml and make temperature
+datasheet: $(VENV)/.done
+	$(PYTHON) python/datasheet_plots.py build/signoff/maypulse/spec build/temperature/spec/values.csv doc/plots
 
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots

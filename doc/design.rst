@@ -176,6 +176,33 @@ ff_cold   63.5         21.8         33.6          1.97
 ff_hot    59.0         19.6         32.3          2.00
 ========  ===========  ===========  ============  ======
 
+Tail 2 handover
+---------------
+
+Tail 2 moves from the dump pair (Q9, Q10) to pair 2 through M4 and M5. With M8 as strong as M7,
+gb fell before ga had risen, so both switches were off for about 0.3 ns and M6's drain (t2) fell
+from 0.57 to 0.2 V. Through M6's gate-drain capacitance that pulled vbt down by 56 mV and then
+10 mV high, and the tail current stayed high for about 10 ns while vbt recovered. The first
+rising edge after ready therefore met an outp whose low level was still 25 mV under its settled
+value, and the first monocycle came out 12 to 24 % larger than the settled one (wake bench, CI
+run with the core extracted). M8 is now 20u/4.5u, so gb falls only after M4 has taken the
+current (make before break) and t2 moves by 60 mV without a dip. Three runs of the shaper bench
+(schematic, first edge 2.4 ns after the steer) show the effect of M8's strength on the first
+edge's collector current against the settled one:
+
+=============  ===========  ===========  ===========
+M8             tt           ss_cold      ff_hot
+=============  ===========  ===========  ===========
+20u/0.45u      +16.7 %
+2u/0.45u       +6.8 %
+1u/1u          -15.1 %
+20u/4.5u       -0.15 %      -0.36 %      -0.87 %
+=============  ===========  ===========  ===========
+
+With the limiter drawn again and extracted, the shaper bench gives -3.6 % at tt and the wake
+bench (first trigger about 1.5 ns after ready) gives wake_first_pulse 5.7 % at tt and 7.5 % at
+ss_cold (one ``signoff sim`` run a corner). The cell grew by 4.5 um in x.
+
 Sequencer
 ---------
 
@@ -197,3 +224,51 @@ in about 250 ps and a falling one takes 1.7 to 2.1 ns. A small sg13_hv inverter 
 by a core inverter, gives ``done``, a vddl copy of the output that the sequencer uses for ready. The slow fall suits both uses. No static
 current flows, and with vddl at 0 V the cell comes up disabled (out low, outb at vcca) at tt, ss and
 ff for vcca ramps of 10 ns and 1 us.
+
+Wake bench step
+---------------
+
+The wake bench ran with a 7 ps step bound over its whole 190 ns, which set most of the CI time
+(up to 27 minutes a run at ss_cold, close to the 30-minute limit of a run). Its step is now
+bounded at 50 ps and otherwise set by the truncation error. Against the 7 ps bound at tt
+(before the tail 2 change), the settled amplitude moved from 325.7 to 327.7 mV, first_err_pct
+from 17.8 to 17.1 % and the quiet output from 9.479 to 9.484 mV, and the run took 313 s instead of
+846 s. Bounds of 20 and 30 ps gave no closer figures. The pulse bench keeps its 7 ps bound, since
+it judges amplitude, duration and PSD on every edge. The deck's own enable phase is 1.4 ns, so
+the rows that name no phase (vce_wake) add a third phase instead of repeating 0.2 ns.
+
+Sequencer verification
+----------------------
+
+We verify the sequencer in Icarus against a separate behavioural model that counts rising clock
+edges from the rise of en (``tb/logic/``, run by ``python/logic_bench.py`` as the ``logic``
+bench). bias_en is expected after two edges, tail2_en after wake_cycles more (0 counts as 1),
+and ready as tail2_en and tail2_on. The testbench covers every wake_cycles value and 18 offsets
+of en within the 5 ns period, including on and 1 ps from the clock edge. en drops before the
+synchroniser, mid-count and during ready, and tail2_on comes back after 0.3 to 1 ns or is held
+low. Outputs are compared on every clock edge and after every en and tail2_on edge, so the
+asynchronous clear must act at once. When en rises on a clock edge, the model accepts either
+the outcome counted from that edge or from the next one, and the sequencer must keep to that
+choice until en falls. A separate reset test starts every flop unknown, clears with en low, and
+counts unknown outputs with the clock stopped low, stopped high and running. The bench checks
+914,990 points over 47,304 wakes and reports 0 failures and 0 unknown outputs on the RTL. The
+planted fault (the counter compared before its increment) gives 38,304 failures.
+
+Sequencer flow
+--------------
+
+The sequencer is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform, from
+``flow/sequencer_flow.py``, in about a minute. The flow repairs timing at the slow and fast
+corners of the kit's standard-cell Liberty with a 50 ps hold margin, after the clock tree is
+built and the SDC is read again so that port budgets count from the mean clock arrival. We then
+time the final database one corner at a time with 5 % derates on cells and nets and with the
+extracted RC scaled by 1.11 and 0.89. wake_cycles is a false path, because it is strapped and
+may change only while en is low. tail2_on arrives unclocked from the level shifter, and its
+path to ready is bounded to 1 ns. The kit deck's density rules are left out of the flow's DRC,
+because fill is placed at chip level (see the datasheet). The flow's ``make lvs`` fails as
+installed and is not run.
+
+Model
+-----
+
+The error-and-noise model and its fit are described in ``doc/model.rst``.

@@ -99,6 +99,14 @@ C-R differentiator and shaper
   falling about 1.6 times slower than it rises. Larger local return capacitance, a shorter tau and
   heavier degeneration each moved the ratio by less than 0.06. Not fixed with the 109 ps outp edge (open).
 
+- **The first monocycle after ready came out 12 to 24 % larger than the settled one** (wake bench,
+  CI run, core extracted). M8 pulled gb down before M7 had raised ga, so M4 and M5 were both off
+  for about 0.3 ns, t2 fell by 0.37 V and kicked vbt through M6's gate-drain capacitance, and the
+  tail current stayed high while vbt recovered. Matching the dump pair's density to pair 2 only
+  cut the error from 30 to 21 % in the shaper bench, and M8 at 1u/1u overshot to -15 %. Fix: M8
+  at 20u/4.5u, so the handover is make before break (-0.15 % at tt in the shaper bench,
+  schematic; 5.7 % at tt and 7.5 % at ss_cold in the wake bench, extracted).
+
 Bias and level shifter
 ----------------------
 
@@ -182,3 +190,25 @@ Sequencer
   one clock. Fix: one flop steers tail 2 in, and ready is that flop's output ANDed with the level
   shifter's own copy of t2en brought back to vddl, so ready rises about 1 ns after its clock edge,
   once tail 2 is steered.
+
+Model
+-----
+
+- **The ringing term stood in for the main lobe.** With the ringing free to start before the zero
+  crossing at up to 14 GHz and 20 ps decay, the fit put a 206 mV, 14 GHz term under the monocycle
+  at tt, and the model's peak-to-peak came out 3.3 % above the block run's. Limiting the grid
+  left a step where the ringing's cosine part started. Fix: the unequal lobes are carried by
+  f(t) itself (a lead and a trail sigma, ratio 0.56 at tt), the ringing is a sine that starts from
+  zero, and the shape is scaled to the measured peak-to-peak (rms residual 1.0 % of the peak).
+- **A line on a band edge was split between two 1 MHz bands**, which read 3 dB low or not at all
+  (the test's 6 GHz line fell on the edge of two fixed bands). Fix: a 1 MHz band is centred on
+  every bin of the periodogram.
+
+CI
+--
+
+- **CI failed on a time-out.** The early-trigger wake runs took up to 27 minutes at ss_cold with
+  the 7 ps step bound, against 30 minutes allowed for one run, and the CI machine was slower.
+  Fix: the wake bench's step is bounded at 50 ps and otherwise set by the truncation error
+  (313 s against 846 s at tt, amplitudes within 0.6 %).
+
