@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ KIT_LIB = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
 STAGE = "ihp-sg13g2/sequencer/base"
 RESULTS = WORK / "results" / STAGE
 REPORTS = WORK / "reports" / STAGE
+LOGS = WORK / "logs" / STAGE
 TIMING = WORK / "timing"
 
 # One corner at a time. The RC factors stand in for the kit's maximum and minimum RC,
@@ -25,7 +27,8 @@ CORNERS = {
 
 PATH_TYPE = re.compile(r"^Path Type: (max|min)$")
 SLACK = re.compile(r"^(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)$")
-VIOLATION = re.compile(r"^violation type: \S")
+VIOLATION = re.compile(r"violation type: \S.*")
+VIOLATION_DETAIL = re.compile(r"(srcs|comment): .*|bbox = \(.*")
 
 
 class FlowError(Exception):
@@ -77,7 +80,39 @@ def worst_over_corners(slacks):
 
 def routing_violations(text):
     """Violations in detailed_route's -output_drc report; an empty report is clean."""
-    return sum(1 for line in text.splitlines() if VIOLATION.match(line.strip()))
+    count = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        if VIOLATION.fullmatch(line):
+            count += 1
+        elif not VIOLATION_DETAIL.fullmatch(line):
+            raise FlowError(f"line {number}: unreadable route report line: {line[:60]}")
+    if text.strip() and not count:
+        raise FlowError("route report is not empty but lists no violation")
+    return count
+
+
+def router_count(text):
+    """The router's own final count, from the route step's metrics JSON."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unreadable route metrics: {error}")
+    count = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    if type(count) is not int:
+        raise FlowError("route metrics hold no detailedroute__route__drc_errors count")
+    return count
+
+
+def checked_routing_violations(report, metrics):
+    """Violations of the route report, which must agree with the router's count."""
+    listed = routing_violations(report)
+    counted = router_count(metrics)
+    if listed != counted:
+        raise FlowError(f"route report lists {listed} violations, the router counted {counted}")
+    return listed
 
 
 def drc_count(text):
@@ -132,14 +167,18 @@ def main():
     TIMING.mkdir(parents=True)
 
     make("finish")
-    # The deck's density rules are left out. They hold over the whole chip (800 um
-    # windows), and a 72 um block can't meet them before the chip is filled.
+    # densityRules=false leaves out exactly the deck's density rules, both those on the
+    # whole layout (AFil.g/g1, GFil.g, M1.j/k to M5.j/k, TM1.c/d, TM2.c/d, LBE.i) and those
+    # on 800 um windows (AFil.g2/g3, M1Fil.h/k to M5Fil.h/k). They are met by the fill of
+    # the whole chip, which covers this 72 um block, and can't be judged on the block alone.
     make("drc", "KLAYOUT_CMD=klayout -rd threads=1 -rd densityRules=false")
     # The flow stops here, before make lvs, which fails as installed.
 
     slacks = {corner: time_corner(corner) for corner in CORNERS}
     setup, hold = worst_over_corners(slacks)
-    route = routing_violations(read_report(REPORTS / "5_route_drc.rpt"))
+    route = checked_routing_violations(
+        read_report(REPORTS / "5_route_drc.rpt"), read_report(LOGS / "5_2_route.json")
+    )
     drc = drc_count(read_report(REPORTS / "6_drc_count.rpt"))
 
     for corner, (corner_setup, corner_hold) in slacks.items():

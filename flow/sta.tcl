@@ -12,6 +12,10 @@ write_spef $::env(CORNER_SPEF)
 read_spef $::env(CORNER_SPEF)
 
 # CONSTRAINTS
+# OpenSTA leaves preset and clear arcs out by default. They are turned on so that the
+# fall of en is timed through the flops' clear to the outputs.
+sta::set_preset_clr_arcs_enabled 1
+
 # The SPEF is read again after the SDC because a later set_load is otherwise timed wrongly.
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
@@ -25,3 +29,5 @@ if {[file size $setup_report]} {
 }
 report_checks -path_delay max -fields {slew cap} -digits 4 > $::env(CORNER_REPORT)
 report_checks -path_delay min -fields {slew cap} -digits 4 >> $::env(CORNER_REPORT)
+report_checks -from [get_ports en] -path_delay min_max -format end -group_path_count 20 \
+  > [file rootname $::env(CORNER_REPORT)].en
