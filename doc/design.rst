@@ -262,9 +262,15 @@ The sequencer is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 
 corners of the kit's standard-cell Liberty with a 50 ps hold margin, after the clock tree is
 built and the SDC is read again so that port budgets count from the mean clock arrival. We then
 time the final database one corner at a time with 5 % derates on cells and nets and with the
-extracted RC scaled by 1.11 and 0.89. wake_cycles is a false path, because it is strapped and
-may change only while en is low. tail2_on arrives unclocked from the level shifter, and its
-path to ready is bounded to 1 ns. The kit deck's density rules are left out of the flow's DRC,
+extracted RC scaled by 1.11 and 0.89, and with the flops' clear arcs turned on. en is an
+unclocked input: its fall must reach bias_en, tail2_en and ready through the clear within 2 ns
+(under half a clock period, so a host that drops en at one clock edge finds ready low at the
+next), and its release must reach every reset pin within 2 ns and after the removal time. At
+the slow corner the clear reaches ready with 0.93 ns to spare, and recovery and removal hold
+with 1.44 and 0.45 ns. wake_cycles is a false path, because it is strapped and may change only
+while en is low. tail2_on arrives unclocked from the level shifter, and its path to ready is
+bounded to 1 ns. The worst slacks are 0.61 ns for setup (slow) and 0.07 ns for hold (fast), with
+no routing or DRC violations. The kit deck's density rules are left out of the flow's DRC,
 because fill is placed at chip level (see the datasheet). The flow's ``make lvs`` fails as
 installed and is not run.
 
