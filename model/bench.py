@@ -19,6 +19,7 @@ from maypulse_model import monocycle, params  # noqa: E402
 BLOCK_RISE = 25.5e-9      # settled rising trigger crossing of tb/shaper.sp
 BLOCK_FALL = 15.5e-9
 WHOLE_STOP = "71n"        # two rising edges after ready, the second settled
+RESIDUE_STEP = 1e-12
 FAILED = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)", re.I | re.M)
 
 
@@ -76,9 +77,12 @@ def block_parameters(folder):
     time, (out,) = measure.load_wrdata(os.path.join(folder, "shaper.txt"), 1)
     grid, rise = edge_window(time, out, BLOCK_RISE)
     rise_model, rise_centre, rise_residual, rise_scale = monocycle.fit(grid, rise)
-    grid_fall, fall = edge_window(time, out, BLOCK_FALL)
-    fall_model, _, _, _ = monocycle.fit(grid_fall, fall)
-    return (rise_model, rise_centre - BLOCK_RISE, rise_residual, rise_scale, fall_model,
+    if rise_model.pp >= 0:
+        raise BenchError("the block run's monocycle has its positive lobe first")
+    level = measure.baseline(time, out, BLOCK_FALL)
+    fall_grid, fall = measure.resample(time, out - level, BLOCK_FALL - measure.LEAD, BLOCK_FALL + measure.WINDOW, RESIDUE_STEP)
+    residue = monocycle.Residue(-measure.LEAD, RESIDUE_STEP, fall)
+    return (rise_model, rise_centre - BLOCK_RISE, rise_residual, rise_scale, residue,
             measure.peak_to_peak(rise), measure.peak_to_peak(fall))
 
 

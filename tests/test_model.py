@@ -64,10 +64,28 @@ def test_fit_recovers_a_known_monocycle_and_its_ringing():
     assert scale == pytest.approx(1.0, abs=0.02)
 
 
+def test_fit_carries_the_measured_peak_to_peak():
+    t = np.arange(-0.5e-9, 2e-9, 0.25e-12)
+    spike = -0.01 * np.exp(-((t + SIGMA) ** 2) / (2 * (3e-12) ** 2))
+    data = quiet(-0.3)(t) + spike
+    fitted, centre, residual, scale = monocycle.fit(t, data)
+    assert scale > 1.01
+    assert measure.peak_to_peak(fitted(t - centre)) == pytest.approx(measure.peak_to_peak(data), rel=2e-3)
+
+
 def test_fit_keeps_the_sign():
     t = np.arange(-0.5e-9, 2e-9, 0.25e-12)
     assert monocycle.fit(t, quiet(-0.3)(t))[0].pp < 0
     assert monocycle.fit(t, quiet(0.3)(t))[0].pp > 0
+
+
+def test_a_failed_fit_raises():
+    t = np.arange(-0.5e-9, 2e-9, 0.25e-12)
+    bump = 0.13 * np.exp(-((t - 0.9e-9) ** 2) / (2 * (150e-12) ** 2))
+    with pytest.raises(ModelError):
+        monocycle.fit(t, quiet(-0.3)(t) + bump)
+    with pytest.raises(ModelError):
+        monocycle.fit(t, Monocycle(-0.3, 100e-12, 100e-12, 0.0, 100e-12, 5e9, 0.0)(t))
 
 
 def test_fit_refuses_bad_samples():
@@ -82,16 +100,25 @@ def test_fit_refuses_bad_samples():
 
 # TRAIN AND SPECTRUM
 
-def known_train(pp, jitter=0.0):
-    fitted = params.Parameters("tt", quiet(pp), quiet(0.0), jitter)
-    return train.train(fitted, 50e6, 200, 2e-12)
+def silent():
+    return monocycle.Residue(-0.5e-9, 1e-12, np.zeros(3000))
+
+
+def known_train(pp, jitter=0.0, count=200):
+    fitted = params.Parameters("tt", quiet(pp), silent(), jitter)
+    return train.train(fitted, 50e6, count, 2e-12)
 
 
 def test_spectrum_of_a_known_train():
     time, value = known_train(-0.3)
     freq, dbm = spectrum.average_psd(time, value)
-    for line in (3.0e9, 6.0e9, 9.0e9):
-        assert band_max(freq, dbm, line) == pytest.approx(line_dbm(0.3, 50e6, line), abs=0.2)
+    for line in (1.0e9, 3.0e9, 6.0e9, 9.0e9, 13.0e9):
+        assert band_max(freq, dbm, line) == pytest.approx(line_dbm(0.3, 50e6, line), abs=0.05)
+
+
+def test_peak_in_50_mhz_is_the_one_line():
+    time, value = known_train(-0.3)
+    assert spectrum.peak_power(time, value, 6e9) == pytest.approx(line_dbm(0.3, 50e6, 6e9), abs=0.1)
 
 
 def test_halved_amplitude_is_caught():
@@ -106,21 +133,41 @@ def test_swapped_sign_is_caught():
     t = np.arange(-0.5e-9, 2e-9, 0.25e-12)
     upright = quiet(-0.3)(t)
     time, value = known_train(0.3)
-    first = np.interp(t, time, value)
+    first = np.interp(t + 20e-9, time, value)
     assert np.corrcoef(first, upright)[0, 1] < -0.99
 
 
 def test_train_places_every_edge_with_its_jitter():
-    fitted = params.Parameters("tt", quiet(-0.3), quiet(0.0), 2e-12)
+    fitted = params.Parameters("tt", quiet(-0.3), silent(), 2e-12)
     time, value = train.train(fitted, 50e6, 50, 0.25e-12, seed=3)
     edges = train.edge_times(50e6, 50, 2e-12, 3)
-    minima = [time[np.argmin(np.where(np.abs(time - k * 20e-9) < 1e-9, value, 0))] for k in range(50)]
-    assert np.allclose(np.array(minima) + SIGMA, edges, atol=0.3e-12)
+    minima = [time[np.argmin(np.where(np.abs(time - k * 20e-9) < 1e-9, value, 0))] for k in range(1, 50)]
+    assert np.allclose(np.array(minima) + SIGMA, edges[1:], atol=0.3e-12)
     assert np.std(edges - np.arange(50) * 20e-9) == pytest.approx(2e-12, rel=0.3)
 
 
+def test_falling_edge_residue_sits_half_a_period_later_with_its_sign():
+    bump = np.exp(-((np.arange(3000) * 1e-12 - 0.6e-9) ** 2) / (2 * (40e-12) ** 2)) * 0.005
+    fitted = params.Parameters("tt", quiet(-0.3), monocycle.Residue(-0.5e-9, 1e-12, bump), 0.0)
+    time, value = train.train(fitted, 50e6, 4, 1e-12)
+    peak = time[np.argmax(np.where(np.abs(time - 30e-9) < 2e-9, value, 0))]
+    assert peak == pytest.approx(30e-9 + 0.1e-9, abs=2e-12)
+    assert value[np.argmin(np.abs(time - peak))] == pytest.approx(0.005, rel=1e-3)
+
+
 def test_mask_levels():
-    assert spectrum.mask([0.5e9, 1.2e9, 1.8e9, 2.5e9, 6e9, 11e9]).tolist() == [-41.3, -75.3, -53.3, -51.3, -41.3, -51.3]
+    assert spectrum.mask([1.0e9, 1.8e9, 2.5e9, 6e9, 11e9]).tolist() == [-75.3, -53.3, -51.3, -41.3, -51.3]
+
+
+def test_gps_bands_and_the_general_limit():
+    assert spectrum.mask([1.2e9, 1.58e9, 0.5e9, 0.1e9, 0.05e9]).tolist() == [-85.3, -85.3, -49.2, -51.7, -55.2]
+    assert math.isinf(spectrum.mask([10e6])[0])
+
+
+def test_an_empty_train_fails():
+    time = np.arange(0, 8e-6, 2e-12)
+    with pytest.raises(ModelError):
+        spectrum.check(time, np.zeros_like(time))
 
 
 def test_duty_scales_the_average_not_the_peak():
@@ -142,12 +189,14 @@ def test_short_or_uneven_trains_fail():
 # PARAMETER FILE
 
 def test_parameter_file_round_trip(tmp_path):
-    fitted = params.Parameters("ss_cold", Monocycle(-0.2, 20e-12, 30e-12, 0.01, 80e-12, 4e9, 30e-12), quiet(0.004), 0.5e-12)
+    residue = monocycle.Residue(-0.5e-9, 1e-12, np.linspace(0, 0.004, 100))
+    fitted = params.Parameters("ss_cold", Monocycle(-0.2, 20e-12, 30e-12, 0.01, 80e-12, 4e9, 30e-12), residue, 0.5e-12)
     fitted.dump(tmp_path / "params.json")
     assert params.load(tmp_path / "params.json") == fitted
 
 
-@pytest.mark.parametrize("name", ["missing.json", "garbled.json", "no_jitter.json", "truncated.json"])
+@pytest.mark.parametrize("name", ["missing.json", "garbled.json", "no_jitter.json", "truncated.json",
+                                  "sigma_in_ps.json", "jitter_in_ps.json", "dead.json"])
 def test_bad_parameter_files_fail(name):
     with pytest.raises(ModelError):
         params.load(os.path.join(CASES, name))
@@ -170,6 +219,25 @@ def test_block_parameters_of_a_known_run(tmp_path):
     assert delay == pytest.approx(150e-12, abs=1e-12)
     assert block_pp == pytest.approx(0.3, rel=0.01)
     assert fall_pp == pytest.approx(0.004, rel=0.05)
+    assert fall(np.array([150e-12 + SIGMA]))[0] == pytest.approx(-0.002, rel=0.05)
+
+
+def test_block_run_with_the_positive_lobe_first_fails(tmp_path):
+    time = np.arange(0, 28e-9, 0.5e-12)
+    out = quiet(0.3)(time - bench.BLOCK_RISE - 150e-12)
+    write_pairs(tmp_path / "shaper.txt", time, out)
+    with pytest.raises(bench.BenchError):
+        bench.block_parameters(str(tmp_path))
+
+
+def test_jitter_from_a_known_noise_and_slope(tmp_path):
+    freq = np.logspace(7, np.log10(21e9), 400)
+    write_pairs(tmp_path / "onoise.txt", freq, np.full_like(freq, 10e-9))
+    noise = 10e-9 * math.sqrt(20e9 - 10e6)
+    jitter = bench.jitter_rms(str(tmp_path), "outp_slope_mv_per_ps = 5.0\n")
+    assert jitter == pytest.approx(noise / 5e9, rel=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.jitter_rms(str(tmp_path), "no slope here\n")
 
 
 def test_whole_amplitude_takes_the_last_edge(tmp_path):

@@ -68,6 +68,24 @@ class Monocycle:
         return main + ringing(t - self.ring_start, self.ring_amplitude, self.ring_tau, self.ring_freq)
 
 
+class Residue:
+    """A measured waveform taken as it is, zero outside its samples (the falling edge's output)."""
+
+    def __init__(self, start, step, samples):
+        self.start = float(start)
+        self.step = float(step)
+        self.samples = np.asarray(samples, dtype=float)
+
+    def __call__(self, t):
+        t = np.asarray(t, dtype=float)
+        grid = self.start + self.step * np.arange(len(self.samples))
+        return np.interp(t, grid, self.samples, left=0.0, right=0.0)
+
+    def __eq__(self, other):
+        return (isinstance(other, Residue) and self.start == other.start and self.step == other.step
+                and np.array_equal(self.samples, other.samples))
+
+
 # FIT
 # A of f(t) is solved linearly on a grid of the two sigmas and the centre, first coarse
 # and then fine about the best point. The ringing is then fitted to what f(t) leaves,
@@ -75,6 +93,9 @@ class Monocycle:
 # fits take turns, since a ringing that overlaps the main lobe moves the sigmas.
 
 SIGMAS = (8e-12, 90e-12)
+CENTRE_SPAN = 100e-12      # centre search about the largest extreme
+RESIDUAL_LIMIT = 0.05      # rms residual over the peak
+SCALE_LIMIT = 0.05         # |scale - 1|
 RING_TAUS = np.array([20e-12, 30e-12, 40e-12, 70e-12, 120e-12, 200e-12, 350e-12, 600e-12, 1000e-12])
 RING_FREQS = np.arange(0.25e9, 12.01e9, 0.25e9)
 RING_STARTS = (-2.0, 4.0)   # in mean sigma
@@ -96,11 +117,15 @@ def _search(t, v, leads, trails, centres):
 
 
 def _fit_main(t, v, turn):
+    # The coarse search takes every other sample within 400 ps of the largest extreme,
+    # the fine one every sample there.
+    near = np.abs(t - turn) < 400e-12
     coarse = np.arange(SIGMAS[0], SIGMAS[1], 2e-12)
-    _, _, lead, trail, centre = _search(t, v, coarse, coarse, np.arange(turn - 40e-12, turn + 40e-12, 2e-12))
+    _, _, lead, trail, centre = _search(t[near][::2], v[near][::2], coarse, coarse,
+                                        np.arange(turn - CENTRE_SPAN, turn + CENTRE_SPAN, 2e-12))
     fine = np.arange(-2e-12, 2.01e-12, 0.25e-12)
-    _, area, lead, trail, centre = _search(t, v, np.maximum(lead + fine, SIGMAS[0]), np.maximum(trail + fine, SIGMAS[0]),
-                                           centre + fine)
+    _, area, lead, trail, centre = _search(t[near], v[near], np.maximum(lead + fine, SIGMAS[0]),
+                                           np.maximum(trail + fine, SIGMAS[0]), centre + fine)
     return area, lead, trail, centre
 
 
@@ -128,8 +153,10 @@ def fit(t, v):
 
     The least-squares fit sets the shape. Its peak-to-peak can differ from the samples'
     by a per cent or two, so f(t) and the ringing are scaled together to the measured
-    peak-to-peak, which is the figure the model must carry. Returns (Monocycle, centre,
-    rms residual over peak, scale applied).
+    peak-to-peak, which is the figure the model must carry. A fit whose residual is over
+    5 % of the peak, whose scale is more than 5 % from 1, or whose sigma sits on an end of
+    its grid has failed and raises. Returns (Monocycle, centre, rms residual over peak,
+    scale applied).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -142,7 +169,7 @@ def fit(t, v):
         raise ModelError("flat signal")
     grid = np.arange(t[0], t[-1], FIT_STEP)
     samples = np.interp(grid, t, v)
-    turn = 0.5 * (grid[np.argmax(samples)] + grid[np.argmin(samples)])
+    turn = grid[np.argmax(np.abs(samples))]
 
     ring = np.zeros_like(samples)
     for _ in range(ROUNDS):
@@ -154,5 +181,12 @@ def fit(t, v):
     pp = area * math.exp(-0.5) / (math.sqrt(2 * math.pi) * mean) * (1 / lead + 1 / trail)
     scale = float(np.ptp(samples) / np.ptp(main + ring))
     model = Monocycle(pp * scale, lead, trail, amplitude * scale, tau, freq, start)
-    residual = samples - model(grid - centre)
-    return model, centre, math.sqrt(np.mean(residual**2)) / peak, scale
+    residual = math.sqrt(np.mean((samples - model(grid - centre)) ** 2)) / peak
+    if residual > RESIDUAL_LIMIT:
+        raise ModelError(f"monocycle fit failed: rms residual {100 * residual:.1f} % of the peak")
+    if abs(scale - 1) > SCALE_LIMIT:
+        raise ModelError(f"monocycle fit failed: its peak-to-peak is off by a factor {scale:.3f}")
+    for name, value in (("sigma_lead", lead), ("sigma_trail", trail)):
+        if value <= SIGMAS[0] + 0.5e-12 or value >= SIGMAS[1] - 2.5e-12:
+            raise ModelError(f"monocycle fit failed: {name} {1e12 * value:.2f} ps on an end of its grid")
+    return model, centre, residual, scale

@@ -4,22 +4,31 @@ import json
 import math
 from dataclasses import asdict, dataclass
 
-from .monocycle import ModelError, Monocycle
+import numpy as np
+
+from .monocycle import ModelError, Monocycle, Residue
 
 FIELDS = ("pp", "sigma_lead", "sigma_trail", "ring_amplitude", "ring_tau", "ring_freq", "ring_start")
+
+# RANGES
+# A value outside these is a unit slip or a dead fit, never a monocycle of this macro.
+SIGMA_RANGE = (5e-12, 200e-12)
+PP_RANGE = (1e-3, 5.0)
+JITTER_MAX = 10e-12
+RESIDUE_MAX = 0.5
 
 
 @dataclass
 class Parameters:
     corner: str
     rise: Monocycle
-    fall: Monocycle
+    fall: Residue
     jitter_rms: float     # s
-    support: float = 3e-9  # s, span of one pulse after its edge
 
     def dump(self, path):
-        record = {"corner": self.corner, "rise": asdict(self.rise), "fall": asdict(self.fall),
-                  "jitter_rms": self.jitter_rms, "support": self.support}
+        record = {"corner": self.corner, "rise": asdict(self.rise),
+                  "fall": {"start": self.fall.start, "step": self.fall.step, "samples": self.fall.samples.tolist()},
+                  "jitter_rms": self.jitter_rms}
         with open(path, "w") as handle:
             json.dump(record, handle, indent=1)
             handle.write("\n")
@@ -32,18 +41,40 @@ def _number(record, key, where):
     return float(value)
 
 
-def _monocycle(record, name):
-    part = record.get(name)
+def _monocycle(record):
+    part = record.get("rise")
     if not isinstance(part, dict):
-        raise ModelError(f"{name}: missing")
-    values = {key: _number(part, key, f"{name}.") for key in FIELDS}
-    if min(values["sigma_lead"], values["sigma_trail"], values["ring_tau"], values["ring_freq"]) <= 0:
-        raise ModelError(f"{name}: the sigmas, ring_tau and ring_freq must be positive")
+        raise ModelError("rise: missing")
+    values = {key: _number(part, key, "rise.") for key in FIELDS}
+    for key in ("sigma_lead", "sigma_trail"):
+        if not SIGMA_RANGE[0] <= values[key] <= SIGMA_RANGE[1]:
+            raise ModelError(f"rise.{key}: {values[key]:g} s lies outside 5 to 200 ps")
+    if not PP_RANGE[0] <= abs(values["pp"]) <= PP_RANGE[1]:
+        raise ModelError(f"rise.pp: {values['pp']:g} V lies outside 1 mV to 5 V")
+    if values["ring_tau"] <= 0 or values["ring_freq"] <= 0:
+        raise ModelError("rise: ring_tau and ring_freq must be positive")
     return Monocycle(**values)
 
 
+def _residue(record):
+    part = record.get("fall")
+    if not isinstance(part, dict):
+        raise ModelError("fall: missing")
+    start, step = _number(part, "start", "fall."), _number(part, "step", "fall.")
+    samples = part.get("samples")
+    if not isinstance(samples, list) or len(samples) < 10 or step <= 0:
+        raise ModelError("fall: needs a positive step and at least 10 samples")
+    try:
+        values = np.array(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"fall.samples: {error}") from error
+    if not np.all(np.isfinite(values)) or np.max(np.abs(values)) > RESIDUE_MAX:
+        raise ModelError("fall.samples: not finite or over 0.5 V")
+    return Residue(start, step, values)
+
+
 def load(path):
-    """Read a parameter file. A missing file, bad JSON or a missing or non-numeric field fails."""
+    """Read a parameter file. A missing file, bad JSON, or a missing, non-numeric or out-of-range field fails."""
     try:
         with open(path) as handle:
             record = json.load(handle)
@@ -54,10 +85,9 @@ def load(path):
     if not isinstance(record, dict):
         raise ModelError(f"{path}: not a parameter record")
     jitter = _number(record, "jitter_rms", "")
-    support = _number(record, "support", "")
-    if jitter < 0 or support <= 0:
-        raise ModelError("jitter_rms must be at least 0 and support positive")
+    if not 0 <= jitter <= JITTER_MAX:
+        raise ModelError(f"jitter_rms: {jitter:g} s lies outside 0 to 10 ps")
     corner = record.get("corner")
     if not isinstance(corner, str) or not corner:
         raise ModelError("corner: missing")
-    return Parameters(corner, _monocycle(record, "rise"), _monocycle(record, "fall"), jitter, support)
+    return Parameters(corner, _monocycle(record), _residue(record), jitter)

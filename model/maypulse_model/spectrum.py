@@ -11,20 +11,25 @@ AVERAGE_BAND = 1e6        # Hz, resolution bandwidth of the average limit
 PEAK_BAND = 50e6          # Hz, resolution bandwidth of the peak limit
 PEAK_LIMIT_DBM = 0.0      # EIRP in 50 MHz
 
-# FCC indoor UWB mask, average EIRP in dBm/MHz from the First Report and Order,
-# ET Docket 98-153 (upper band edges in Hz). Below 960 MHz the general limit is
-# taken as -41.3 dBm/MHz.
-MASK = ((0.96e9, -41.3), (1.61e9, -75.3), (1.99e9, -53.3), (3.1e9, -51.3), (10.6e9, -41.3), (math.inf, -51.3))
+# FCC INDOOR UWB MASK
+# Average EIRP limits in dBm/MHz of 47 CFR 15.517(c) from 960 MHz up, the 15.209
+# general limits below it (as EIRP at 3 m), and the GPS bands of 15.517(d), whose
+# limit applies in a 1 kHz band. A line holds all its power within 1 kHz, so the
+# 1 MHz sum about it is held to the GPS limit too, which can only be stricter. The
+# mask is not judged below 30 MHz.
+BANDS = ((30e6, 88e6, -55.2), (88e6, 216e6, -51.7), (216e6, 960e6, -49.2), (960e6, 1.61e9, -75.3),
+         (1.61e9, 1.99e9, -53.3), (1.99e9, 3.1e9, -51.3), (3.1e9, 10.6e9, -41.3), (10.6e9, math.inf, -51.3))
+GPS = ((1.164e9, 1.24e9, -85.3), (1.559e9, 1.61e9, -85.3))
+LOWEST = 30e6
 
 
 def mask(freq):
-    """Average EIRP limit in dBm/MHz at each frequency."""
+    """Average EIRP limit in dBm/MHz at each frequency, +inf below 30 MHz where nothing is judged."""
     freq = np.asarray(freq, dtype=float)
-    limit = np.empty_like(freq)
-    lower = -math.inf
-    for upper, level in MASK:
-        limit[(freq >= lower) & (freq < upper)] = level
-        lower = upper
+    limit = np.full_like(freq, math.inf)
+    for low, high, level in BANDS + GPS:
+        inside = (freq >= low) & (freq < high)
+        limit[inside] = np.minimum(limit[inside], level)
     return limit
 
 
@@ -81,6 +86,8 @@ def peak_power(time, value, centre, gain_dbi=0.0):
 
 def check(time, value, duty=1.0, gain_dbi=0.0):
     """Margins to the mask: the least average margin (dB) and its frequency, and the peak margin."""
+    if not np.any(np.asarray(value) != 0):
+        raise ModelError("the train holds no signal")
     freq, dbm = average_psd(time, value, duty, gain_dbi)
     margin = mask(freq) - dbm
     worst = int(np.argmin(margin))
