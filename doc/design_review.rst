@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any circuit was drawn (findings DR1 to DR13), and a second
 reading of the plan and the specification raised three more cases (R1 to R3). A review of the
-first whole circuit raised W1 to W10. Each line names the
+first whole circuit raised W1 to W10, and a fresh reading of the model (M1 to M7) and of the
+sequencer's flow script (F1 to F6) raised the last lines. Each line names the
 bench, row or test that covers the case and its last result. Results are from schematic runs at tt
 named in the table; the corners are run by ``signoff run`` in CI, and what is unmet there stands in
 ``signoff/pending``.
@@ -100,8 +101,8 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
    * - W1
      - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
      - serious
-     - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it
-     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); row wake_first_pulse: the first edge is now larger than settled, 17.8 % at tt and 11.4 to 23.6 % over the corners (wake bench, core extracted, CI run), because outp's low level creeps for about 10 ns after tail 2 is steered in; matching the dump pair's density to pair 2 cut the shaper bench's first-edge error from 30 to 21 % in a trial run. Open, pending
+     - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it; tail 2 handed over make before break (M8 slowed to 20u/1.5u)
+     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); amp_rise holds every edge after ready (183.4 mV least, the first edge at ss_hot, pulse bench, core extracted, one run a corner). The first edge was 11 to 24 % larger than settled, because M4 and M5 were both off for 0.3 ns and kicked vbt; it is now +6.5 (tt), +11.0 (ss_cold), -8.3 (ss_hot), +8.0 (ff_cold) and +10.6 % (ff_hot) in the same runs. Row wake_first_pulse open after three recorded attempts (doc/failures.rst), pending
    * - W2
      - A trigger between tail2_en and ready fired a monocycle before ready
      - serious
@@ -147,3 +148,69 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - serious
      - EF 2 off the pair 2 rail and sized for the C-R, undegenerated pair 1, pair 2 cascode
      - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 78 to 131 ps at 200 ps over the corners, still about 25 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
+   * - M1
+     - A failed fit passed: with a 130 mV bump 0.9 ns after the edge the centre search missed the lobe, both sigmas sat at 90 ps, the residual was 28.8 %, and amp_err_pct stayed at 0.03 % because the shape is scaled to the measured peak-to-peak
+     - serious
+     - the search is centred on the largest extreme; a fit fails on a residual over 5 % of the peak, a scale more than 5 % from 1, or a sigma on an end of its grid
+     - tests test_a_failed_fit_raises and test_fit_carries_the_measured_peak_to_peak (pass)
+   * - M2
+     - The mask missed the GPS bands of 15.517(d) (-85.3 dBm) and the limits below 960 MHz (15.209), so a train 8.9 dB over at 1.6 GHz read "met"
+     - serious
+     - both added; the mask is not judged below 30 MHz, which is written in doc/model.rst
+     - test test_gps_bands_and_the_general_limit (pass); make spectrum result in doc/datasheet.rst
+   * - M3
+     - A parameter file in the wrong unit (sigma or jitter in ps written as s) or with pp = 0 loaded and could meet the mask
+     - minor
+     - range checks in the loader; an empty train fails
+     - test test_bad_parameter_files_fail over seven files and test_an_empty_train_fails (pass)
+   * - M4
+     - Fitted values on grid edges went unflagged (fall sigma 8 ps at tt)
+     - minor
+     - sigmas on a grid end fail the fit; the falling edge is no longer fitted but taken as its measured residue
+     - test test_a_failed_fit_raises (pass)
+   * - M5
+     - The tests passed with a 3 dB or 6 dB peak-power slip, a misplaced or sign-swapped fall residue, the jitter slope in the wrong unit, or no scaling
+     - minor
+     - tests of the peak in 50 MHz against the closed form, of the residue's place and sign, of the jitter from a known noise and slope, and of the scaling
+     - tests test_peak_in_50_mhz_is_the_one_line, test_falling_edge_residue_sits_half_a_period_later_with_its_sign, test_jitter_from_a_known_noise_and_slope, test_fit_carries_the_measured_peak_to_peak (pass)
+   * - M6
+     - An inverted block waveform fitted with amp_err_pct 1.1 %; the model's sign was never checked
+     - minor
+     - the bench fails when the block run's monocycle has its positive lobe first
+     - test test_block_run_with_the_positive_lobe_first_fails (pass)
+   * - M7
+     - The record ran count / PRF + 1 ns, so the lines fell between bins and read up to 0.38 dB low
+     - minor
+     - the record is exactly count periods and the pulses wrap around its ends
+     - test test_spectrum_of_a_known_train holds five lines to 0.05 dB of the closed form (pass)
+   * - F1
+     - A route report that the parser did not understand read as zero violations
+     - serious
+     - every line must be a violation or one of its detail lines, and the count must equal the router's own count in its JSON
+     - tests on a garbled route report and a count mismatch in tests/test_flow_reports.py (pass)
+   * - F2
+     - The fall of en to the outputs through the clear was never timed and its release was not bounded
+     - minor
+     - en is an unclocked input with a 2 ns bound to the outputs and to the reset pins (recovery and removal), and the clear arcs are on
+     - flow bench: clear to ready 0.93 ns of slack at slow, removal 0.45 ns (flow run)
+   * - F3
+     - The flow tests passed with the worst picked by corner name, max for min, or only the first path kept
+     - minor
+     - real reports with two paths of a kind, the second worse, and a corner pair with the worst setup at fast
+     - tests/test_flow_reports.py (pass)
+   * - F4
+     - The kit deck's density rules are switched off in the flow's DRC without a written waiver
+     - minor
+     - the rules left out, the block's densities and the chip fill's duty are written in the datasheet
+     - doc/datasheet.rst, Sequencer
+   * - F5
+     - The pending list still held the three flow rows after they were met
+     - minor
+     - rows removed
+     - signoff/pending
+   * - F6
+     - The wake_cycles false path rested on a use that no document gives
+     - minor
+     - the datasheet says wake_cycles is strapped and may change only while en is low
+     - doc/datasheet.rst, Ports
+
