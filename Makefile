@@ -93,7 +93,7 @@ MODEL_RUN := build/model_sim/spec/model/tt
 spectrum: build
 	signoff sim signoff/maypulse.toml model --corner tt --samples 0 --out build/model_sim
 	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --out build/model --plots > build/model.log 2>&1
-	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --duty 0.01 --out build/model_duty > build/model_duty.log 2>&1
+	-PYTHONPATH=model $(PYTHON) -m maypulse_model $(MODEL_RUN)/params.json --prf 50e6 --count 400 --duty 0.001 --out build/model_duty > build/model_duty.log 2>&1
 	cat build/model.log build/model_duty.log
 	cp build/model/model_psd.png build/model/model_train.png doc/plots/
 
