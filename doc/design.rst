@@ -179,29 +179,39 @@ ff_hot    59.0         19.6         32.3          2.00
 Tail 2 handover
 ---------------
 
-Tail 2 moves from the dump pair (Q9, Q10) to pair 2 through M4 and M5. With M8 as strong as M7,
-gb fell before ga had risen, so both switches were off for about 0.3 ns and M6's drain (t2) fell
-from 0.57 to 0.2 V. Through M6's gate-drain capacitance that pulled vbt down by 56 mV and then
-10 mV high, and the tail current stayed high for about 10 ns while vbt recovered. The first
-rising edge after ready therefore met an outp whose low level was still 25 mV under its settled
-value, and the first monocycle came out 12 to 24 % larger than the settled one (wake bench, CI
-run with the core extracted). M8 is now 20u/4.5u, so gb falls only after M4 has taken the
-current (make before break) and t2 moves by 60 mV without a dip. Three runs of the shaper bench
-(schematic, first edge 2.4 ns after the steer) show the effect of M8's strength on the first
-edge's collector current against the settled one:
+Tail 2 moves from the dump pair (Q9, Q10) to pair 2 through M4 and M5. M8 pulls gb down before
+M7 has raised ga, so both switches are off for about 0.3 ns and M6's drain (t2) falls from 0.57
+to 0.2 V. Through M6's gate-drain capacitance that pulls vbt down by 56 mV and then 10 mV high,
+and the tail current stays high for about 10 ns while vbt recovers. The first rising edge after
+ready therefore meets an outp whose low level is still 25 mV under its settled value, and the
+first monocycle comes out 11 to 24 % larger than the settled one (wake_first_pulse, pending).
 
-=============  ===========  ===========  ===========
-M8             tt           ss_cold      ff_hot
-=============  ===========  ===========  ===========
-20u/0.45u      +16.7 %
-2u/0.45u       +6.8 %
-1u/1u          -15.1 %
-20u/4.5u       -0.15 %      -0.36 %      -0.87 %
-=============  ===========  ===========  ===========
+A slower M8 hands over make before break and removes the dip, but the handover must also be
+done before the first trigger, which comes 0.8 ns after ready at ss_hot and 1.5 to 1.8 ns
+after it elsewhere. The first edge's error against the settled one, from the shaper bench
+(schematic, edge 2.4 ns after the steer) and the pulse or wake bench (first edge after ready,
+core extracted, one run a corner unless named):
 
-With the limiter drawn again and extracted, the shaper bench gives -3.6 % at tt and the wake
-bench (first trigger about 1.5 ns after ready) gives wake_first_pulse 5.7 % at tt and 7.5 % at
-ss_cold (one ``signoff sim`` run a corner). The cell grew by 4.5 um in x.
+=============  ===============  ===================================================
+M8             shaper bench     whole circuit
+=============  ===============  ===================================================
+20u/0.45u      +16.7 % (tt)     wake bench: +17.8 (tt), +11.4 to +23.6 % (CI run)
+2u/0.45u       +6.8 % (tt)
+20u/1.5u                        +6.5 (tt), +11.0 (ss_cold), -8.3 (ss_hot),
+                                +8.0 (ff_cold), +10.6 % (ff_hot)
+20u/4.5u       -0.15 % (tt)     wake bench: +5.7 (tt), +7.5 (ss_cold), +4.1
+                                (ff_cold), +2.0 (ff_hot), -77 % (ss_hot)
+=============  ===============  ===================================================
+
+With the pulse bench on the schematic at L 1.0, 1.5 and 2.5u, tt gave +12.7, +9.1 and +6.1 %
+and ss_hot +1.1, -5.0 and -12.7 %, so no single M8 serves both ends. 20u/1.5u was drawn and run
+in CI, and there the shaper bench found no operating point at ss_hot. A screen of the shaper
+bench's operating point over M8 lengths of 0.45 to 2.0u at the five corners converged for
+0.45u alone, and failed at tt for 1.2u and at ss_hot for 0.8, 1.0, 1.5 and 2.0u. The cause is
+that e2 has no defined level while tail 2 sits in the dump (and e2d once it is in pair 2):
+both are held only by leakage, so the solver's path depends on small changes. M8 therefore
+stays at 20u/0.45u. The fix that remains is a small bleed on e2 and e2d, so that neither
+floats, with ready taken from the finished handover (gb low) rather than from t2en.
 
 Sequencer
 ---------
@@ -230,10 +240,11 @@ Wake bench step
 
 The wake bench ran with a 7 ps step bound over its whole 190 ns, which set most of the CI time
 (up to 27 minutes a run at ss_cold, close to the 30-minute limit of a run). Its step is now
-bounded at 50 ps and otherwise set by the truncation error. Against the 7 ps bound at tt
-(before the tail 2 change), the settled amplitude moved from 325.7 to 327.7 mV, first_err_pct
-from 17.8 to 17.1 % and the quiet output from 9.479 to 9.484 mV, and the run took 313 s instead of
-846 s. Bounds of 20 and 30 ps gave no closer figures. The pulse bench keeps its 7 ps bound, since
+bounded at 20 ps and otherwise set by the truncation error. Against the 7 ps bound at tt, a
+20 ps bound moved the settled amplitude from 325.7 to 327.7 mV, first_err_pct from 17.8 to
+17.1 % and the quiet output from 9.479 to 9.540 mV (one run each). A 50 ps bound gave the same
+figures at tt in a third of the time, but stopped on a timestep error at ff_hot at 137 ns in
+CI, where 20 and 30 ps ran through. The pulse bench keeps its 7 ps bound, since
 it judges amplitude, duration and PSD on every edge. The deck's own enable phase is 1.4 ns, so
 the rows that name no phase (vce_wake) add a third phase instead of repeating 0.2 ns.
 

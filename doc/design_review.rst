@@ -101,8 +101,8 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
    * - W1
      - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
      - serious
-     - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it; tail 2 handed over make before break (M8 slowed to 20u/1.5u)
-     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); amp_rise holds every edge after ready (183.4 mV least, the first edge at ss_hot, pulse bench, core extracted, one run a corner). The first edge was 11 to 24 % larger than settled, because M4 and M5 were both off for 0.3 ns and kicked vbt; it is now +6.5 (tt), +11.0 (ss_cold), -8.3 (ss_hot), +8.0 (ff_cold) and +10.6 % (ff_hot) in the same runs. Row wake_first_pulse open after three recorded attempts (doc/failures.rst), pending
+     - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it
+     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); amp_rise holds on every edge after ready (CI run). The first edge is now larger than settled, 11 to 24 % over the corners (wake bench, core extracted, CI run), from a vbt kick at the tail 2 handover; a slower M8 traded it for an unfinished handover at ss_hot and an operating point that e2's floating level left to chance (doc/design.rst, Tail 2 handover). Row wake_first_pulse open after three recorded attempts, pending
    * - W2
      - A trigger between tail2_en and ready fired a monocycle before ready
      - serious

@@ -99,13 +99,18 @@ C-R differentiator and shaper
   falling about 1.6 times slower than it rises. Larger local return capacitance, a shorter tau and
   heavier degeneration each moved the ratio by less than 0.06. Not fixed with the 109 ps outp edge (open).
 
-- **The first monocycle after ready came out 12 to 24 % larger than the settled one** (wake bench,
-  CI run, core extracted). M8 pulled gb down before M7 had raised ga, so M4 and M5 were both off
-  for about 0.3 ns, t2 fell by 0.37 V and kicked vbt through M6's gate-drain capacitance, and the
-  tail current stayed high while vbt recovered. Matching the dump pair's density to pair 2 only
-  cut the error from 30 to 21 % in the shaper bench, and M8 at 1u/1u overshot to -15 %. Fix: M8
-  at 20u/4.5u, so the handover is make before break (-0.15 % at tt in the shaper bench,
-  schematic; 5.7 % at tt and 7.5 % at ss_cold in the wake bench, extracted).
+- **The first monocycle after ready comes out 11 to 24 % larger than the settled one** (wake bench,
+  CI run, core extracted). M8 pulls gb down before M7 has raised ga, so M4 and M5 are both off
+  for about 0.3 ns, t2 falls by 0.37 V and kicks vbt through M6's gate-drain capacitance, and the
+  tail current stays high while vbt recovers. Matching the dump pair's density to pair 2 only
+  cut the error from 30 to 21 % in the shaper bench. A slower M8 (4.5u long) removed the kick but
+  was not done when a trigger came 0.8 ns after ready at ss_hot (77 % smaller). At 1.5u the
+  error spread from -8.3 to +11.0 % over the corners, and the shaper bench found no operating
+  point at ss_hot in CI. Not fixed: M8 stays at 20u/0.45u (open, pending).
+- **The shaper bench's operating point failed at ss_hot after M8 was lengthened.** A screen over
+  M8 lengths of 0.45 to 2.0u converged at every corner for 0.45u alone. e2 floats while tail 2
+  sits in the dump (and e2d once it is in pair 2), held only by leakage, so the solver's path
+  turns on small changes. Not fixed: a bleed on e2 and e2d is the fix (open).
 
 Bias and level shifter
 ----------------------
@@ -209,6 +214,7 @@ CI
 
 - **CI failed on a time-out.** The early-trigger wake runs took up to 27 minutes at ss_cold with
   the 7 ps step bound, against 30 minutes allowed for one run, and the CI machine was slower.
-  Fix: the wake bench's step is bounded at 50 ps and otherwise set by the truncation error
-  (313 s against 846 s at tt, amplitudes within 0.6 %).
+  A 50 ps bound ran at tt in 313 s against 846 s, but stopped on a timestep error at ff_hot.
+  Fix: the wake bench's step is bounded at 20 ps and otherwise set by the truncation error
+  (amplitudes within 0.6 % of the 7 ps bound at tt).
 

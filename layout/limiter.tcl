@@ -45,7 +45,7 @@ kit_devices build/gds/limiter_devices.gds [list \
     lim_m4=nmosHV:w=${steer_width}u,l=0.45u,ng=$steer_fingers \
     lim_m6=nmosHV:w=[expr {$tail2_fingers * $finger_width}]u,l=0.5u,ng=$tail2_fingers \
     lim_mb=nmosHV:w=20u,l=0.5u,ng=1 \
-    lim_m8=nmosHV:w=20u,l=1.5u,ng=1 \
+    lim_m8=nmosHV:w=20u,l=0.45u,ng=1 \
     lim_m7=pmosHV:w=40u,l=0.45u,ng=2 \
     lim_mt=pmosHV:w=1u,l=4u,ng=1 \
     lim_cb=cmim:w=${cb_side}u,l=${cb_side}u \
@@ -348,7 +348,7 @@ set m9_x 224.0
 set m10_x 262.0
 set mb_x 302.0
 set m8_x 305.0
-set m7_x 311.5
+set m7_x 310.0
 
 # Tail 1 and the sinks on vbn
 foreach entry [list [list xm1 lim_m1 $m1_x $tail1_fingers] [list xm2 lim_m2 $m2_x $sink_fingers] \
@@ -413,8 +413,8 @@ set rb_y [expr {$resistor_top - $vcb_length}]
 place xrb lim_rb $rb_x $rb_y
 riser vxrb $rb_x [expr {$rb_y - 0.13}] [bottom_track 4]
 
-set m8_right [fingers xm8 lim_m8 $m8_x $row_y 1 1.5 $finger_width]
-set m8_drain [expr {$m8_x + 1.83}]
+set m8_right [fingers xm8 lim_m8 $m8_x $row_y 1 0.45 $finger_width]
+set m8_drain [expr {$m8_x + 0.78}]
 lead vxm8d $m8_drain [expr {$row_y + 0.5}] $gb_y
 set spine_x [expr {$m8_x - 0.8}]
 wire metal1 $spine_x [expr {$sink_top + 0.33}] [expr {$m8_x + 0.5}] [expr {$sink_top + 0.93}]

@@ -22,10 +22,16 @@ Iref vcca_s iref PWL(0 0 {t_en} 0 {t_en + 1n} 50u {t_drop} 50u {t_drop + 100p} 0
 + {t_drop + 1n} 0 {t_drop + 2n} 50u {t_sleep} 50u {t_sleep + 100p} 0)
 Cready ready 0 10f
 
-* The step is bounded at 50 ps and otherwise set by the truncation error. Against a 7 ps
-* bound at tt this moved the amplitudes by 0.6 % and first_err_pct by 0.7 points, and
-* cut the run time to a third.
-.tran 50p {190n+t_late} 0 50p
+* The step is bounded at 20 ps and otherwise set by the truncation error, and held at 7 ps
+* from 0.5 ns before each ready clock edge to past the first monocycle after it, where the
+* tail 2 handover stopped a 20 ps run on a timestep error at ff_hot. Against a 7 ps bound
+* throughout, 20 ps moved the amplitudes by 0.6 % and first_err_pct by 0.7 points at tt.
+* The rewake's ready edge is the sixth clock edge after the one that first sees en again.
+.include $ROOT/tb/steer_steps.inc
+.param t_ready_edge2={t_edge0+(ceil((t_drop+1n-t_edge0)/tclk)+6)*tclk}
+xsteps1 steer_steps start={t_edge0+9*tclk-0.5n}
+xsteps2 steer_steps start={t_ready_edge2-0.5n}
+.tran 20p {190n+t_late} 0 20p
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ T {M4 w=100u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2340 580 0 0 0
 T {M5: dump switch, matches M4} 3340 580 0 0 0.2 0.2 {}
 T {M6 w=1600u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2840 880 0 0 0.2 0.2 {}
 T {M7 w=40u ng=2: ga to vcca, pair 2 on 0.26 ns after t2en} 4340 230 0 0 0.2 0.2 {}
-T {M8 w=20u l=1.5u: slowed so that M5 lets go about as M4 takes tail 2} 4340 580 0 0 0.2 0.2 {}
+T {M8 w=20u: gb to vss at t2en} 4340 580 0 0 0.2 0.2 {}
 T {R8 w=0.5u l=40u: 20 k with C2, tail 2 released over 5 ns} 4740 230 0 0 0.2 0.2 {}
 T {R9: matches R8} 4740 580 0 0 0.2 0.2 {}
 T {C2 14u x 14u: slow release of tail 2} 5040 230 0 0 0.2 0.2 {}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 4320 330 0 1 {name=l113 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 4280 300 0 0 {name=l114 sig_type=std_logic lab=t2enb}
 C {lab_pin.sym} 4320 270 0 1 {name=l115 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 4320 300 0 1 {name=l116 sig_type=std_logic lab=vcca}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 650 0 0 {name=M8 l=1.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 650 0 0 {name=M8 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
 C {lab_pin.sym} 4320 620 0 1 {name=l117 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 4280 650 0 0 {name=l118 sig_type=std_logic lab=t2en}
