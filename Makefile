@@ -104,7 +104,7 @@ temperature: build
 
 # datasheet curves from the last signoff run of signoff/maypulse.toml and make temperature
 datasheet: $(VENV)/.done
-	$(PYTHON) python/datasheet_plots.py build/signoff/maypulse/spec build/temperature/spec/values.csv doc/plots
+	$(PYTHON) python/datasheet_plots.py build/signoff/maypulse/spec build/temperature/spec doc/plots
 
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots

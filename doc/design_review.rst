@@ -102,7 +102,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - First monocycle after ready short (153 mV at ss_hot); amp_rise skipped edges within 15 ns of ready
      - serious
      - vbq follower at 1.6 mA; amp_rise, duration and PSD over every edge after ready, each less the output level before it
-     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); amp_rise holds on every edge after ready (CI run). The first edge is now larger than settled, 11 to 24 % over the corners (wake bench, core extracted, CI run), from a vbt kick at the tail 2 handover; a slower M8 traded it for an unfinished handover at ss_hot and an operating point that e2's floating level left to chance (doc/design.rst, Tail 2 handover). Row wake_first_pulse open after three recorded attempts, pending
+     - tests test_first_edge_after_ready_counts and test_offset_before_edge_is_taken_off (pass); amp_rise holds on every edge after ready (CI run). The first edge is now larger than settled, 11.2 to 20.5 % over the corners (wake bench, core extracted, CI run), from a vbt kick at the tail 2 handover; a slower M8 traded it for an unfinished handover at ss_hot and an operating point that e2's floating level left to chance (doc/design.rst, Tail 2 handover). Row wake_first_pulse open after three recorded attempts, pending
    * - W2
      - A trigger between tail2_en and ready fired a monocycle before ready
      - serious

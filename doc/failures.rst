@@ -110,7 +110,9 @@ C-R differentiator and shaper
 - **The shaper bench's operating point failed at ss_hot after M8 was lengthened.** A screen over
   M8 lengths of 0.45 to 2.0u converged at every corner for 0.45u alone. e2 floats while tail 2
   sits in the dump (and e2d once it is in pair 2), held only by leakage, so the solver's path
-  turns on small changes. Not fixed: a bleed on e2 and e2d is the fix (open).
+  turns on small changes. The same holds in sleep, where both float: the pulse bench at tt and
+  -40 C (make temperature, outside CI) found no operating point. Not fixed: a bleed on e2 and
+  e2d is the fix (open).
 
 Bias and level shifter
 ----------------------

@@ -2,7 +2,6 @@
 """Datasheet curves from a signoff run: the monocycle at three corners, the wake-up sequence and amplitude over temperature."""
 
 import argparse
-import csv
 import os
 import sys
 
@@ -60,18 +59,27 @@ def wake(spec, folder):
     plt.close(figure)
 
 
-def temperature(values, folder):
-    found = {}
-    with open(values) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] == "amp_rise" and row["where"] in TEMPERATURES:
-                found[TEMPERATURES[row["where"]]] = float(row["value"])
-    if len(found) != len(TEMPERATURES):
-        raise measure.MeasureError(f"amp_rise at {sorted(found)} only, not at every temperature")
+def temperature(spec, folder):
+    """Least amplitude after ready at each temperature, from each run's post.log; a run without one is listed."""
+    found, missing = {}, []
+    for corner, temp in TEMPERATURES.items():
+        try:
+            with open(os.path.join(spec, "pulse", corner, "post.log")) as handle:
+                lines = [line.split() for line in handle if line.startswith("amp_rise_mvpp =")]
+        except OSError:
+            lines = []
+        if len(lines) == 1:
+            found[temp] = float(lines[0][2])
+        else:
+            missing.append(temp)
+    if len(found) < 2:
+        raise measure.MeasureError(f"amplitude at {sorted(found)} C only")
     temps = sorted(found)
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     axis.plot(temps, [found[t] for t in temps], "o-")
     axis.axhline(150, color="k", lw=1, ls="--", label="specification, 150 mV")
+    if missing:
+        axis.set_title("no result at " + ", ".join(f"{t} C" for t in missing), fontsize=8)
     axis.set_xlabel("temperature (C), tt, 2.5 V")
     axis.set_ylabel("least amplitude after ready (mV pp)")
     axis.legend(fontsize=8)
@@ -79,20 +87,23 @@ def temperature(values, folder):
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "temperature.png"))
     plt.close(figure)
-    return found
+    return found, missing
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a signoff run of signoff/maypulse.toml")
-    parser.add_argument("temperature", help="spec/values.csv of the temperature run")
+    parser.add_argument("temperature", help="spec folder of the temperature run")
     parser.add_argument("folder")
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
     monocycles(args.spec, args.folder)
     wake(args.spec, args.folder)
-    for temp, amp in sorted(temperature(args.temperature, args.folder).items()):
+    found, missing = temperature(args.temperature, args.folder)
+    for temp, amp in sorted(found.items()):
         print(f"amp_rise at {temp} C = {amp} mV")
+    for temp in missing:
+        print(f"no amplitude at {temp} C")
 
 
 if __name__ == "__main__":

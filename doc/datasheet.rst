@@ -1,0 +1,356 @@
+maypulse datasheet
+==================
+
+maypulse is a hard-macro impulse-radio UWB transmitter front end on IHP SG13G2. Each rising
+edge of a CML trigger becomes one Gaussian first-derivative monocycle, negative lobe first,
+into a 50 ohm antenna port. A two-stage npn13G2 limiter squares the trigger, a C-R network
+turns its rising edge into a short base pulse, and a degenerated npn13G2 common emitter with
+an npn13G2 cascode switches a current pulse of about 10 mA into a 0.85 nH coil. The coil
+voltage reaches the antenna through a MIM capacitor. Falling trigger edges cut the switch
+off and send nothing. Between bursts the macro sleeps at under 1 uA, and a clocked sequencer
+wakes it in about 36 ns.
+
+::
+
+   trig_p/n --> limiter --> crdiff --> shaper --> coil + cout --> out (50 ohm)
+                  ^  ^ t2en              ^  ^ vl (2.0 V), vcasc
+   iref --> bias (mirrors, PTAT tail 2, buffered vbq) --> vlreg (vl regulator)
+                  ^ bias_en
+   en, clk, wake_cycles --> sequencer (1.2 V) --> lshift x2 --> bias_en, t2en (2.5 V)
+                    ready <-- AND <-- t2en back on vddl
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - vcca
+     - supply
+     - 2.375 to 2.625 V
+     - analog supply
+   * - vddl
+     - supply
+     - 1.14 to 1.26 V
+     - logic supply; either supply may come up first
+   * - vss
+     - ground
+     -
+     - one ground for both domains
+   * - trig_p, trig_n
+     - in
+     - vcca
+     - trigger, DC-coupled CML, 300 mV pp differential, common mode vcca - 0.45 V
+   * - iref
+     - in
+     - vcca
+     - 50 uA into a diode-connected master, off in sleep
+   * - en
+     - in
+     - vddl
+     - enable, asynchronous; low clears the sequencer, and ready, bias_en and t2en fall within 2 ns
+   * - clk
+     - in
+     - vddl
+     - 200 MHz
+   * - wake_cycles[2:0]
+     - in
+     - vddl
+     - clock cycles from bias enable to ready; strapped, and may change only while en is low (0 acts as 1)
+   * - ready
+     - out
+     - vddl
+     - triggers are answered from here on; rises once tail 2 is steered in, about 1 ns after its clock edge
+   * - out
+     - out
+     -
+     - to the 50 ohm antenna port through cout
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - vcca, vddl
+     - 2.5 V and 1.2 V, each +/- 5 %
+   * - Temperature
+     - -40 to 85 C
+   * - Trigger
+     - 50 MHz square wave, 300 mV pp differential, 200 ps edges from 50 ohm a side
+   * - Clock
+     - 200 MHz, 50 ps edges from 50 ohm
+   * - Reference
+     - 50 uA into iref
+   * - Load
+     - 50 ohm antenna, 0 dBi in the spectrum checks
+   * - Coil
+     - 0.85 nH with 3.42 ohm in series (Q = 10 at 6.4 GHz), outside the drawn core
+   * - wake_cycles
+     - 5 in every bench
+
+The corners are tt (2.5 V, 1.2 V, 27 C), ss_cold and ss_hot (2.375 V, 1.14 V, slow MOS, HBT,
+resistors and capacitors), and ff_cold and ff_hot (2.625 V, 1.26 V, fast), with cold at
+-40 C and hot at 85 C. Every figure is untrimmed.
+
+Figures
+-------
+
+Every row of the specification and of the project, with its limit, its worst figure over the
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (2791 s on 8
+cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
+bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
+``signoff/pending``.
+
+.. include:: results.rst
+
+The drawn cells' own rows, from their configurations in the same run (extracted, zero DRC
+errors, LVS match):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Over the five corners
+   * - limiter_gain_db
+     - 21 to 32 dB
+     - 23.89 (ss_hot) to 29.25 dB (ff_cold)
+   * - cr_tau_ps
+     - 40 to 75 ps
+     - 51.7 (ff_hot) to 72.9 ps (ss_cold)
+   * - shaper_ipk
+     - 6 to 19 mA
+     - 7.34 (ss_hot) to 17.25 mA (ff_cold)
+
+The model bench at each corner of the same run (block parameters against the whole circuit's
+settled edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV pp)
+     - Transistors (mV pp)
+     - amp_err_pct
+     - sigma lead / trail (ps)
+     - Fit residual
+     - Jitter (ps rms, estimate)
+   * - tt
+     - 329.3
+     - 325.6
+     - 1.12
+     - 18.5 / 33.0
+     - 0.95 %
+     - 0.274
+   * - ss_cold
+     - 180.8
+     - 184.2
+     - 1.84
+     - 26.3 / 37.5
+     - 0.85 %
+     - 0.449
+   * - ss_hot
+     - 201.9
+     - 201.2
+     - 0.36
+     - 20.3 / 36.0
+     - 1.10 %
+     - 0.236
+   * - ff_cold
+     - 437.7
+     - 439.6
+     - 0.43
+     - 20.5 / 29.3
+     - 1.09 %
+     - 0.454
+   * - ff_hot
+     - 394.4
+     - 393.7
+     - 0.17
+     - 17.0 / 29.8
+     - 1.00 %
+     - 0.210
+
+Planted faults caught in the same run: the vl regulator's kick capacitor drawn ten times too
+long (vl_loop_phase_margin), crdiff's R1 via stack left out (LVS), C1 entered twice too large
+(cr_tau_ps), and the sequencer's counter compared before its increment (logic_bench).
+
+Curves
+------
+
+The monocycle at tt and at the two corners that bound it, on the settled rising edge after
+ready (pulse bench, core extracted, CI run), and the wake-up at tt with en 0.2 ns after a
+clock edge (wake bench, same run):
+
+.. image:: plots/monocycle_corners.png
+.. image:: plots/wake.png
+
+Amplitude over temperature at tt and 2.5 V, the least rising edge after ready (``make
+temperature``, pulse bench, core extracted). At -40 C the run found no operating point for the
+sleeping circuit, so that point is missing; the cause is the same floating e2 and e2d that
+the Tail 2 handover notes describe, and it stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - -40
+     - 0
+     - 27
+     - 55
+     - 85
+   * - Amplitude (mV pp)
+     - no result
+     - 316.7
+     - 325.6
+     - 315.8
+     - 285.6
+   * - Duration (ps)
+     - no result
+     - 146.5
+     - 134.4
+     - 130.2
+     - 129.8
+   * - PSD peak (GHz)
+     - no result
+     - 5.60
+     - 5.70
+     - 5.75
+     - 5.75
+
+.. image:: plots/temperature.png
+
+
+Spectrum
+--------
+
+The spectrum comes from the model (``make spectrum``), whose parameters the model bench
+fitted at tt with the core extracted (amp_err_pct 1.12 % against the whole circuit). A train
+of 400 monocycles at 50 MHz, with the falling-edge residue and 0.27 ps rms of edge jitter,
+gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi antenna):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operation
+     - Strongest line
+     - Least margin to the average mask
+     - Peak in 50 MHz
+     - Mask
+   * - 50 MHz without a break
+     - -50.5 dBm at 5.9 GHz
+     - -27.6 dB at 1.60 GHz (GPS band, -85.3 dBm)
+     - -50.5 dBm (limit 0 dBm)
+     - missed
+   * - bursts at 0.1 % duty
+     - -80.5 dBm at 5.9 GHz
+     - +2.4 dB at 1.60 GHz
+     - -50.5 dBm
+     - met
+
+In 3.1 to 10.6 GHz the continuous train stays 9.2 dB under -41.3 dBm/MHz. What binds is
+the GPS band at 1.559 to 1.610 GHz, where the monocycle's low-frequency tail sits about
+28 dB over -85.3 dBm, so the average limit is met only with bursts of at most about 0.17 %
+duty (for example 1.7 us of pulses in each millisecond). Lighter use, a filter at the
+antenna, or the BPSK and time-hopping modes planned next are needed for more. The mask is
+not judged below 30 MHz.
+
+.. image:: plots/model_psd.png
+
+
+Area
+----
+
+The drawn core (layout, zero DRC errors, LVS match):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - limiter
+     - 28,743
+   * - crdiff (one on outp; its copy on outn is not drawn yet)
+     - 6,074
+   * - shaper (five CE cells, six replica cells, cascode)
+     - 7,783
+
+The whole macro is not drawn. As planned it adds the second C-R and the five dummy CE cells
+on outn (about 10,000 um2), cvl (four cmim of 100 x 100 um, 40,000 um2), cout (52 x 52 um,
+2,700 um2), the bias cell, the vl regulator and two level shifters (an estimate of
+15,000 um2 from their device areas), and the sequencer (71.6 um square from its flow,
+5,100 um2). With 30 % for wiring that is about 0.16 mm2, or about 0.2 mm2 with a 0.85 nH
+spiral coil of about 200 um a side. These are estimates, not layout.
+
+.. image:: plots/limiter_layout.png
+.. image:: plots/crdiff_layout.png
+.. image:: plots/shaper_layout.png
+
+
+Sequencer
+---------
+
+The sequencer is synthesised by Yosys to the kit's sg13g2 standard cells and simulated as
+their transistor netlists in every whole-circuit bench. It passes its own testbench against
+a behavioural model in Icarus (0 failures over 914,990 checks in 47,304 wakes) and a reset
+test from unknown state (0 unknown outputs). The stock OpenROAD flow places and routes it in
+a 71.6 um square (35 instances) in about a minute, and the final database, timed one corner
+at a time with 5 % derates, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow (1.08 V, 125 C)
+     - 0.613
+     - 0.238
+   * - fast (1.32 V, -40 C)
+     - 0.840
+     - 0.069
+
+with no routing or DRC violations. The clear from en reaches ready with 0.93 ns to spare in
+its 2 ns bound at the slow corner. The block is checked without the kit deck's density
+rules, which apply to the whole chip: the whole-layout rules AFil.g/g1, GFil.g, M1.j/k to
+M5.j/k, TM1.c/d, TM2.c/d and LBE.i, and the 800 um window rules AFil.g2/g3 and M1Fil.h/k to
+M5Fil.h/k. On the block they fail 14 times. Its own densities are Activ 7.4 %, GatPoly 4.7 %,
+Metal1 8.5 %, Metal2 1.9 %, Metal3 2.1 %, Metal4 0.7 %, Metal5 1.6 %, TopMetal1 34.9 % and
+TopMetal2 24.2 %. The chip fill must cover the block with no keep-out, and because timing
+was closed without fill, fill coupling is not in the slacks. The flow's ``make lvs`` fails as
+installed and is not run. wake_cycles must be strapped and may change only while en is low,
+because its paths are not timed.
+
+
+Open items
+----------
+
+These are unmet and stand in ``signoff/pending``, which CI prints:
+
+- wake_first_pulse. The first monocycle after ready comes out 11.2 % (ss_hot) to 20.5 %
+  (ss_cold) larger than the settled one (CI run), against the specification's 10 %, because
+  the tail 2 handover kicks vbt. Three recorded attempts did not close it (doc/design.rst, Tail 2 handover). Every rising edge still
+  meets the 150 mV of amp_rise.
+- shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
+  the shaper's current peak and sigma follow the limiter's edge.
+
+Not met either, with no row of their own: the outp edge is 78 to 131 ps against the plan's
+40 ps (W10), the amplitude spreads by 13.6 % of its mean over 200 mismatch samples against the
+plan's 10 % (W3), the lobes stand near 0.5 of each other (W8), and the stretch rows of 250 mV
+and 25 ns are missed. The whole macro is not drawn: bias, vlreg, lshift, the second C-R and the
+outn dummies stay schematic, and the coil is a lumped model.
+
+Comparison
+----------
+
+A SiGe Monocycle Impulse Generator for Impulse Radio Ultra-Wideband Applications (Section V,
+Measurement Results, and the conclusion) reports 260 mV pp, a 150 ps pulse and 73.7 mW at
+50 MHz PRF, measured on silicon with the same technique. maypulse gives about 326 mV pp,
+134 ps and 41.9 mW at tt in simulation with the core extracted, and sleeps between bursts.

@@ -24,46 +24,49 @@ five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_h
 1.26 V; cold -40 C, hot 85 C). The limiter, crdiff and the shaper are drawn, so every bench that
 holds them simulates their extracted netlists; bias, vlreg, lshift and the sequencer are
 schematic. Figures are from one `.ci/run` of this tree on a clean clone with an empty HOME
-(`signoff run` on every configuration). signoff labels a whole-circuit run "schematic" while any
-cell in it is, so the Netlist column says where the drawn core was extracted. Rows that are not
+(`signoff run` on every configuration); the table is written from that run by
+`python/results_table.py`. signoff labels a whole-circuit run "schematic" while any cell in it
+is, so the Source column says where the drawn core was extracted. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the ports, the operating conditions, the spectrum
+against the FCC mask, the area and the main curves. Rows that are not
 met everywhere, and parts not built, are listed in [signoff/pending](signoff/pending) and printed
 by CI.
 
-| Row | Limit | Worst figure | Where | Netlist | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | at most 0 | 0 | tt | core extracted | met |
-| function | at most 0 | 0 | tt | core extracted | met |
-| function_mismatch | at most 0 | 0 | tt sample 1 | core extracted | met |
-| amp_rise | at least 150 mV | 184.09 mV | ss_cold | core extracted | met |
-| amp_rise_mismatch | at least 150 mV | 284.51 mV | tt sample 3 | core extracted | met |
-| amp_rise_stretch | at least 250 mV | 184.09 mV | ss_cold | core extracted | missed (stretch) |
-| amp_fall | at most 15 mV | 5.5 mV | ff_cold | core extracted | met |
-| amp_fall_mismatch | at most 15 mV | 4.38 mV | tt sample 7 | core extracted | met |
-| duration | at least 100, at most 220 ps | 120.21 ps | ff_hot | core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.746 GHz | ss_cold | core extracted | met |
-| vce_active | at most 1.5 V | 1.2974 V | ss_cold | core extracted | met |
-| vce_wake | at most 1.5 V | 1.4069 V | tt | core extracted | met |
-| vce_idle | at most 1.5 V | 1.26 V | ff_cold | core extracted | met |
-| wake_time | at most 40 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | core extracted | met |
-| wake_time_stretch | at most 25 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | core extracted | missed (stretch) |
-| wake_first_pulse | at most 10 % | 23.574 % | ss_cold en_phase_ns=0.2 | core extracted | missed, pending |
-| wake_quiet | at most 15 mV | 13.18 mV | ff_cold en_phase_ns=0.2 | core extracted | met |
-| pd_current | at most 2 uA | 0.27445 uA | ff_hot | core extracted | met |
-| active_power | at most 50 mW | 41.932 mW | tt | core extracted | met |
-| jitter | at most 0.5 ps | 0.4544 ps | ff_cold | core extracted | met |
-| vl_loop_phase_margin | at least 45 deg | 58.961 deg | ff_hot | core extracted | met |
-| vl_loop_gain_margin | at least 10 dB | 19.581 dB | ff_hot | core extracted | met |
-| model_agreement | at most 10 % | not built |  |  | pending |
-| logic_bench | at most 0 | not built |  |  | pending |
-| logic_reset | at most 0 | not built |  |  | pending |
-| flow_setup_slack | at least 0 ns | not built |  |  | pending |
-| flow_hold_slack | at least 0 ns | not built |  |  | pending |
-| flow_violations | at most 0 | not built |  |  | pending |
-| wake_early_trigger | at most 10 % | 1.09 % | ss_hot en_phase_ns=0.2 trig_lag_ns=-2.5 | core extracted | met |
-| wake_quiet_all | at most 15 mV | 13.18 mV | ff_cold en_phase_ns=0.2 | core extracted | met |
-| wake_quiet_early | at most 15 mV | 12.349 mV | ff_cold en_phase_ns=0.2 trig_lag_ns=-2.5 | core extracted | met |
-| shaper_peak | at least 8, at most 12 mA | 13.933 mA | ff_cold | core extracted | missed, pending |
-| shaper_sigma | at least 21, at most 30 ps | 18.698 ps | ff_hot | core extracted | missed, pending |
+| function_tt | at most 0 | 0 | tt | whole circuit, core extracted | met |
+| function | at most 0 | 0 | tt | whole circuit, core extracted | met |
+| function_mismatch | at most 0 | 0 | tt sample 1 | whole circuit, core extracted | met |
+| amp_rise | at least 150 mV | 184.09 mV | ss_cold | whole circuit, core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 284.51 mV | tt sample 3 | whole circuit, core extracted | met |
+| amp_rise_stretch | at least 250 mV | 184.09 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
+| amp_fall | at most 15 mV | 5.5 mV | ff_cold | whole circuit, core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.38 mV | tt sample 7 | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 120.21 ps | ff_hot | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.746 GHz | ss_cold | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.2974 V | ss_cold | whole circuit, core extracted | met |
+| vce_wake | at most 1.5 V | 1.4068 V | tt | whole circuit with the sequencer, core extracted | met |
+| vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
+| wake_time | at most 40 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_time_stretch | at most 25 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
+| wake_first_pulse | at most 10 % | 20.469 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_quiet | at most 15 mV | 13.336 mV | ff_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| pd_current | at most 2 uA | 0.27445 uA | ff_hot | whole circuit, core extracted | met |
+| active_power | at most 50 mW | 41.932 mW | tt | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.4544 ps | ff_cold | .noise estimate, core extracted | met |
+| vl_loop_phase_margin | at least 45 deg | 58.961 deg | ff_hot | vl loop (Tian), schematic | met |
+| vl_loop_gain_margin | at least 10 dB | 19.581 dB | ff_hot | vl loop (Tian), schematic | met |
+| model_agreement | at most 10 % | 1.841 % | ss_cold | model against the whole circuit, core extracted | met |
+| logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
+| logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
+| flow_setup_slack | at least 0 ns | 0.6132 ns | tt | OpenROAD flow, routed database | met |
+| flow_hold_slack | at least 0 ns | 0.0692 ns | tt | OpenROAD flow, routed database | met |
+| flow_violations | at most 0 | 0 | tt | OpenROAD flow, routed database | met |
+| wake_early_trigger | at most 10 % | 1.072 % | ss_hot en_phase_ns=0.2 trig_lag_ns=-2.5 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_all | at most 15 mV | 13.336 mV | ff_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_early | at most 15 mV | 12.344 mV | ff_cold en_phase_ns=0.2 trig_lag_ns=-2.5 | whole circuit with the sequencer, core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | 13.933 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
+| shaper_sigma | at least 21, at most 30 ps | 18.698 ps | ff_hot | limiter, C-R and shaper, core extracted | missed |
 
 Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
 
@@ -74,7 +77,9 @@ Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, 
 | signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.34 (ss_hot) to 17.25 mA (ff_cold) |
 
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
-long (vl_loop_phase_margin fails) and crdiff's R1 via stack left out (LVS fails).
+long (vl_loop_phase_margin fails), crdiff's R1 via stack left out (LVS fails), C1 entered twice
+too large in the schematic and the layout (cr_tau_ps fails), and the sequencer's counter compared
+before its increment (logic_bench fails).
 
 The 200-sample Monte Carlo run of the pulse bench at tt (`make montecarlo`, outside CI) is in
 [doc/montecarlo.rst](doc/montecarlo.rst). It ran before the limiter was drawn (crdiff and the
@@ -90,17 +95,23 @@ make check    # build, the Python tests, and signoff run on every configuration 
 ```
 
 `make check` needs `signoff`, the project's sign-off tool, on PATH, with ngspice, xschem, Yosys,
-Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+Magic, Netgen, KLayout, Icarus Verilog and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
-A whole `.ci/run` on a clean clone took 4944 s (82 minutes) on 8 cores and ended SIGNOFF OPEN
-(every failing item on the pending list; limiter, crdiff and shaper SIGNOFF PASS). That is far
-over the 25 minutes of the plan and the 30 minutes that CI aims at. Most of it is the wake bench:
-five runs a corner, of which the two with an early trigger run 210 ns and took up to 22 CPU
-minutes each at ss_cold and ff_hot with the extracted limiter.
+A whole `.ci/run` on a clean clone with an empty HOME took 2791 s (47 minutes) on 8 cores and
+ended SIGNOFF OPEN for maypulse (every failing item on the pending list) and SIGNOFF PASS for
+limiter, crdiff and shaper. That is still over the 25 minutes of the plan and the 30 minutes
+that CI aims at. The wake bench (five runs a corner, 190 to 210 ns each) takes most of it,
+458 to 735 s a run, after its step bound was raised from 7 to 20 ps outside the
+tail 2 handovers.
 
-Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples) and
-`make crossings` (the block benches at the crossings of the ranges that the corners leave out).
+Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
+`make crossings` (the block benches at the crossings of the ranges that the corners leave out),
+`make temperature` (the pulse bench at tt from -40 to 85 C) and `make spectrum` (the model's
+parameters at tt and a 400-pulse train against the FCC indoor mask). `make datasheet` draws the
+datasheet's curves from the last `signoff run` and the temperature run. Their results are in
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Layout of the repository
 
@@ -111,10 +122,12 @@ Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples) 
 | `layout/` | Magic Tcl scripts of the drawn core (`limiter`, `crdiff`, `shaper`), the kit PCell step and the plot script |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `tools/` | Yosys script and the generator that writes the sequencer over the kit's standard-cell netlists; the npn13G2 headroom probe generator |
-| `tb/` | ngspice benches: pulse, wake, idle, power, jitter, shaper, limiter, crdiff, loop; the crossing corners |
-| `python/` | Measurements run after the benches (function check, duration, PSD, lobes, edges, jitter), the Monte Carlo summary and the plot script |
+| `model/` | The error-and-noise model (`maypulse_model`: monocycle, trains, spectrum and the FCC mask) and its command bench |
+| `flow/` | The sequencer's OpenROAD flow script, its configuration, SDC and timing script |
+| `tb/` | ngspice benches: pulse, wake, idle, power, jitter, shaper, limiter, crdiff, loop; the crossing and temperature corners; the sequencer's SystemVerilog testbench and reset test (`tb/logic/`) |
+| `python/` | Measurements run after the benches (function check, duration, PSD, lobes, edges, jitter), the logic bench's runner, the Monte Carlo summary, the results table and the plot scripts |
 | `tests/` | Tests of the measurements (inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | Design notes, the review table, the failure notes, the Monte Carlo page and the plots |
+| `doc/` | The datasheet, design notes, the model notes, the review table, the failure notes, the Monte Carlo page and the plots |
 | `signoff/` | The configurations (`maypulse` of kind models, `limiter`, `crdiff`, `shaper` of kind analog), the copy of the locked limits and the pending list |
 
 ## Ports
