@@ -4,10 +4,14 @@
 import os
 import sys
 
+import numpy as np
+
 import measure
 from headroom import print_headroom
 
-GUARD = 0.1e-9   # a quiet window ends this long before the trigger that closes it
+GUARD = 0.1e-9     # a quiet window ends this long before the trigger that closes it
+SLEEP_SPAN = 40e-9  # least sleep after the last en fall
+SUPPLY_UP = 0.99    # vcca counts as up from this fraction of its final value
 
 
 def window_pp(time, value, start, stop):
@@ -15,11 +19,13 @@ def window_pp(time, value, start, stop):
     return measure.peak_to_peak(samples)
 
 
-def wake_figures(time, out, trigger, ready, en):
+def wake_figures(time, out, trigger, ready, en, vcca):
     """Enable to ready, the first monocycle after ready and every quiet window.
 
     The run holds: a wake from power-down, three settled triggers, a 1 ns drop of
     en with the trigger low and a second wake, one answered trigger, and sleep.
+    Enable to ready is a figure only where vcca was up when en rose; otherwise the
+    run reports vcca at ready.
     """
     level = 0.5 * en.max()
     en_rise, en_fall = measure.crossings(time, en, level)
@@ -34,8 +40,14 @@ def wake_figures(time, out, trigger, ready, en):
     if len(first) < 3 or not again or first[2] > en_fall[0]:
         raise measure.MeasureError("too few triggers after ready")
 
-    figures = {"wake_ns": 1e9 * (ready_rise[0] - en_rise[0]),
-               "first_delay_ns": 1e9 * (first[0] - ready_rise[0])}
+    if time[-1] - en_fall[1] < SLEEP_SPAN:
+        raise measure.MeasureError(f"{1e9 * (time[-1] - en_fall[1]):.1f} ns of sleep, under {1e9 * SLEEP_SPAN:.0f} ns")
+
+    figures = {}
+    if np.interp(en_rise[0], time, vcca) >= SUPPLY_UP * vcca[-1]:
+        figures["wake_ns"] = 1e9 * (ready_rise[0] - en_rise[0])
+    figures["vcca_at_ready_v"] = float(np.interp(ready_rise[0], time, vcca))
+    figures["first_delay_ns"] = 1e9 * (first[0] - ready_rise[0])
     pulses = []
     for edge in (first[0], first[2], again[0]):
         error, pp, _, _, _ = measure.judge_rise(time, out, edge)
@@ -57,8 +69,8 @@ def wake_figures(time, out, trigger, ready, en):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, (out, trigger, ready, en) = measure.load_wrdata(os.path.join(folder, "wake.txt"), 4)
-    figures, errors = wake_figures(time, out, trigger, ready, en)
+    time, (out, trigger, ready, en, vcca) = measure.load_wrdata(os.path.join(folder, "wake.txt"), 5)
+    figures, errors = wake_figures(time, out, trigger, ready, en, vcca)
     for error in errors:
         print(f"wake trigger answered wrongly: {error}")
     for name, value in figures.items():

@@ -1,4 +1,4 @@
-maypulse idle bench: power-down current and headroom, with vddl coming up 1 us after vcca
+maypulse idle bench: power-down current and headroom with the clock running, vddl coming up 1 us after vcca
 .include $ROOT/spice/maypulse.spice
 .include $ROOT/build/spice/sequencer.spice
 .include $ROOT/build/spice/probes_idle_seq.sp
@@ -11,8 +11,9 @@ Rcca vcca_s vcca 1
 Vddl vddl_s 0 PWL(0 0 1u 0 1.1u {vddl})
 Rddl vddl_s vddl 1
 
-* INPUTS: clock stopped, en low, no reference, trigger resting low
-Vclk clk_s 0 0
+* INPUTS: en low, no reference, trigger resting low
+* The 200 MHz clock runs from vddl's rise on, as it does in sleep on the chip.
+Vclk clk_s 0 PULSE(0 {vddl} 1.1u 50p 50p 2.45n 5n)
 Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 50
@@ -30,12 +31,18 @@ xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
 Rant out 0 50
 Cready ready 0 10f
 
-.meas tran ipd_ua avg par('-1e6*(i(vcca) + i(vddl))') from=2.5u to=3u
-.meas tran icca_ua avg par('-1e6*i(vcca)') from=2.5u to=3u
-.meas tran iddl_ua avg par('-1e6*i(vddl)') from=2.5u to=3u
+.save i(vcca) i(vddl)
+.tran 1n 3u 0 2n
 
+* SUPPLY CURRENT over 2.5 to 3 us, 100 clock periods
 .control
 set num_threads=1
-tran 1n 3u 0 2n
+run
+let icca = -1e6*i(vcca)
+let iddl = -1e6*i(vddl)
+meas tran icca_ua avg icca from=2.5u to=3u
+meas tran iddl_ua avg iddl from=2.5u to=3u
+let ipd_ua = icca_ua + iddl_ua
+echo ipd_ua = $&ipd_ua
 .endc
 .end

@@ -12,9 +12,12 @@ from post_wake import wake_figures  # noqa: E402
 SIGMA = 25e-12
 
 
-def run(first=0.3, settled=0.3, glitch=0.0, sleep=0.0):
-    """en up at 10 ns, ready at 40 ns; drop at 100 ns for 1 ns, ready again at 135 ns; sleep at 160 ns."""
-    time = np.arange(0, 190e-9, 1e-12)
+def run(first=0.3, settled=0.3, glitch=0.0, sleep=0.0, vcca_up=0.0):
+    """en up at 10 ns, ready at 40 ns; drop at 100 ns for 1 ns, ready again at 135 ns; sleep at 160 ns.
+
+    vcca ramps from 0 at 0 ns to 2.5 V at vcca_up.
+    """
+    time = np.arange(0, 210e-9, 1e-12)
     en = np.where((time > 10e-9) & ~((time > 100e-9) & (time < 101e-9)) & (time < 160e-9), 1.2, 0.0)
     ready = np.where(((time > 40e-9) & (time < 100e-9)) | ((time > 135e-9) & (time < 160e-9)), 1.2, 0.0)
     trigger = np.where(((time - 2e-9) % 20e-9) < 10e-9, 0.15, -0.15)
@@ -24,7 +27,8 @@ def run(first=0.3, settled=0.3, glitch=0.0, sleep=0.0):
         out += shape * pp / measure.peak_to_peak(shape)
     out += glitch * np.exp(-((time - 105e-9) ** 2) / (2 * (50e-12) ** 2))
     out += sleep * np.exp(-((time - 165e-9) ** 2) / (2 * (50e-12) ** 2))
-    return time, out, trigger, ready, en
+    vcca = 2.5 * np.clip(time / vcca_up, 0, 1) if vcca_up else np.full_like(time, 2.5)
+    return time, out, trigger, ready, en, vcca
 
 
 def test_settled_wake():
@@ -51,13 +55,29 @@ def test_glitch_and_sleep_are_seen_apart():
 
 
 def test_missing_second_ready_fails():
-    time, out, trigger, ready, en = run()
+    time, out, trigger, ready, en, vcca = run()
     ready = np.where(time < 100e-9, ready, 0.0)
     with pytest.raises(measure.MeasureError):
-        wake_figures(time, out, trigger, ready, en)
+        wake_figures(time, out, trigger, ready, en, vcca)
 
 
 def test_no_monocycle_gives_no_amplitude_error():
     figures, errors = wake_figures(*run(first=0.001, settled=0.001))
     assert "first_err_pct" not in figures
     assert len(errors) == 3
+
+
+def test_vcca_at_ready_and_no_wake_time_while_vcca_ramps():
+    figures, _ = wake_figures(*run(vcca_up=50e-9))
+    assert "wake_ns" not in figures
+    assert figures["vcca_at_ready_v"] == pytest.approx(2.0, abs=0.01)
+    figures, _ = wake_figures(*run(vcca_up=5e-9))
+    assert figures["wake_ns"] == pytest.approx(30.0, abs=0.01)
+    assert figures["vcca_at_ready_v"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_short_sleep_fails():
+    time, out, trigger, ready, en, vcca = run()
+    keep = time < 180e-9
+    with pytest.raises(measure.MeasureError):
+        wake_figures(time[keep], out[keep], trigger[keep], ready[keep], en[keep], vcca[keep])

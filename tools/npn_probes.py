@@ -73,6 +73,7 @@ def main():
     if not found:
         sys.exit(f"npn_probes: no {NPN} under {args.cell}")
 
+    # A bench that includes the probes saves only them and its own .save nodes.
     # Parallel devices share one pair of measures. Each difference is a B-source node, because
     # ngspice takes at most 99 par() expressions in a deck.
     groups = {}
@@ -87,6 +88,7 @@ def main():
         lines.append(f"bprobe_vbc_{tag} probe_vbc_{tag} 0 v={voltage(base)}-{voltage(collector)}")
         lines.append(f".meas tran vce_{tag} max v(probe_vce_{tag}) {args.window}".rstrip())
         lines.append(f".meas tran vbc_{tag} max v(probe_vbc_{tag}) {args.window}".rstrip())
+        lines.append(f".save v(probe_vce_{tag}) v(probe_vbc_{tag})")
         names.append(f"{tag} {','.join(members)}")
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
