@@ -285,8 +285,8 @@ The drawn core (layout, zero DRC errors, LVS match):
 The whole macro is not drawn. As planned it adds the second C-R and the five dummy CE cells
 on outn (about 10,000 um2), cvl (four cmim of 100 x 100 um, 40,000 um2), cout (52 x 52 um,
 2,700 um2), the bias cell, the vl regulator and two level shifters (an estimate of
-15,000 um2 from their device areas), and the sequencer (71.6 um square from its flow,
-5,100 um2). With 30 % for wiring that is about 0.16 mm2, or about 0.2 mm2 with a 0.85 nH
+15,000 um2 from their device areas), and the sequencer (77.9 um square from its flow,
+6,100 um2). With 30 % for wiring that is about 0.16 mm2, or about 0.2 mm2 with a 0.85 nH
 spiral coil of about 200 um a side. These are estimates, not layout.
 
 .. image:: plots/limiter_layout.png
@@ -298,11 +298,12 @@ Sequencer
 ---------
 
 The sequencer is synthesised by Yosys to the kit's sg13g2 standard cells and simulated as
-their transistor netlists in every whole-circuit bench. It passes its own testbench against
-a behavioural model in Icarus (0 failures over 914,990 checks in 47,304 wakes) and a reset
-test from unknown state (0 unknown outputs). The stock OpenROAD flow places and routes it in
-a 71.6 um square (35 instances) in about a minute, and the final database, timed one corner
-at a time with 5 % derates, gives:
+their transistor netlists in every whole-circuit bench. Its clock is gated inside the macro
+while en is low, and its wake count runs only while the vcca side reports bias good. It passes
+its own testbench against a behavioural model in Icarus (0 failures over 3,908,828 checks in
+107,568 wakes) and a reset test from unknown state (0 unknown outputs). The stock OpenROAD
+flow places and routes it in a 77.9 um square (48 instances), and the final database, timed
+one corner at a time with 5 % derates, gives:
 
 .. list-table::
    :header-rows: 1
@@ -311,19 +312,18 @@ at a time with 5 % derates, gives:
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow (1.08 V, 125 C)
-     - 0.613
-     - 0.238
+     - 0.604
+     - 0.218
    * - fast (1.32 V, -40 C)
-     - 0.840
-     - 0.069
+     - 0.837
+     - 0.063
 
-with no routing or DRC violations. The clear from en reaches ready with 0.93 ns to spare in
+with no routing or DRC violations. The clear from en reaches ready with 0.71 ns to spare in
 its 2 ns bound at the slow corner. The block is checked without the kit deck's density
 rules, which apply to the whole chip: the whole-layout rules AFil.g/g1, GFil.g, M1.j/k to
 M5.j/k, TM1.c/d, TM2.c/d and LBE.i, and the 800 um window rules AFil.g2/g3 and M1Fil.h/k to
-M5Fil.h/k. On the block they fail 14 times. Its own densities are Activ 7.4 %, GatPoly 4.7 %,
-Metal1 8.5 %, Metal2 1.9 %, Metal3 2.1 %, Metal4 0.7 %, Metal5 1.6 %, TopMetal1 34.9 % and
-TopMetal2 24.2 %. The chip fill must cover the block with no keep-out, and because timing
+M5Fil.h/k. Its own densities are Activ 8.2 %, GatPoly 5.1 %, Metal1 9.0 %, Metal2 2.4 %,
+Metal3 1.9 %, Metal4 0.7 %, Metal5 1.6 %, TopMetal1 33.9 % and TopMetal2 22.5 %. The chip fill must cover the block with no keep-out, and because timing
 was closed without fill, fill coupling is not in the slacks. The flow's ``make lvs`` fails as
 installed and is not run. wake_cycles must be strapped and may change only while en is low,
 because its paths are not timed.

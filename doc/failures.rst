@@ -197,6 +197,20 @@ Sequencer
   one clock. Fix: one flop steers tail 2 in, and ready is that flop's output ANDed with the level
   shifter's own copy of t2en brought back to vddl, so ready rises about 1 ns after its clock edge,
   once tail 2 is steered.
+- **21.1 uA from vddl in sleep with the clock running** (ff_hot, sequencer and both level
+  shifters). Every flop was held in reset but still clocked, and the kit's Liberty gives about
+  0.0216 pJ a cycle for each. Fix: the clock is gated inside the sequencer, held high while en is
+  low (gclk = clk | ~en), so no flop is clocked in sleep.
+- **Synthesis put clk on the inverted input of a nand2b.** Written as clk | ~en, the gate became
+  one sg13g2_nand2b_1 with clk on A_N, whose internal inverter toggles every cycle in sleep
+  (about 0.007 pJ a cycle in the fast Liberty, over 1 uA at 200 MHz). Fix: the RTL instantiates
+  sg13g2_or2_1 with clk on A and ~en on B, and the output stage holds still while A toggles.
+- **ready rose with vcca at 0.70 V** when vddl came first with en high, because the count ran on
+  vddl alone. Fix: a bias good from the vcca side is synchronised on the gated clock, the count
+  runs only while it is high, and a drop restarts the count and takes tail 2 out again.
+- **The flow's timer found bias_good's synchroniser stage unconstrained.** A max delay from an
+  unclocked input does not make the D pin a constrained endpoint. Fix: the input delay names clk,
+  and the 2 ns bound replaces the clocked check.
 
 Model
 -----

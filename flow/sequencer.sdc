@@ -45,6 +45,14 @@ set reset_pins [all_registers -async_pins]
 set_max_delay $clear_bound -ignore_clock_latency -from [get_ports en] -to $reset_pins
 set_min_delay 0.0 -ignore_clock_latency -from [get_ports en] -to $reset_pins
 
+# bias_good arrives from the vcca side with no relation to clk, and its only load is the
+# first stage of its synchroniser. Its delay to that stage is bounded like the clear's. The
+# input delay names clk only so that the timer counts the stage's D pin as constrained, since
+# the bound replaces the clocked check.
+set_input_delay 0.0 -clock clk [get_ports bias_good]
+set_max_delay $clear_bound -ignore_clock_latency -from [get_ports bias_good]
+set_false_path -hold -from [get_ports bias_good]
+
 # wake_cycles is strapped and only changes while en is low, when every flop is clear.
 set_false_path -from [get_ports {wake_cycles[*]}]
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCHES = ROOT / "tb" / "logic"
+KIT_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]  # the RTL instantiates the clock gate cell
+KIT_VERILOG = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
 # figure: (top module, testbench sources ahead of the RTL)
 BENCHES = {
@@ -45,8 +47,20 @@ def run_logged(command, log):
     return result
 
 
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    models = [Path(root) / KIT_VERILOG / name for name in KIT_MODELS]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"missing kit cell model {model}")
+    return models
+
+
 def compile_bench(top, sources, output, log):
     # The testbenches come first so that the RTL, which sets no timescale, takes theirs.
+    # The kit's models come last, since they set their own.
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(output)]
     command += [str(source) for source in sources]
     result = run_logged(command, log)
@@ -63,7 +77,7 @@ def simulate(top, program, log):
 
 def run_bench(name, rtl, folder):
     top, testbenches = BENCHES[name]
-    sources = [TESTBENCHES / source for source in testbenches] + [rtl]
+    sources = [TESTBENCHES / source for source in testbenches] + [rtl] + kit_models()
     program = folder / f"{top}.vvp"
     compile_bench(top, sources, program, folder / f"{top}.compile.log")
     output = simulate(top, program, folder / f"{top}.log")

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from logic_bench import BenchError, parse_figure  # noqa: E402
+from logic_bench import BenchError, kit_models, parse_figure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 RUNNER = os.path.join(os.path.dirname(__file__), "..", "python", "logic_bench.py")
@@ -18,7 +18,7 @@ def read_case(name):
 
 
 def test_known_output():
-    assert parse_figure(read_case("logic_fault.log"), "failures") == 38304
+    assert parse_figure(read_case("logic_fault.log"), "failures") == 174953
     assert parse_figure(read_case("logic_reset.log"), "unknown_outputs") == 0
 
 
@@ -46,3 +46,12 @@ def test_failed_compile(tmp_path):
     assert result.returncode != 0
     assert "does not compile" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_kit_models_missing(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        kit_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="missing kit cell model"):
+        kit_models()

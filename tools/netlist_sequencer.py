@@ -9,7 +9,7 @@ import sys
 
 TOP = "sequencer"
 PORTS = ["clk", "en", "wake_cycles_0", "wake_cycles_1", "wake_cycles_2",
-         "tail2_on", "bias_en", "tail2_en", "ready", "vddl", "vss"]
+         "bias_good", "tail2_on", "bias_en", "tail2_en", "ready", "vddl", "vss"]
 SUPPLIES = {"VDD": "vddl", "VSS": "vss"}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -26,10 +26,11 @@ module sequencer_reset_tb;
     wire clock = STOPPED_LOW[i] ? clk_low : STOPPED_HIGH[i] ? clk_high : clk_free;
     wire [2:0] wake_cycles = UNKNOWN_INPUTS[i] ? 3'bxxx : 3'd3;
     wire tail2_on = UNKNOWN_INPUTS[i] ? 1'bx : 1'b0;
+    wire bias_good = UNKNOWN_INPUTS[i] ? 1'bx : 1'b1;
     wire [2:0] observed;  // {bias_en, tail2_en, ready}
 
     sequencer dut (
-      .clk(clock), .en(en), .wake_cycles(wake_cycles), .tail2_on(tail2_on),
+      .clk(clock), .en(en), .wake_cycles(wake_cycles), .bias_good(bias_good), .tail2_on(tail2_on),
       .bias_en(observed[2]), .tail2_en(observed[1]), .ready(observed[0])
     );
 
