@@ -328,6 +328,8 @@ was closed without fill, fill coupling is not in the slacks. The flow's ``make l
 installed and is not run. wake_cycles must be strapped and may change only while en is low,
 because its paths are not timed.
 
+.. image:: plots/sequencer_layout.png
+
 
 Open items
 ----------

@@ -216,15 +216,105 @@ floats, with ready taken from the finished handover (gb low) rather than from t2
 Sequencer
 ---------
 
-One flop steers tail 2 in (tail2_en), and ready is that flop ANDed with the level shifter's own
-copy of t2en brought back to vddl (its ``done`` output). ready therefore rises only once tail 2 is
-being steered, about 1 ns after its clock edge at tt, and drops with en at once. An earlier
-version raised tail2_en one clock before ready, and a trigger edge in that clock period fired a
-monocycle before ready (W2). Since a trigger that meets pair 2 without tail 2 leaves outp high, a
-trigger edge before ready now sends nothing, and one after ready meets a steered tail. The wake
-bench places trigger edges 0.4 ns after the ready clock edge (before ready) and 2.5 ns before it
-(in the clock period before), and the project rows wake_early_trigger and wake_quiet_early judge
-them. With wake_cycles = 5, ready follows en by about 35.8 ns at tt.
+The sequencer runs on a gated copy of clk. An sg13g2_or2_1 gives gclk = clk | ~en, so gclk is
+held high while en is low and no flop is clocked in sleep. Every rising edge of gclk is one of
+clk's: a rise of en while clk is low only pulls gclk low early, and a rise just ahead of a clk
+edge gives at worst a short low pulse followed by that edge. At that first edge every flop but
+the two synchroniser first stages has its D equal to its cleared Q, so a runt or a recovery miss
+can only make a first stage late or metastable, and its second stage has a whole period to
+settle. The gate cell is instantiated in the RTL, since synthesis otherwise writes
+sg13g2_nand2b_1 with clk on A_N, whose internal inverter toggles in sleep.
+
+en is synchronised into bias_en by two flops. bias_good, high while the vcca side is up, is
+synchronised by two more flops on the same clock and cleared by en as well. The wake counter
+advances only on clock edges at which bias_en and the synchronised bias good are both high,
+and tail2_en rises at the wake_cycles-th such edge in a row (0 acts as 1). A drop of bias good
+clears the count and tail2_en at the next edge, and the count starts again from zero when it
+returns. ready is tail2_en AND tail2_on, where tail2_on reports the finished tail 2 handover on
+vddl, so ready never rises before the analog side is up and tail 2 is steered. en low clears
+every flop and drops bias_en, tail2_en and ready at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - in
+     - 200 MHz, free-running
+   * - en
+     - in
+     - asynchronous enable; low clears every flop and holds gclk high
+   * - wake_cycles[2:0]
+     - in
+     - strapped; clock edges from the synchronised bias good to tail2_en
+   * - bias_good
+     - in
+     - asynchronous, from the vcca-side detector through a level shifter
+   * - tail2_on
+     - in
+     - finished tail 2 handover, on vddl
+   * - bias_en, tail2_en
+     - out
+     - to the level shifters
+   * - ready
+     - out
+     - tail2_en AND tail2_on
+
+The synthesised netlist (``build/spice/sequencer.spice``) has the ports clk, en, wake_cycles_0
+to wake_cycles_2, bias_good, tail2_on, bias_en, tail2_en, ready, vddl and vss, in that order.
+
+With en rising 0.2 ns after clock edge 2, bias_en rises at edge 4. A bias good first taken
+at edge N is synchronised at edge N + 1, and tail2_en rises wake_cycles edges after that, with
+ready about 1 ns later. For ready within 40 ns of en, tail2_en must rise by edge 9, so bias good
+must be high before edge 8 - wake_cycles. That leaves the vcca side about 10 ns from bias_en
+(edge 4) for wake_cycles = 2 and 5 ns for wake_cycles = 3.
+
+An earlier version raised tail2_en one clock before ready, and a trigger edge in that clock
+period fired a monocycle before ready (W2). The wake bench places trigger edges 0.4 ns after the
+ready clock edge and 2.5 ns before it, and the project rows wake_early_trigger and
+wake_quiet_early judge them.
+
+Sleep current with the clock running
+------------------------------------
+
+We ran the sequencer and both level shifters at ff, 85 C, vddl 1.26 V and vcca 2.625 V, with en
+low and the 200 MHz clock applied through 50 ohm with 50 ps edges, and averaged the supply
+currents from 1 to 3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer
+     - vddl (uA)
+     - vcca (uA)
+   * - clocked flops held in reset
+     - 21.05
+     - 0.0016
+   * - gated clock
+     - 0.273
+     - 0.0017
+   * - gated clock, clk stopped low
+     - 0.242
+     - 0.0017
+
+The gate takes the sleep current from 21.05 uA to 0.273 uA, of which the running clock adds
+0.031 uA over a stopped one. The rest is leakage of the cells and the level shifters. The
+clock's own source supplies the charge of the gate's input, which vddl does not see.
+
+Enable phase on the transistor netlist
+--------------------------------------
+
+The gate's window lies between the clk edge and the en path through the inverter and the OR
+gate, so we checked it on the synthesised netlist at tt. Twenty-seven sequencers shared one clock
+(200 MHz, 50 ps edges, through 50 ohm), each with en rising in 50 ps at its own offset from the
+clock's 50 % point, from -400 to +300 ps, in 10 ps steps from -150 to +50 ps. bias_good was
+high and wake_cycles 2. Every sequencer raised bias_en either at 25.38 ns (en taken at the edge)
+or at 30.38 ns (taken at the next edge), and tail2_en exactly 10 ns later, with no falling
+crossing on either output. en was taken at the edge when it rose 300 ps or more before it, and
+at the next edge from 200 ps before onwards, so the switch-over is set by the en path and the
+flops' recovery time rather than by the gate alone.
 
 Level shifter
 -------------
@@ -251,19 +341,38 @@ the rows that name no phase (vce_wake) add a third phase instead of repeating 0.
 Sequencer verification
 ----------------------
 
-We verify the sequencer in Icarus against a separate behavioural model that counts rising clock
-edges from the rise of en (``tb/logic/``, run by ``python/logic_bench.py`` as the ``logic``
-bench). bias_en is expected after two edges, tail2_en after wake_cycles more (0 counts as 1),
-and ready as tail2_en and tail2_on. The testbench covers every wake_cycles value and 18 offsets
-of en within the 5 ns period, including on and 1 ps from the clock edge. en drops before the
-synchroniser, mid-count and during ready, and tail2_on comes back after 0.3 to 1 ns or is held
-low. Outputs are compared on every clock edge and after every en and tail2_on edge, so the
-asynchronous clear must act at once. When en rises on a clock edge, the model accepts either
-the outcome counted from that edge or from the next one, and the sequencer must keep to that
-choice until en falls. A separate reset test starts every flop unknown, clears with en low, and
-counts unknown outputs with the clock stopped low, stopped high and running. The bench checks
-914,990 points over 47,304 wakes and reports 0 failures and 0 unknown outputs on the RTL. The
-planted fault (the counter compared before its increment) gives 38,304 failures.
+We verify the sequencer in Icarus against a separate behavioural model (``tb/logic/``, run by
+``python/logic_bench.py`` as the ``logic`` bench). The model counts rising clock edges: bias_en
+is expected two edges after en rises, the synchronised bias good two edges after bias good, and
+tail2_en once wake_cycles edges in a row (0 counts as 1) have found both high, with ready as
+tail2_en and tail2_on. An asynchronous input that changes in the time step of a clock edge may
+be taken at that edge or at the next one, so the model keeps every state that these choices
+allow (at most 8), and each comparison drops the states that differ from the sequencer. A
+failure is an output that no state allows, or a rising edge of the gated clock while en is low.
+
+The testbench covers every wake_cycles value and 18 offsets of en and of bias good within the
+5 ns period, including exactly on the clock edge in both event orders and 1, 2 and 10 ps before
+it, where the gated clock is low for only that long ahead of the edge. It runs three groups:
+
+- en raised and dropped at every phase, from before the synchroniser to well into ready, with
+  bias good following bias_en after 1 ps to 12 ns and falling 1 ps to 20 ns after it, so that
+  a new wake can start with a stale bias good still high;
+- en high first, then bias good raised, dropped after 0 to wake_cycles + 4 edges and raised
+  again at every phase, before en falls with ready up;
+- tail2_on coming back 0.3 to 1 ns after tail2_en, or held low, released and lost again.
+
+Outputs are compared after every clock, en, bias good and tail2_on edge, so the asynchronous
+clear must act at once. A separate reset test starts every flop unknown, clears with en low,
+and counts unknown outputs with the clock stopped low, stopped high and running. The bench
+checks 3,908,828 points over 107,568 wakes and reports 0 failures and 0 unknown outputs on the
+RTL, in about 90 s. The planted fault (the counter compared before its increment) gives
+174,953 failures.
+
+In Icarus the gate's output does not move when en and clk change in the same time step, so a
+rise of en exactly on the edge is always taken at the next edge. The short low pulses ahead of
+an edge are taken at that edge. The synchroniser's behaviour inside the gate's real window is
+a transistor matter, checked on the synthesised netlist (see "Enable phase on the transistor
+netlist").
 
 Sequencer flow
 --------------
@@ -271,19 +380,26 @@ Sequencer flow
 The sequencer is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform, from
 ``flow/sequencer_flow.py``, in about a minute. The flow repairs timing at the slow and fast
 corners of the kit's standard-cell Liberty with a 50 ps hold margin, after the clock tree is
-built and the SDC is read again so that port budgets count from the mean clock arrival. We then
-time the final database one corner at a time with 5 % derates on cells and nets and with the
-extracted RC scaled by 1.11 and 0.89, and with the flops' clear arcs turned on. en is an
-unclocked input: its fall must reach bias_en, tail2_en and ready through the clear within 2 ns
-(under half a clock period, so a host that drops en at one clock edge finds ready low at the
-next), and its release must reach every reset pin within 2 ns and after the removal time. At
-the slow corner the clear reaches ready with 0.93 ns to spare, and recovery and removal hold
-with 1.44 and 0.45 ns. wake_cycles is a false path, because it is strapped and may change only
-while en is low. tail2_on arrives unclocked from the level shifter, and its path to ready is
-bounded to 1 ns. The worst slacks are 0.61 ns for setup (slow) and 0.07 ns for hold (fast), with
-no routing or DRC violations. The kit deck's density rules are left out of the flow's DRC,
-because fill is placed at chip level (see the datasheet). The flow's ``make lvs`` fails as
-installed and is not run.
+built and the SDC is read again so that port budgets count from the mean clock arrival. The
+clock tree is built on gclk behind the gate (three buffers for eight flops). We then time the
+final database one corner at a time with 5 % derates on cells and nets and with the extracted
+RC scaled by 1.11 and 0.89, and with the flops' clear arcs turned on.
+
+en is an unclocked input. Its fall must reach bias_en, tail2_en and ready through the clear
+within 2 ns (under half a clock period, so a host that drops en at one clock edge finds ready
+low at the next), and its release must reach every reset pin within 2 ns and after the removal
+time. At the slow corner the clear reaches ready with 0.71 ns to spare, and recovery and
+removal hold with 1.24 and 0.29 ns. The path from en to the gate is not timed. A fall of en
+while clk is low raises gclk, but in the routed block the gate's inverter hangs on the same
+buffered en net as the reset pins, so the clear reaches every flop before that edge, which
+then finds them all held. bias_good is bounded to 2 ns into its first synchroniser stage.
+wake_cycles is a false path, because it is strapped and may change only while en is low.
+tail2_on arrives unclocked, and its path to ready is bounded to 1 ns.
+
+The worst slacks are 0.60 ns for setup (slow) and 0.06 ns for hold (fast), with no routing or
+DRC violations. The kit deck's density rules are left out of the flow's DRC, because fill is
+placed at chip level (see the datasheet). The flow's ``make lvs`` fails as installed and is not
+run.
 
 Model
 -----
