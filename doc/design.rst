@@ -312,9 +312,10 @@ gate, so we checked it on the synthesised netlist at tt. Twenty-seven sequencers
 clock's 50 % point, from -400 to +300 ps, in 10 ps steps from -150 to +50 ps. bias_good was
 high and wake_cycles 2. Every sequencer raised bias_en either at 25.38 ns (en taken at the edge)
 or at 30.38 ns (taken at the next edge), and tail2_en exactly 10 ns later, with no falling
-crossing on either output. en was taken at the edge when it rose 300 ps or more before it, and
-at the next edge from 200 ps before onwards, so the switch-over is set by the en path and the
-flops' recovery time rather than by the gate alone.
+crossing on either output. A second run in 5 ps steps from -300 to -200 ps put the switch-over
+between -220 ps (taken at the edge) and -215 ps (taken at the next edge), with the same two
+outcomes and nothing between them. The switch-over is set by the en path and the flops'
+recovery time rather than by the gate alone.
 
 Level shifter
 -------------
