@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's post scripts call python3, so they find the venv first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := limiter crdiff shaper bias vlreg lshift
+CELLS := limiter crdiff shaper bias vlreg lshift biasgood
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 PROBE_TOP := --cell maypulse --instance xdut --pins "vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out"
 PROBE_SOURCES := spice/maypulse.spice $(NETLISTS)

@@ -48,9 +48,13 @@ Signal path
   falls 100 to 250 ps after outp rises, so the dummy takes its charge back late and vb rose 40 mV
   during the pulse.
 - **Dummy load on outn.** outn drives an identical C-R into a copy of the CE cells (five npn13G2
-  Nx=2 with their degeneration) whose collectors sit on vddl. Both C-R networks share vbq, so the
-  charge that an edge pushes into vbq through one is taken back through the other. The dummy
-  collectors on vddl keep their Vce under 1.3 V in every state.
+  Nx=2 with their degeneration). Both C-R networks share vbq, so the charge that an edge pushes
+  into vbq through one is taken back through the other. The dummy collectors sit on col_dummy, the
+  source of an sg13_hv NMOS follower (20 um) from vcca with its gate on vcasc, bypassed by 5 pF.
+  col_dummy is one Vgs under vcasc (1.0 to 1.2 V), close to the real CE's collector, so the base
+  load matches and the dummy Vce stays under 1.3 V. The pulse of each falling edge (about 0.7 pC)
+  comes from the bypass and vcca. The collectors were on vddl before, which put that pulse on the
+  logic supply.
 - **Shaper.** The CE is five npn13G2 cells of Nx=2, each with its own 5.0 ohm rppd to vss
   (1.0 ohm in all), and its replica six equal cells beside them in the drawn row. Each cell gets its
   own area draw. Heavier degeneration (3 to 5 ohm in all) stretched the fall of the current pulse
@@ -156,6 +160,55 @@ Bias and vl supply
   0.18 V at tt.
 - **Bias devices in sleep.** The PTAT cell's Q2 and the regulator's error transistor have sg13_hv
   NMOS cascodes whose gates are low in sleep, so their collectors cannot follow vcca.
+- **vl in sleep.** MCL used to tie vl to vddl at every sleep entry, so cvl poured about 48 pC
+  into the logic supply. Now a PMOS (MD) with its gate one Vsg under vddl discharges vl into vss
+  (at most 0.015 V/ns, ff_cold) and stops near vddl. Its gate comes from a diode (MREF) on vddl at 30 to 70 nA.
+  MD has a quarter of MREF's density, so at vl = vddl it carries a quarter of that current. MD's
+  current is mirrored (MDD, MK) against a 100 to 230 nA pull-up (MPU) on MCL's gate, so MCL closes
+  only once MD has almost stopped and then holds vl at vddl. 40 us after sleep entry vl is 30 to
+  120 mV over vddl, so at most about 7 pC reach vddl, slowly, against 48 pC before. With
+  vcca up and vddl off, MK carries nothing, MCL is on and vl sits at 0 V. With vddl up and vcca off,
+  MCL's gate is low and vl stays at 0 V. While awake, MSW opens the discharge and MXD holds MCL off.
+  A follower pair around vddl with no switch was not used, because cvl then settles on a
+  subthreshold tail (C nVT/t, about 2 uA 1.4 us after vddl comes up), which the idle bench would
+  read as sleep current.
+- **Bias good.** ``biasgood`` tells the sequencer (bias_good, vddl domain) that the bias runs and
+  that vl has headroom under vcca. RG (10 kohm at 25 uA) sets nr 0.25 V under vcca, MD shifts it
+  down by one Vsg, and MS, at twice MD's size against twice the sink, compares vl with nr. nb falls
+  once vbn runs and vl sits under nr. The threshold is above the feed's dropout while vcca ramps
+  (0.13 to 0.17 V), so bias good stays low while the regulator is in dropout. Below about 1.8 V of
+  vcca the level shift collapses, MG loses its gate and ng is pulled up by RPG, an rhigh that
+  conducts at any supply, so good stays low however the comparator behaves there. In sleep, vbn
+  is off, nb sits at vcca through MPS and the guard leg is open, so neither supply draws current.
+  An sg13_hv inverter on vddl and a core inverter bring good down to vddl, so bias_good is low
+  with vcca off. The vddl side draws current only when it switches.
+
+Bias good and vl sleep figures
+------------------------------
+
+``tb/biasgood.sp`` (bias, vlreg, biasgood, the level shifter and the vl load as in the top, en
+rising at 20 ns and falling at 150 ns) and ``tb/biasgood_ramp.sp`` (vddl up, en high, vcca from 0
+to its corner value between 100 ns and 1.1 us) are plain decks. They are not benches of the
+configuration yet, and the figures below come from one schematic run a corner with the corner's
+models included by hand.
+
+========  ==========  ==========  ==========  ============  ==========  ==========
+Corner    bias_good   vl within   vl ramp     Into vddl,    vl at       Sleep entry
+          after       50 mV       max         150 ns to     40 us       output
+          bias_en     (ns)        (V/ns)      2 us (pC)     (V)         (mV pp)
+          (ns)
+========  ==========  ==========  ==========  ============  ==========  ==========
+tt        3.01        22.3        0.041       0.20          1.269       1.55
+ss_cold   3.77        27.6        0.035       0.60          1.208       1.41
+ss_hot    3.62        30.9        0.034       0.25          1.258       1.18
+ff_cold   2.54        16.3        0.049       0.15          1.289       2.01
+ff_hot    2.55        17.5        0.048       -0.25         1.328       1.63
+========  ==========  ==========  ==========  ============  ==========  ==========
+
+The same deck with the former vlreg gives 22.6 ns (tt) and 27.9 ns (ss_cold) for vl within 50 mV,
+so the wake ramp is unchanged. The charge into vddl in the first 2 us includes the static current.
+In the ramp deck bias_good rises once, at vcca 2.186 V with vl at 1.936 V (ff_hot) and at vcca
+2.227 V with vl at 1.953 V (ss_cold), and never rises before.
 
 Feedback loops
 --------------

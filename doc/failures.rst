@@ -148,6 +148,25 @@ Bias and level shifter
   capacitors from bias_enb and bias_en.
 - **vl overshoot of 48 mV** at the end of the ramp. Fix: shorter feed PMOS (l=0.4u), a smaller kick
   capacitor and a 50 fF lead capacitor across the sensor's upper resistor.
+- **Bias good high at vcca 0.68 V** (ff_hot, 0.85 V at ss_cold) with vddl first and vcca ramping.
+  The level shift (MD, MND) collapses at low vcca, MS cannot pull nb up, and the vbn sink wins.
+  Fix: a guard on the level-shifted node (MG) whose output joins nb in a NOR.
+- **The guard let bias good rise at the same vcca** with a long PMOS pull-up on ng, since that
+  PMOS is off under its threshold and ng sagged. Fix: an rhigh pull-up (RPG, 200 kohm), gated
+  through MSG so that it draws nothing in sleep.
+- **Bias good at vcca 2.03 V with vl 1.86 V** (ff_hot ramp) with a 0.2 V threshold, while the
+  regulator was still in dropout, because the feed's drop during the ramp is 0.13 to 0.17 V.
+  Fix: RG 10 kohm, a 0.25 V threshold.
+- **Bias good 3.95 ns after bias_en at ss_cold** once wire loads were added. Taking the comparator's
+  sinks from iref instead of vbn slowed the iref line and so the vl ramp (0.9 ns at tt). Fix: the
+  sinks stay on vbn, a 15 fF kick from bias_enb starts nb lower, and a weak MI1 raises the NOR's
+  trip (3.77 ns at ss_cold).
+- **Sleep clamp onto vddl.** MCL tied vl to vddl whenever bias_enb was high, so cvl's 48 pC went
+  into vddl at every sleep entry. Fix: MD discharges vl into vss and MCL closes only once MD's
+  mirrored current falls under MPU's (see doc/design.rst).
+- **vl at 1.959 V after a slow vcca ramp** (ff_hot, vddl first, en high), against 2.004 V after a
+  normal wake at the same corner, with the former vlreg too. ku sits at 2.40 V and vq2 at 1.51 V
+  in that state. Open: the bias cell needs its state after a slow supply ramp checked.
 
 Whole circuit
 -------------

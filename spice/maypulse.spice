@@ -9,6 +9,7 @@ xls_tail vcca vss vddl tail2_en_l t2en t2enb tail2_on lshift
 * BIAS
 xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 xvlreg vcca vss vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
+xbg vcca vss vddl vl vbn bias_en bias_enb bias_good biasgood
 
 * SIGNAL PATH
 xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb limiter
@@ -17,16 +18,21 @@ xsh col base vcasc vbn vddl bias_enb vss nq shaper
 
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff
-* Its base load is a copy of the CE cells with their collectors on vddl, so its charge into vbq cancels the real one's.
-xq_dummy1 vddl base_dummy emitter_dummy1 vss npn13G2 Nx=2
+* Its base load is a copy of the CE cells, so its charge into vbq cancels the real one's.
+* Their collectors sit on col_dummy, one Vgs under vcasc (1.0 to 1.2 V, near the real CE's cen),
+* so the falling-edge pulse comes from vcca through the follower and never from vddl.
+xm_dummy vcca vcasc col_dummy vss sg13_hv_nmos w=20u l=0.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=40.68e-6 pd=40.68e-6
+* 5 pF holds col_dummy within about 0.15 V through the 0.7 pC pulse
+xc_dummy col_dummy vss cap_cmim w=58u l=58u m=1
+xq_dummy1 col_dummy base_dummy emitter_dummy1 vss npn13G2 Nx=2
 xr_dummy1 emitter_dummy1 vss vss rppd w=40u l=0.5u b=0 m=1
-xq_dummy2 vddl base_dummy emitter_dummy2 vss npn13G2 Nx=2
+xq_dummy2 col_dummy base_dummy emitter_dummy2 vss npn13G2 Nx=2
 xr_dummy2 emitter_dummy2 vss vss rppd w=40u l=0.5u b=0 m=1
-xq_dummy3 vddl base_dummy emitter_dummy3 vss npn13G2 Nx=2
+xq_dummy3 col_dummy base_dummy emitter_dummy3 vss npn13G2 Nx=2
 xr_dummy3 emitter_dummy3 vss vss rppd w=40u l=0.5u b=0 m=1
-xq_dummy4 vddl base_dummy emitter_dummy4 vss npn13G2 Nx=2
+xq_dummy4 col_dummy base_dummy emitter_dummy4 vss npn13G2 Nx=2
 xr_dummy4 emitter_dummy4 vss vss rppd w=40u l=0.5u b=0 m=1
-xq_dummy5 vddl base_dummy emitter_dummy5 vss npn13G2 Nx=2
+xq_dummy5 col_dummy base_dummy emitter_dummy5 vss npn13G2 Nx=2
 xr_dummy5 emitter_dummy5 vss vss rppd w=40u l=0.5u b=0 m=1
 
 * OUTPUT NETWORK (off core)
