@@ -210,6 +210,19 @@ so the wake ramp is unchanged. The charge into vddl in the first 2 us includes t
 In the ramp deck bias_good rises once, at vcca 2.186 V with vl at 1.936 V (ff_hot) and at vcca
 2.227 V with vl at 1.953 V (ss_cold), and never rises before.
 
+The configuration's benches with these changes, schematic:
+
+- idle at ff_hot gives pd_current 0.584 uA (vcca 0.216, vddl 0.367 uA) against 0.274 uA before,
+  and vce_idle 1.26 V. The bench reads it 1.4 us after vddl comes up, while col_dummy and vl
+  still settle. The same deck read at 30 us gives 0.429 uA, of which about 0.16 uA is the new
+  clamp (reference sink, MD's share and MK's mirror). ss_cold gives 0.230 uA.
+- loop gives 58.97 degrees and 19.58 dB at ff_hot, and 72.37 degrees and 24.55 dB at ss_cold, as
+  before (the loop bench has no bias good cell, whose load on vl is under 5 uA).
+- wake at tt gives wake_time 33.4 to 35.8 ns, the quiet output 9.81 mV (10.19 mV with an early
+  trigger), a settled monocycle of 327.8 mV and 2.44 mV at sleep entry. vce_wake is 1.416 V on the
+  shaper cascode after the 1 ns enable drop (1.407 V before), because vl no longer falls toward
+  vddl during the drop. first_err_pct stays at 17.2 % (the tail 2 handover).
+
 Feedback loops
 --------------
 
