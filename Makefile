@@ -109,6 +109,11 @@ datasheet: $(VENV)/.done
 plots: $(VENV)/.done
 	$(PYTHON) python/plot_pulse.py $(PULSE_RUN)/pulse.txt doc/plots
 
+# the routed sequencer, from the flow bench's last run (signoff run or signoff sim ... flow)
+SEQUENCER_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+doc/plots/sequencer_layout.png: $(SEQUENCER_GDS) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
 # CHECKS
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests

@@ -192,6 +192,19 @@ Whole circuit
 Benches
 -------
 
+- **The wake bench answered no trigger at ready.** With the trigger restarted at ready by the
+  bench, the first edge came 0.1 ns after ready and gave 2.3 mV (tt, old handover): ready rose
+  before tail 2 was steered in. The earlier bench never put a trigger there. Fix: ready follows
+  the finished handover (see the limiter notes).
+- **The trigger source stopped the run at the first ready** ("timestep too small" on the enable
+  source) when it switched on hard ternaries. Fix: every switch of the bench's timing sources is
+  a tanh step, the latching counters are pinned to zero for the operating point with ``.ic``, and
+  every ``pwl()`` argument is clamped, since ngspice extrapolates past the last point (en reached
+  600 V in one run).
+- **A 7 ps window over each judged edge cost more than it saved.** Each PWL corner is a
+  breakpoint, so the windows held the pulse bench at 15,000 points. Fix: a 20 ps bound over the
+  whole run, within 0.4 % of the windowed figures at tt.
+
 - **The idle bench stopped at "More than 99 function calls to par()".** The repeated instances put
   140 par() measures in its two probe files. Fix: parallel devices share one measure, and each
   Vce and Vbc is a B-source node that a plain measure reads.

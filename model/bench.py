@@ -113,7 +113,7 @@ def main():
     spice_init(folder)
     simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 28n 0 1p\n", "tran 0.5p 28n 0 1p\nwrdata shaper.txt v(out)\n")]))
     jitter_text = simulate(folder, deck(folder, "jitter", "tb/jitter.sp"))
-    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [("tran 2p 101n 0 7p", f"tran 2p {WHOLE_STOP} 0 7p"),
+    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 101n 0 20p", f".tran 2p {WHOLE_STOP} 0 20p"),
                                                            (f".include {ROOT}/build/spice/probes_top.sp\n", "")]))
 
     rise, delay, residual, scale, fall, block_pp, fall_pp = block_parameters(folder)

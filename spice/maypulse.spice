@@ -2,7 +2,7 @@
 .subckt maypulse vcca vddl vss trig_p trig_n iref en clk wake_cycles_0 wake_cycles_1 wake_cycles_2 ready out
 
 * SEQUENCER AND LEVEL SHIFTERS
-xseq clk en wake_cycles_0 wake_cycles_1 wake_cycles_2 tail2_on bias_en_l tail2_en_l ready vddl vss sequencer
+xseq clk en wake_cycles_0 wake_cycles_1 wake_cycles_2 bias_good tail2_on bias_en_l tail2_en_l ready vddl vss sequencer
 xls_bias vcca vss vddl bias_en_l bias_en bias_enb bias_on lshift
 xls_tail vcca vss vddl tail2_en_l t2en t2enb tail2_on lshift
 

@@ -18,9 +18,9 @@ Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 50
 Iref vcca_s iref 0
-Rwc0 vddl wc0 1k
-Rwc1 wc1 0 1k
-Rwc2 vddl wc2 1k
+Rwc0 wc0 0 1k
+Rwc1 vddl wc1 1k
+Rwc2 wc2 0 1k
 Vtp tp_s 0 PWL(0 0 100n {vdd - 0.525})
 Vtn tn_s 0 PWL(0 0 100n {vdd - 0.375})
 Rtp tp_s trig_p 50

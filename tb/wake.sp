@@ -11,7 +11,10 @@ maypulse wake bench: power-down to ready, first monocycle on a trigger right aft
 .param t_up={vddl_first ? 1.2u : 0} v_start={vddl_first ? 0 : vdd}
 .param t_ramp0={vddl_first ? 200n : 1n} t_ramp1={vddl_first ? 1.2u : 2n}
 .param tclk=5n t_edge0={t_up+1.025n} t_en={t_edge0+2*tclk+en_phase_ns*1n}
-.param t_stop={t_up+230n}
+.param t_stop={t_up+200n}
+* The fine-step window opens two clock periods before the earliest ready, or in the vddl-first
+* run once vcca reaches 2.15 V, and runs 150 ns, past sleep entry.
+.param t_fine={vddl_first ? t_ramp0 + (t_ramp1 - t_ramp0)*2.15/vdd : t_edge0 + 6*tclk}
 .param ready_level={vddl/2}
 
 * SUPPLIES
@@ -24,9 +27,9 @@ Rddl vddl_s vddl 1
 * The clock runs from the start, in sleep too; its rising edges sit at t_up + 1.025 ns + 5 ns k.
 Vclk clk_s 0 PULSE(0 {vddl} 1n 50p 50p 2.45n 5n)
 Rclk clk_s clk 50
-Rwc0 vddl wc0 1k
-Rwc1 wc1 0 1k
-Rwc2 vddl wc2 1k
+Rwc0 wc0 0 1k
+Rwc1 vddl wc1 1k
+Rwc2 wc2 0 1k
 
 * TIME SINCE READY
 * st counts from the first ready on and never stops; tr counts from the latest rise of ready and
@@ -76,8 +79,12 @@ Cready ready 0 10f
 
 .save v(out) v(trig_p) v(trig_n) v(ready) v(en) v(vcca)
 
-* The step is bounded at 20 ps; the truncation error sets it finer at every edge.
-.tran 20p {t_stop} 0 20p
+* The step is held at 20 ps or less from t_fine over the wake, the pulses, the enable drop and sleep
+* entry, and bounded at 200 ps elsewhere (sleep and the vcca ramp), where the clock edges and the
+* truncation error set it. The truncation error sets it finer at every edge.
+.include $ROOT/tb/step_window.inc
+xfine step_window start={t_fine}
+.tran 20p {t_stop} 0 200p
 
 .control
 set num_threads=1
