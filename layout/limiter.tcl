@@ -25,6 +25,8 @@ set finger_width 20
 set cb_side 20
 set c2_side 14            ;# C2, C3
 set cc_side 58
+set cvbt_width 64          ;# CVBT over M6
+set cvbt_length 18
 
 kit_devices build/gds/limiter_devices.gds [list \
     lim_q1=npn13G2:Nx=1 \
@@ -52,7 +54,16 @@ kit_devices build/gds/limiter_devices.gds [list \
     lim_c2=cmim:w=${c2_side}u,l=${c2_side}u \
     lim_cc=cmim:w=${cc_side}u,l=${cc_side}u \
     lim_tap=ptap1:w=1u,l=1u \
-    lim_ntap=ntap1:w=1u,l=1u]
+    lim_ntap=ntap1:w=1u,l=1u \
+    lim_mbl=nmosHV:w=2u,l=4u,ng=1 \
+    lim_m8b=nmosHV:w=40u,l=0.45u,ng=2 \
+    lim_mgn1=nmosHV:w=4u,l=0.45u,ng=1 \
+    lim_mgn2=nmosHV:w=6u,l=0.45u,ng=1 \
+    lim_mdn=nmosHV:w=2u,l=0.45u,ng=1 \
+    lim_mgp1=pmosHV:w=8u,l=0.45u,ng=1 \
+    lim_mgp2=pmosHV:w=24u,l=0.45u,ng=2 \
+    lim_mdp=pmosHV:w=4u,l=0.45u,ng=1 \
+    lim_cvbt=cmim:w=${cvbt_width}u,l=${cvbt_length}u]
 load limiter -force
 
 # FLOORPLAN (y)
@@ -71,6 +82,7 @@ set vbn_y -20.0                ;# gate tracks over the sinks
 set vbt_y -21.3
 set ga_y -15.2
 set gb_y -16.5
+set m8s_y -21.3               ;# M8 drain to M8B, on the vbt level right of M6
 set t2en_y 16.9
 
 proc top_track {k} { expr {4.6 + 1.3 * $k} }
@@ -415,7 +427,7 @@ riser vxrb $rb_x [expr {$rb_y - 0.13}] [bottom_track 4]
 
 set m8_right [fingers xm8 lim_m8 $m8_x $row_y 1 0.45 $finger_width]
 set m8_drain [expr {$m8_x + 0.78}]
-lead vxm8d $m8_drain [expr {$row_y + 0.5}] $gb_y
+lead vxm8d $m8_drain [expr {$row_y + 0.5}] $m8s_y
 set spine_x [expr {$m8_x - 0.8}]
 wire metal1 $spine_x [expr {$sink_top + 0.33}] [expr {$m8_x + 0.5}] [expr {$sink_top + 0.93}]
 stack vt2en metal1 metal4 $spine_x [expr {$sink_top + 0.33}]
@@ -538,9 +550,121 @@ track $t2en_y [expr {[lindex $outputs 0] + 2.93}] [expr {$spine_x + 0.7}]
 stack vt2ent metal3 metal4 $spine_x $t2en_y
 wire metal4 $spine_x [expr {$sink_top + 0.33}] [expr {$spine_x + 0.7}] [expr {$t2en_y + 0.7}]
 
+
+# BLEEDS ON E2 AND E2D
+# Each sits over M6 under its emitter lead, gate on vbn, source on its own substrate tap.
+set bleed_y -22.8
+set bleed_length 4
+foreach name {xmbl1 xmbl2} column [list $e2_drop $e2d_drop] {
+    set x [expr {$column - $bleed_length - 0.36}]
+    fingers $name lim_mbl $x $bleed_y 1 $bleed_length 2
+    wire metal2 $column [expr {$bleed_y + 0.5}] [expr {$column + 0.7}] 0
+    riser v${name}g [expr {$x + 0.2}] [expr {$bleed_y + 2.33}] $vbn_y
+    set tap [expr {$x - 2.3}]
+    place ${name}_tap lim_tap $tap [expr {$bleed_y - 0.8}]
+    wire metal1 [expr {$tap + 0.08}] [expr {$bleed_y - 0.7}] [expr {$x + 0.23}] [expr {$bleed_y - 0.35}]
+    # source to the CVBT bottom plate below, which is vss
+    stack v${name}s metal1 metal5 [expr {$x - 1.25}] [expr {$bleed_y - 0.7}]
+    wire metal1 [expr {$tap + 0.08}] [expr {$bleed_y - 0.7}] [expr {$x - 0.55}] $bleed_y
+    wire metal5 [expr {$x - 1.25}] -27.2 [expr {$x - 0.55}] [expr {$bleed_y - 0.2}]
+}
+
+# CVBT OVER M6
+# Bottom plate down to the vss strap, top plate on TopMetal1 from a stack on the vbt track.
+set cvbt_x 111.0
+set cvbt_y -45.2
+place xcvbt lim_cvbt $cvbt_x $cvbt_y
+stack vcvbtb metal2 metal5 [expr {$cvbt_x + 1.0}] $vss_bottom
+wire metal5 [expr {$cvbt_x + 1.0}] $vss_bottom [expr {$cvbt_x + 1.7}] [expr {$cvbt_y + 1.0}]
+set cvbt_stack [expr {$m6_x + 1.8}]
+stack vcvbtt metal3 metal6 $cvbt_stack [expr {$vbt_y - 1.5}]
+wire metal6 $cvbt_stack [expr {$cvbt_y + $cvbt_length - 2.0}] [expr {$cvbt_x + 4.0}] [expr {$vbt_y + 0.6}]
+
+# HANDOVER BLOCK
+# Right of CC: M8B, MNU, the ga and gab inverters and the t2done gate.
+# Internal tracks run over the block only.
+set gab_y -5.3
+set gah_y -6.6
+set done_y -7.9
+set dn1_y -9.2
+proc gate_left {name x top y} {
+    wire metal1 [expr {$x - 1.0}] [expr {$top + 0.33}] [expr {$x + 0.5}] [expr {$top + 0.93}]
+    riser $name [expr {$x - 1.0}] [expr {$top + 0.33}] $y
+}
+
+# MNU: source on ga from its strap, drain on the rail, gate on t2en
+set mnu_x 418.0
+fingers xmnu lim_m8 $mnu_x $row_y 1 0.45 $finger_width
+wire metal1 [expr {$mnu_x - 2.0}] $vss_bottom [expr {$mnu_x + 0.23}] $vss_top
+riser vxmnus [expr {$mnu_x - 2.0}] $vss_bottom $ga_y
+gate_left vxmnug $mnu_x $sink_top $t2en_y
+lead vxmnud [expr {$mnu_x + 0.78}] [expr {$row_y + 0.5}] [expr {$rail_bottom + 0.2}]
+
+# M8B: strap on m8s, drain on gb, gate on gah
+set m8b_x 422.0
+set m8b_right [fingers xm8b lim_m8b $m8b_x $row_y 2 0.45 $finger_width]
+wire metal1 [expr {$m8b_x - 1.7}] $vss_bottom $m8b_right $vss_top
+riser vxm8bs [expr {$m8b_x - 1.7}] $vss_bottom $m8s_y
+riser vxm8bg [expr {$m8b_x + 0.2}] [expr {$sink_top + 0.33}] $gah_y
+drain_plate $m8b_x [expr {$row_y + 0.5}] $m8b_right $sink_top
+lead vxm8bd [expr {$m8b_x + 1.2}] [expr {$row_y + 0.5}] $gb_y
+
+# NMOS on a vss strap: MGN1, MGN2, MDN1, MDN2
+set nmos_left 426.0
+set nmos_right 440.0
+wire metal1 $nmos_left $vss_bottom $nmos_right $vss_top
+foreach entry [list [list xmgn1 lim_mgn1 428.0 4 $ga_y $gab_y] [list xmgn2 lim_mgn2 431.5 6 $gab_y $gah_y] \
+        [list xmdn1 lim_mdn 435.0 2 $gb_y $done_y] [list xmdn2 lim_mdn 438.5 2 $gab_y $done_y]] {
+    lassign $entry name cell x width gate drain
+    fingers $name $cell $x $row_y 1 0.45 $width
+    gate_left v${name}g $x [expr {$row_y + $width}] $gate
+    lead v${name}d [expr {$x + 0.78}] [expr {$row_y + 0.5}] $drain
+}
+foreach x {427.0 433.0 439.0} n {0 1 2} {
+    place xbtap$n lim_tap $x [expr {$vss_bottom - 1.6}]
+    wire metal1 [expr {$x + 0.08}] [expr {$vss_bottom - 1.0}] [expr {$x + 0.92}] $vss_bottom
+}
+stack vblkvss metal1 metal5 [expr {$nmos_right - 0.8}] $vss_bottom
+# under CC the line keeps 0.6 um from the plate (M5.f)
+wire metal5 [expr {$cc_x + 1.0}] [expr {$vss_bottom - 1.4}] [expr {$cc_x + $cc_side + 2.0}] $vss_bottom
+wire metal5 [expr {$cc_x + $cc_side + 1.0}] [expr {$vss_bottom - 1.4}] $nmos_right [expr {$vss_bottom + 0.7}]
+
+# PMOS in one well: MGP1, MGP2, MDP1 on a vcca strap, MDP2 on dn1
+set well_tap 452.0
+set pmos_top [expr {$row_y + 12.0}]
+foreach entry [list [list xmgp1 lim_mgp1 445.0 1 8 $ga_y $gab_y] [list xmgp2 lim_mgp2 448.5 2 12 $gab_y $gah_y] \
+        [list xmdp1 lim_mdp 455.0 1 4 $gab_y $dn1_y] [list xmdp2 lim_mdp 458.5 1 4 $gb_y $done_y]] {
+    lassign $entry name cell x ng width gate drain
+    set right [fingers $name $cell $x $row_y $ng 0.45 $width]
+    gate_left v${name}g $x [expr {$row_y + $width}] $gate
+    if {$ng > 1} { drain_plate $x [expr {$row_y + 0.5}] $right [expr {$row_y + $width}] }
+    lead v${name}d [expr {$x + 0.78}] [expr {$row_y + 0.5}] $drain
+}
+wire metal1 444.5 $vss_bottom 456.3 $vss_top
+wire metal1 458.4 $vss_bottom 460.9 $vss_top
+riser vxmdp2s 460.2 $vss_bottom $dn1_y
+set well_tap_y [expr {$row_y + 6.0 - 0.5}]
+place xbntap lim_ntap $well_tap $well_tap_y
+wire metal1 [expr {$well_tap + 0.08}] $vss_bottom [expr {$well_tap + 0.92}] [expr {$well_tap_y + 0.9}]
+wire nwell 443.3 [expr {$vss_bottom - 0.3}] 461.6 [expr {$pmos_top + 0.62}]
+stack vblkvcca metal1 metal4 [expr {$well_tap + 0.1}] $vss_bottom
+wire metal4 [expr {$well_tap + 0.1}] $vss_bottom [expr {$well_tap + 0.8}] [expr {$rail_bottom + 0.9}]
+stack vblkrail metal3 metal4 [expr {$well_tap + 0.1}] [expr {$rail_bottom + 0.2}]
+
+# Block tracks and the lines brought over from the main row
+set block_right 463.0
+track $gab_y 428.5 455.0
+track $gah_y 422.0 450.0
+track $done_y 435.5 $block_right
+track $dn1_y 455.5 461.0
+track $ga_y [expr {$lead_x + 1.0}] 445.0
+track $gb_y [expr {$gb_column + 0.7}] 458.2
+track $m8s_y $m8_drain [expr {$m8b_x - 1.0}]
+track $t2en_y [expr {$spine_x + 0.7}] $mnu_x
+
 # VCCA RAIL
 set vcca_stacks 0
-set rail_right [expr {$ntap_x + 2.0}]
+set rail_right $block_right
 wire metal3 0.5 $rail_bottom $rail_right $rail_top
 foreach entry [list [list $r1_x $load1_width] [list $r2_x $load1_width] \
         [list [expr {$q11_x + 4.0}] $load2_width] [list [expr {$q12_x + 4.0}] $load2_width] \
@@ -567,8 +691,9 @@ pin vbn metal3 0.6 [expr {$vbn_y + 0.1}] 2.0 [expr {$vbn_y + 0.6}] 7
 pin vbt metal3 0.6 [expr {$vbt_y + 0.1}] 2.0 [expr {$vbt_y + 0.6}] 8
 pin t2en metal4 $spine_x [expr {$t2en_low - 2.0}] [expr {$spine_x + 0.7}] [expr {$t2en_low - 1.0}] 9
 pin t2enb metal4 $t2enb_x [expr {$t2enb_low - 2.0}] [expr {$t2enb_x + 0.7}] [expr {$t2enb_low - 1.0}] 10
+pin t2done metal3 [expr {$block_right - 1.2}] [expr {$done_y + 0.1}] [expr {$block_right - 0.2}] [expr {$done_y + 0.6}] 11
 track $vbn_y 0.5 [expr {$mb_x - 0.3}]
-track $vbt_y 0.5 [expr {$m6_x + 0.9}]
+track $vbt_y 0.5 [expr {$m6_x + 4.0}]
 
 gds write build/gds/limiter.gds
 quit -noprompt

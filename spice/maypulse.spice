@@ -3,15 +3,15 @@
 
 * SEQUENCER AND LEVEL SHIFTERS
 xseq clk en wake_cycles_0 wake_cycles_1 wake_cycles_2 tail2_on bias_en_l tail2_en_l ready vddl vss sequencer
-xls_bias vcca vss vddl bias_en_l bias_en bias_enb bias_on lshift
-xls_tail vcca vss vddl tail2_en_l t2en t2enb tail2_on lshift
+xls_bias vcca vss vddl bias_en_l bias_en bias_enb bias_on bias_en lshift
+xls_tail vcca vss vddl tail2_en_l t2en t2enb tail2_on t2done lshift
 
 * BIAS
 xbias vcca vss vddl iref bias_en bias_enb vbn vbt vbtp vbq vcasc vl nq bias
 xvlreg vcca vss vddl iref vbn vbtp bias_en bias_enb vl vl vlreg
 
 * SIGNAL PATH
-xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb limiter
+xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb t2done limiter
 xcr outp base vbq vss crdiff
 xsh col base vcasc vbn vddl bias_enb vss nq shaper
 

@@ -25,7 +25,7 @@ Rtrigp srcp inp 50
 Rtrign srcn inn 50
 
 * LIMITER AND ITS LOADS
-Xlimiter vcca 0 inp inn outp outn vbn vbt t2en t2enb limiter
+Xlimiter vcca 0 inp inn outp outn vbn vbt t2en t2enb t2done limiter
 Xcrdiff outp base vbq 0 crdiff
 Lcoil vl col 0.85n
 Xcvl vl 0 cap_cmim w=100u l=100u m=4

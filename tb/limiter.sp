@@ -27,7 +27,7 @@ Rtp tp_s inp 50
 Rtn tn_s inn 50
 
 * LIMITER
-Xlimiter vcca_lim 0 inp inn outp outn vbn vbt t2en t2enb limiter
+Xlimiter vcca_lim 0 inp inn outp outn vbn vbt t2en t2enb t2done limiter
 
 * LOADS
 Xcrdiff outp base vbq 0 crdiff

@@ -19,7 +19,7 @@ Vbase_cut vbq vb 0
 * and the first rising edge, 2 ns after outp settles low, shows what is left on vbq.
 Vt2 t2_s 0 PWL(0 0 3n 0 3.1n {vddl})
 Rt2 t2_s t2l 50
-Xls vcca 0 vddl t2l t2en t2enb t2on lshift
+Xls vcca 0 vddl t2l t2en t2enb t2on t2done lshift
 
 * TRIGGER: 50 MHz, 300 mV pp differential, 200 ps edges, 50 ohm a side
 * Rising crossings at 5.5 ns (first after the step) and 25.5 ns (settled), falling at 15.5 ns.
@@ -29,7 +29,7 @@ Rtp tp_s trig_p 50
 Rtn tn_s trig_n 50
 
 * SIGNAL PATH
-Xlim vcca 0 trig_p trig_n outp outn vbn vbt t2en t2enb limiter
+Xlim vcca 0 trig_p trig_n outp outn vbn vbt t2en t2enb t2done limiter
 Xcr outp base vb 0 crdiff
 Xsh colm base vcasc vbn vddl bias_enb 0 nq shaper
 Xcrd outn based vb 0 crdiff

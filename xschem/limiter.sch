@@ -31,7 +31,7 @@ T {M4 w=100u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2340 580 0 0 0
 T {M5: dump switch, matches M4} 3340 580 0 0 0.2 0.2 {}
 T {M6 w=1600u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2840 880 0 0 0.2 0.2 {}
 T {M7 w=40u ng=2: ga to vcca, pair 2 on 0.26 ns after t2en} 4340 230 0 0 0.2 0.2 {}
-T {M8 w=20u: gb to vss at t2en} 4340 580 0 0 0.2 0.2 {}
+T {M8 w=20u: lower device of the gb pull-down, on at t2en} 4340 580 0 0 0.2 0.2 {}
 T {R8 w=0.5u l=40u: 20 k with C2, tail 2 released over 5 ns} 4740 230 0 0 0.2 0.2 {}
 T {R9: matches R8} 4740 580 0 0 0.2 0.2 {}
 T {C2 14u x 14u: slow release of tail 2} 5040 230 0 0 0.2 0.2 {}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 4320 270 0 1 {name=l115 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 4320 300 0 1 {name=l116 sig_type=std_logic lab=vcca}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 650 0 0 {name=M8 l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 4320 620 0 1 {name=l117 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 4320 620 0 1 {name=l117 sig_type=std_logic lab=m8s}
 C {lab_pin.sym} 4280 650 0 0 {name=l118 sig_type=std_logic lab=t2en}
 C {lab_pin.sym} 4320 680 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 650 0 1 {name=l120 sig_type=std_logic lab=vss}
@@ -309,3 +309,95 @@ C {ipin.sym} -400 -420 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=vbt}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=t2en}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=t2enb}
+T {TAIL 2 HANDOVER (make-before-break): gb falls only once ga is high, so M4 or M5 always conducts and t2 stays put} 6400 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 -600 0 0 {name=M8B l=0.45u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=6.8p ps=81.36u pd=40.68u}
+C {lab_pin.sym} 6420 -630 0 1 {name=lm8bd sig_type=std_logic lab=gb}
+C {lab_pin.sym} 6380 -600 0 0 {name=lm8bg sig_type=std_logic lab=gah}
+C {lab_pin.sym} 6420 -570 0 1 {name=lm8bs sig_type=std_logic lab=m8s}
+C {lab_pin.sym} 6420 -600 0 1 {name=lm8bb sig_type=std_logic lab=vss}
+T {M8B 40u ng=2: upper device of the gb pull-down, on only once gah is high; twice M8 so the stack still pulls gb below 1 V within 0.3 ns} 6440 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 -300 0 0 {name=MNU l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {lab_pin.sym} 6420 -330 0 1 {name=lmnud sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 6380 -300 0 0 {name=lmnug sig_type=std_logic lab=t2en}
+C {lab_pin.sym} 6420 -270 0 1 {name=lmnus sig_type=std_logic lab=ga}
+C {lab_pin.sym} 6420 -300 0 1 {name=lmnub sig_type=std_logic lab=vss}
+T {MNU 20u: source follower from t2en lifts ga toward 1.6 V before t2enb turns M7 on (about 0.1 ns sooner); off on release} 6440 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 0 0 0 {name=MGP1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 6420 30 0 1 {name=lmgp1d sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6380 0 0 0 {name=lmgp1g sig_type=std_logic lab=ga}
+C {lab_pin.sym} 6420 -30 0 1 {name=lmgp1s sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 6420 0 0 1 {name=lmgp1b sig_type=std_logic lab=vcca}
+T {MGP1 8u: with MGN1 4u the ga inverter trips near 1.5 V, so M4 already carries tail 2 before gb may fall} 6440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 300 0 0 {name=MGN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 270 0 1 {name=lmgn1d sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6380 300 0 0 {name=lmgn1g sig_type=std_logic lab=ga}
+C {lab_pin.sym} 6420 330 0 1 {name=lmgn1s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 300 0 1 {name=lmgn1b sig_type=std_logic lab=vss}
+T {MGN1 4u: see MGP1} 6440 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 600 0 0 {name=MGP2 l=0.45u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=4.08p ps=48.68u pd=24.68u}
+C {lab_pin.sym} 6420 630 0 1 {name=lmgp2d sig_type=std_logic lab=gah}
+C {lab_pin.sym} 6380 600 0 0 {name=lmgp2g sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6420 570 0 1 {name=lmgp2s sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 6420 600 0 1 {name=lmgp2b sig_type=std_logic lab=vcca}
+T {MGP2 24u ng=2: drives the 40u M8B gate within about 60 ps} 6440 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 900 0 0 {name=MGN2 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {lab_pin.sym} 6420 870 0 1 {name=lmgn2d sig_type=std_logic lab=gah}
+C {lab_pin.sym} 6380 900 0 0 {name=lmgn2g sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6420 930 0 1 {name=lmgn2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 900 0 1 {name=lmgn2b sig_type=std_logic lab=vss}
+T {MGN2 6u: gah low in sleep and before t2en} 6440 940 0 0 0.15 0.15 {}
+T {t2done = NOR(gb, gab): high once gb is under about 0.8 V (M5 off, source near 0.5 V) with ga high; low in sleep, where ga is 0} 6400 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1300 0 0 {name=MDP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 1330 0 1 {name=lmdp1d sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 6380 1300 0 0 {name=lmdp1g sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6420 1270 0 1 {name=lmdp1s sig_type=std_logic lab=vcca}
+C {lab_pin.sym} 6420 1300 0 1 {name=lmdp1b sig_type=std_logic lab=vcca}
+T {MDP1 4u: series pull-up, t2done rises about 0.1 ns after gb falls} 6440 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1600 0 0 {name=MDP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 6420 1630 0 1 {name=lmdp2d sig_type=std_logic lab=t2done}
+C {lab_pin.sym} 6380 1600 0 0 {name=lmdp2g sig_type=std_logic lab=gb}
+C {lab_pin.sym} 6420 1570 0 1 {name=lmdp2s sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 6420 1600 0 1 {name=lmdp2b sig_type=std_logic lab=vcca}
+T {MDP2 4u: matches MDP1} 6440 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 1900 0 0 {name=MDN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 6420 1870 0 1 {name=lmdn1d sig_type=std_logic lab=t2done}
+C {lab_pin.sym} 6380 1900 0 0 {name=lmdn1g sig_type=std_logic lab=gb}
+C {lab_pin.sym} 6420 1930 0 1 {name=lmdn1s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 1900 0 1 {name=lmdn1b sig_type=std_logic lab=vss}
+T {MDN1 2u: pulls t2done low while gb is high; with the 4u PMOS the trip is near 0.8 V} 6440 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 2200 0 0 {name=MDN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 6420 2170 0 1 {name=lmdn2d sig_type=std_logic lab=t2done}
+C {lab_pin.sym} 6380 2200 0 0 {name=lmdn2g sig_type=std_logic lab=gab}
+C {lab_pin.sym} 6420 2230 0 1 {name=lmdn2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 2200 0 1 {name=lmdn2b sig_type=std_logic lab=vss}
+T {MDN2 2u: pulls t2done low while ga is low} 6440 2240 0 0 0.15 0.15 {}
+T {BLEEDS AND VBT DECOUPLING} 7400 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7400 -600 0 0 {name=MBL1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 7420 -630 0 1 {name=lmbl1d sig_type=std_logic lab=e2}
+C {lab_pin.sym} 7380 -600 0 0 {name=lmbl1g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 7420 -570 0 1 {name=lmbl1s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7420 -600 0 1 {name=lmbl1b sig_type=std_logic lab=vss}
+T {MBL1 2u/4u: about 0.6 uA on vbn holds e2 one Vbe under f1 while tail 2 is in the dump; long, since a 0.5u bleed left the op unconverged at ff_hot; off in sleep} 7440 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7400 -300 0 0 {name=MBL2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 7420 -330 0 1 {name=lmbl2d sig_type=std_logic lab=e2d}
+C {lab_pin.sym} 7380 -300 0 0 {name=lmbl2g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 7420 -270 0 1 {name=lmbl2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7420 -300 0 1 {name=lmbl2b sig_type=std_logic lab=vss}
+T {MBL2: matches MBL1, holds e2d while tail 2 is in pair 2} 7440 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 7400 100 0 0 {name=CVBT model=cap_cmim w=64e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 7400 70 0 1 {name=lcvbtt sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 7400 130 0 1 {name=lcvbtb sig_type=std_logic lab=vss}
+T {CVBT 64u x 18u (1.7 pF, drawn over M6): local vbt decoupling, cuts the kick of t2 through M6 Cgd from 11 to about 8 mV} 7440 140 0 0 0.15 0.15 {}
+C {opin.sym} -400 -300 0 0 {name=p11 lab=t2done}

@@ -38,5 +38,8 @@ B 5 -122.5 37.5 -117.5 42.5 {name=t2en dir=in}
 L 4 -120 60 -100 60 {}
 T {t2enb} -95 55 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=t2enb dir=in}
+L 4 100 60 120 60 {}
+T {t2done} 95 55 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=t2done dir=out}
 T {@symname} -40 -95 0 0 0.2 0.2 {}
 T {@name} -40 75 0 0 0.2 0.2 {}

@@ -120,14 +120,14 @@ T {q, qb swing vss..vcca; no static current in either state} -300 1090 0 0 0.2 0
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 20 770 0 1 {name=lmd1t lab=doneb}
-C {lab_pin.sym} -20 800 0 0 {name=lmd1g lab=out}
+C {lab_pin.sym} -20 800 0 0 {name=lmd1g lab=fb}
 C {lab_pin.sym} 20 830 0 1 {name=lmd1u lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=lmd1b lab=vss}
-T {MD1 1u: senses out, takes its 2.5 V on the gate} 40 840 0 0 0.15 0.15 {}
+T {MD1 1u: senses fb (the limiter t2done, or out itself), takes its 2.5 V on the gate} 40 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MD2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
 C {lab_pin.sym} 420 770 0 1 {name=lmd2t lab=vddl}
-C {lab_pin.sym} 380 800 0 0 {name=lmd2g lab=out}
+C {lab_pin.sym} 380 800 0 0 {name=lmd2g lab=fb}
 C {lab_pin.sym} 420 830 0 1 {name=lmd2u lab=doneb}
 C {lab_pin.sym} 420 800 0 1 {name=lmd2b lab=vddl}
 T {MD2 4u: only 1.14 V of drive at ss_cold} 440 840 0 0 0.15 0.15 {}
@@ -146,4 +146,5 @@ C {lab_pin.sym} 1220 830 0 1 {name=lmd4u lab=done}
 C {lab_pin.sym} 1220 800 0 1 {name=lmd4b lab=vddl}
 T {MD4 lv 2u} 1240 840 0 0 0.15 0.15 {}
 C {opin.sym} -300 -280 0 0 {name=p7 lab=done}
-T {done follows out on vddl, so ready can wait until tail 2 is steered} -300 1120 0 0 0.2 0.2 {}
+T {done follows fb on vddl: the tail shifter gets the limiter t2done, so ready waits until the handover has finished; the bias shifter gets its own out} -300 1120 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=fb}

@@ -22,5 +22,7 @@ B 5 77.5 47.5 82.5 52.5 {name=outb dir=out}
 T {outb} 10 44.0 0 0 0.15 0.15 {}
 B 5 77.5 7.5 82.5 12.5 {name=done dir=out}
 T {done} 10 4.0 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=fb dir=in}
+T {fb} -70 24.0 0 0 0.15 0.15 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} -30 75.0 0 0 0.2 0.2 {}
