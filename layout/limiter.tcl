@@ -62,7 +62,7 @@ kit_devices build/gds/limiter_devices.gds [list \
     lim_mdn=nmosHV:w=2u,l=0.45u,ng=1 \
     lim_mgp1=pmosHV:w=8u,l=0.45u,ng=1 \
     lim_mgp2=pmosHV:w=24u,l=0.45u,ng=2 \
-    lim_mdp=pmosHV:w=4u,l=0.45u,ng=1 \
+    lim_mdp=pmosHV:w=4u,l=1.5u,ng=1 \
     lim_cvbt=cmim:w=${cvbt_width}u,l=${cvbt_length}u]
 load limiter -force
 
@@ -633,32 +633,33 @@ wire metal5 [expr {$cc_x + $cc_side + 1.0}] [expr {$vss_bottom - 1.4}] $nmos_rig
 set well_tap 452.0
 set pmos_top [expr {$row_y + 12.0}]
 foreach entry [list [list xmgp1 lim_mgp1 445.0 1 8 $ga_y $gab_y] [list xmgp2 lim_mgp2 448.5 2 12 $gab_y $gah_y] \
-        [list xmdp1 lim_mdp 455.0 1 4 $gab_y $dn1_y] [list xmdp2 lim_mdp 458.5 1 4 $gb_y $done_y]] {
-    lassign $entry name cell x ng width gate drain
-    set right [fingers $name $cell $x $row_y $ng 0.45 $width]
+        [list xmdp1 lim_mdp 455.0 1 4 $gab_y $dn1_y 1.5] [list xmdp2 lim_mdp 460.0 1 4 $gb_y $done_y 1.5]] {
+    lassign $entry name cell x ng width gate drain length
+    if {$length eq ""} { set length 0.45 }
+    set right [fingers $name $cell $x $row_y $ng $length $width]
     gate_left v${name}g $x [expr {$row_y + $width}] $gate
     if {$ng > 1} { drain_plate $x [expr {$row_y + 0.5}] $right [expr {$row_y + $width}] }
-    lead v${name}d [expr {$x + 0.78}] [expr {$row_y + 0.5}] $drain
+    lead v${name}d [expr {$x + $length + 0.36}] [expr {$row_y + 0.5}] $drain
 }
 wire metal1 444.5 $vss_bottom 456.3 $vss_top
-wire metal1 458.4 $vss_bottom 460.9 $vss_top
-riser vxmdp2s 460.2 $vss_bottom $dn1_y
+wire metal1 458.0 $vss_bottom 460.3 $vss_top
+riser vxmdp2s 458.0 $vss_bottom $dn1_y
 set well_tap_y [expr {$row_y + 6.0 - 0.5}]
 place xbntap lim_ntap $well_tap $well_tap_y
 wire metal1 [expr {$well_tap + 0.08}] $vss_bottom [expr {$well_tap + 0.92}] [expr {$well_tap_y + 0.9}]
-wire nwell 443.3 [expr {$vss_bottom - 0.3}] 461.6 [expr {$pmos_top + 0.62}]
+wire nwell 443.3 [expr {$vss_bottom - 0.3}] 463.2 [expr {$pmos_top + 0.62}]
 stack vblkvcca metal1 metal4 [expr {$well_tap + 0.1}] $vss_bottom
 wire metal4 [expr {$well_tap + 0.1}] $vss_bottom [expr {$well_tap + 0.8}] [expr {$rail_bottom + 0.9}]
 stack vblkrail metal3 metal4 [expr {$well_tap + 0.1}] [expr {$rail_bottom + 0.2}]
 
 # Block tracks and the lines brought over from the main row
-set block_right 463.0
+set block_right 464.5
 track $gab_y 428.5 455.0
 track $gah_y 422.0 450.0
 track $done_y 435.5 $block_right
-track $dn1_y 455.5 461.0
+track $dn1_y 456.5 458.7
 track $ga_y [expr {$lead_x + 1.0}] 445.0
-track $gb_y [expr {$gb_column + 0.7}] 458.2
+track $gb_y [expr {$gb_column + 0.7}] 459.7
 track $m8s_y $m8_drain [expr {$m8b_x - 1.0}]
 track $t2en_y [expr {$spine_x + 0.7}] $mnu_x
 

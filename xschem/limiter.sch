@@ -353,20 +353,20 @@ C {lab_pin.sym} 6420 930 0 1 {name=lmgn2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 900 0 1 {name=lmgn2b sig_type=std_logic lab=vss}
 T {MGN2 6u: gah low in sleep and before t2en} 6440 940 0 0 0.15 0.15 {}
 T {t2done = NOR(gb, gab): high once gb is under about 0.8 V (M5 off, source near 0.5 V) with ga high; low in sleep, where ga is 0} 6400 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1300 0 0 {name=MDP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1300 0 0 {name=MDP1 l=1.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 6420 1330 0 1 {name=lmdp1d sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 6380 1300 0 0 {name=lmdp1g sig_type=std_logic lab=gab}
 C {lab_pin.sym} 6420 1270 0 1 {name=lmdp1s sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 6420 1300 0 1 {name=lmdp1b sig_type=std_logic lab=vcca}
-T {MDP1 4u: series pull-up, t2done rises about 0.1 ns after gb falls} 6440 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1600 0 0 {name=MDP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {MDP1 4u/1.5u: slow series pull-up, t2done rises about 0.5 ns after gb falls, so the first trigger after ready finds outp and the C-R settled} 6440 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 1600 0 0 {name=MDP2 l=1.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 6420 1630 0 1 {name=lmdp2d sig_type=std_logic lab=t2done}
 C {lab_pin.sym} 6380 1600 0 0 {name=lmdp2g sig_type=std_logic lab=gb}
 C {lab_pin.sym} 6420 1570 0 1 {name=lmdp2s sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 6420 1600 0 1 {name=lmdp2b sig_type=std_logic lab=vcca}
-T {MDP2 4u: matches MDP1} 6440 1640 0 0 0.15 0.15 {}
+T {MDP2 4u/1.5u: matches MDP1} 6440 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6400 1900 0 0 {name=MDN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 6420 1870 0 1 {name=lmdn1d sig_type=std_logic lab=t2done}
