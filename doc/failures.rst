@@ -58,6 +58,27 @@ Limiter
   circuit's operating point at ss_cold converged or not with the order of the matrix. Fix: weak
   sg13_hv PMOS ties to vcca while t2en is low.
 
+- **Both tail 2 switches off at the handover** (first monocycle 11 to 20 % large, see below).
+  Fix: make-before-break. gb's pull-down is M8 on t2en under M8B on gah, a buffered copy of ga
+  through an inverter that trips near 1.5 V, and MNU (a follower from t2en) starts ga before
+  t2enb arrives. In a block deck (limiter, bias, C-R, shaper, schematic) t2 now stays within
+  18 mV of its level through the handover at every corner, against a fall from 0.57 to 0.17 V,
+  and the vbt disturbance is +7 mV against -62 mV. CVBT (1.7 pF over M6) holds vbt locally.
+- **e2 rose to 1.5 V as ga came up** while tail 2 was in the dump, held only by its bleed.
+  It falls back as soon as M4 conducts and nothing reaches the output, so it stays.
+- **No operating point at ff_hot with 0.5 um bleeds** (1u/0.5u and 2u/0.5u on e2 and e2d, in the
+  block deck, trouble on the bias cell's PTAT npn). 1u/2u converged; the drawn bleeds are 2u/4u
+  (about 0.6 uA each).
+- **No monocycle for a trigger 0.39 ns after ready at ss_cold** (schematic wake run, t2done from a
+  0.45 um NOR). ready followed gb within 0.2 ns, while outp's falling step at the handover still
+  held the shaper base down through the C-R. Fix: the t2done pull-up is 1.5 um long, so ready
+  comes about 0.45 ns later.
+- **LVS: the bleed sources reached vss only through the substrate** (their own taps). Fix: each
+  source also drops on a metal5 stack to the CVBT bottom plate, which is vss.
+- **TGO.e between MGP1 and MGP2** (0.63 um), **M5.f** where the vss metal5 line ran 0.3 um
+  under CC's plate, and **M1.b** between a bleed tap and its stack. Fix: MGP2 0.5 um further
+  right, the line 0.6 um clear of the plate, one metal1 patch over tap and stack.
+
 C-R differentiator and shaper
 -----------------------------
 
@@ -148,6 +169,10 @@ Bias and level shifter
   capacitors from bias_enb and bias_en.
 - **vl overshoot of 48 mV** at the end of the ramp. Fix: shorter feed PMOS (l=0.4u), a smaller kick
   capacitor and a 50 fF lead capacitor across the sensor's upper resistor.
+
+- **Tail shifter's done reported t2en, not the handover.** Fix: the done stage takes a new input
+  fb, the limiter's t2done (ga high and gb under about 0.8 V) for the tail shifter and bias_en
+  for the bias shifter, so ready follows the finished handover.
 
 Whole circuit
 -------------
