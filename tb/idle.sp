@@ -12,8 +12,9 @@ Vddl vddl_s 0 PWL(0 0 1u 0 1.1u {vddl})
 Rddl vddl_s vddl 1
 
 * INPUTS: en low, no reference, trigger resting low
-* The 200 MHz clock runs from vddl's rise on, as it does in sleep on the chip.
-Vclk clk_s 0 PULSE(0 {vddl} 1.1u 50p 50p 2.45n 5n)
+* The 200 MHz clock runs in sleep on the chip. Here it starts 100 ns before the current is
+* measured, since every clock edge costs simulation time over the 3 us run.
+Vclk clk_s 0 PULSE(0 {vddl} 2.4u 50p 50p 2.45n 5n)
 Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 50

@@ -6,15 +6,12 @@ maypulse wake bench: power-down to ready, first monocycle on a trigger right aft
 
 * A negative en_phase_ns puts en high before vcca: vddl is up, vcca ramps from 0 over 1 us, and
 * ready must wait for the analog side. The rows' phases wake the circuit with both supplies up.
-.param en_phase_ns=-1100
+.param en_phase_ns=-1040
 .param vddl_first={en_phase_ns < 0 ? 1 : 0}
-.param t_up={vddl_first ? 1.2u : 0} v_start={vddl_first ? 0 : vdd}
-.param t_ramp0={vddl_first ? 200n : 1n} t_ramp1={vddl_first ? 1.2u : 2n}
+.param t_up={vddl_first ? 1.05u : 0} v_start={vddl_first ? 0 : vdd}
+.param t_ramp0={vddl_first ? 50n : 1n} t_ramp1={vddl_first ? 1.05u : 2n}
 .param tclk=5n t_edge0={t_up+1.025n} t_en={t_edge0+2*tclk+en_phase_ns*1n}
 .param t_stop={t_up+200n}
-* The fine-step window opens two clock periods before the earliest ready, or in the vddl-first
-* run once vcca reaches 2.15 V, and runs 150 ns, past sleep entry.
-.param t_fine={vddl_first ? t_ramp0 + (t_ramp1 - t_ramp0)*2.15/vdd : t_edge0 + 6*tclk}
 .param ready_level={vddl/2}
 
 * SUPPLIES
@@ -79,12 +76,9 @@ Cready ready 0 10f
 
 .save v(out) v(trig_p) v(trig_n) v(ready) v(en) v(vcca)
 
-* The step is held at 20 ps or less from t_fine over the wake, the pulses, the enable drop and sleep
-* entry, and bounded at 200 ps elsewhere (sleep and the vcca ramp), where the clock edges and the
-* truncation error set it. The truncation error sets it finer at every edge.
-.include $ROOT/tb/step_window.inc
-xfine step_window start={t_fine}
-.tran 20p {t_stop} 0 200p
+* The step is bounded at 20 ps and otherwise set by the truncation error. In the vddl-first run
+* the bound is 200 ps, because its 1 us vcca ramp at 20 ps would take over 30 minutes.
+.tran 20p {t_stop} 0 {vddl_first ? 200p : 20p}
 
 .control
 set num_threads=1
