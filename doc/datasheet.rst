@@ -17,7 +17,8 @@ wakes it in about 36 ns.
    iref --> bias (mirrors, PTAT tail 2, buffered vbq) --> vlreg (vl regulator)
                   ^ bias_en
    en, clk, wake_cycles --> sequencer (1.2 V) --> lshift x2 --> bias_en, t2en (2.5 V)
-                    ready <-- AND <-- t2en back on vddl
+                    bias_good <-- biasgood (vl below vcca - 0.25 V, bias running)
+                    ready <-- AND <-- t2done (handover finished) back on vddl
 
 Ports
 -----
@@ -60,11 +61,11 @@ Ports
    * - wake_cycles[2:0]
      - in
      - vddl
-     - clock cycles from bias enable to ready; strapped, and may change only while en is low (0 acts as 1)
+     - clock cycles of the synchronised bias good before tail 2 is steered in; strapped, and may change only while en is low (0 acts as 1)
    * - ready
      - out
      - vddl
-     - triggers are answered from here on; rises once tail 2 is steered in, about 1 ns after its clock edge
+     - triggers are answered from here on, a trigger edge at once included; rises once the tail 2 handover has finished (the limiter's t2done), about 1.2 ns after its clock edge
    * - out
      - out
      -
@@ -85,7 +86,7 @@ Operating conditions
    * - Trigger
      - 50 MHz square wave, 300 mV pp differential, 200 ps edges from 50 ohm a side
    * - Clock
-     - 200 MHz, 50 ps edges from 50 ohm
+     - 200 MHz, 50 ps edges from 50 ohm; it may run in sleep, where the macro gates it
    * - Reference
      - 50 uA into iref
    * - Load
@@ -93,7 +94,7 @@ Operating conditions
    * - Coil
      - 0.85 nH with 3.42 ohm in series (Q = 10 at 6.4 GHz), outside the drawn core
    * - wake_cycles
-     - 5 in every bench
+     - 2 in every bench
 
 The corners are tt (2.5 V, 1.2 V, 27 C), ss_cold and ss_hot (2.375 V, 1.14 V, slow MOS, HBT,
 resistors and capacitors), and ff_cold and ff_hot (2.625 V, 1.26 V, fast), with cold at

@@ -392,18 +392,31 @@ by a core inverter, gives ``done``, a vddl copy of the output that the sequencer
 current flows, and with vddl at 0 V the cell comes up disabled (out low, outb at vcca) at tt, ss and
 ff for vcca ramps of 10 ns and 1 us.
 
-Wake bench step
----------------
+Wake bench and run cost
+-----------------------
 
-The wake bench ran with a 7 ps step bound over its whole 190 ns, which set most of the CI time
-(up to 27 minutes a run at ss_cold, close to the 30-minute limit of a run). Its step is now
-bounded at 20 ps and otherwise set by the truncation error. Against the 7 ps bound at tt, a
-20 ps bound moved the settled amplitude from 325.7 to 327.7 mV, first_err_pct from 17.8 to
-17.1 % and the quiet output from 9.479 to 9.540 mV (one run each). A 50 ps bound gave the same
-figures at tt in a third of the time, but stopped on a timestep error at ff_hot at 137 ns in
-CI, where 20 and 30 ps ran through. The pulse bench keeps its 7 ps bound, since
-it judges amplitude, duration and PSD on every edge. The deck's own enable phase is 1.4 ns, so
-the rows that name no phase (vce_wake) add a third phase instead of repeating 0.2 ns.
+The wake bench runs the macro as a user would. The 200 MHz clock runs in sleep, the trigger
+runs before ready, and the bench restarts the trigger with a rising edge at ready, as a
+baseband that fires on ready would, so the first answered edge crosses about 0.1 ns after
+ready at every corner. The en drop 52 ns after ready and sleep entry 12 ns after the rewake's
+answered edge are timed from ready too. These timing sources are bench-side behavioural
+sources (tanh steps, clamped pwl tables and two integrators); they feed the macro through
+50 ohm like the other bench sources. A negative en_phase_ns puts en high before vcca, with
+vddl up and vcca ramping from 0 over 1 us. That case is the deck's own (rows that name no
+phase), so vce_wake and the vddl-first rows share one run at each corner and no run repeats
+another's case. Every corner runs three wake cases, where the earlier bench ran five.
+
+Each whole-circuit bench saves only its measured nodes and the headroom probes
+(``tools/npn_probes.py`` writes a ``.save`` line for each probe). The pulse bench and the
+wake bench's enable-phase runs are bounded at 20 ps and otherwise stepped by the truncation
+error. Against 7 ps over the handover and every judged edge, the pulse bench at tt moved
+amplitude from 327.47 to 327.60 mV (0.04 %), duration from 133.4 to 133.8 ps (0.3 %) and
+the PSD peak from 5.687 to 5.711 GHz (0.4 %), schematic bias with the core extracted, one
+run each. A 7 ps breakpoint window over each edge gave 15,000 time points against 5,700 at
+20 ps and cost more than it saved. The vddl-first run is bounded at 200 ps, because its
+1.25 us at 20 ps would take over 30 minutes; its figures have no finer run to compare with.
+The idle bench starts the clock 100 ns before its 500 ns current window, since a clock
+running over the whole 3 us run did not finish in 10 minutes at ff_hot.
 
 Sequencer verification
 ----------------------

@@ -214,3 +214,51 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - the datasheet says wake_cycles is strapped and may change only while en is low
      - doc/datasheet.rst, Ports
 
+
+Drawn core and wake-up
+----------------------
+
+The drawn core, the model and the sequencer's flow were reviewed again after they landed, by
+reading the netlists, the benches and the logs of one clean-clone CI run. The ids below are
+that review's own (the R1 to R3 of the first table are an earlier reading of the plan).
+R4, R5 and R8 are open and carried to the amplitude work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last result
+   * - R1
+     - First monocycle after ready 11.2 % (ss_hot) to 20.5 % (ss_cold) over the settled one; both tail 2 switches off for 0.3 ns, vbt kicked by 56 mV, e2 and e2d floating
+     - serious
+     - make-before-break gates (M8B under the ga inverter, MNU starting ga from t2en), 0.6 uA bleeds on e2 and e2d, 1.7 pF on vbt over M6, ready from t2done (gb low and ga high) through the tail level shifter
+     - wake bench with the trigger restarted at ready, rows wake_first_pulse and wake_first_pulse_aim; RESULT_R1
+   * - R2
+     - 21.1 uA from vddl in sleep with the 200 MHz clock running (ff_hot)
+     - serious
+     - clock held high inside the sequencer while en is low (kit or2 cell), so every gated edge is one of clk's
+     - idle bench with the clock running, row pd_current; logic bench with en at 18 phases around the clock edge; RESULT_R2
+   * - R3
+     - vddl first, en high: ready rose with vcca at 0.70 V
+     - serious
+     - biasgood cell (vl below vcca - 0.25 V with the bias running), synchronised in the sequencer; the wake count runs only while it is high and restarts when it drops
+     - wake bench's vddl-first run (vcca 0 to vdd over 1 us, en high), rows wake_vddl_first_pulse and wake_vddl_first_quiet at ff_hot and ss_cold; RESULT_R3
+   * - R6
+     - wake_quiet 13.34 mV at ff_cold, with a -4.85 mV step at the handover
+     - moderate
+     - handover that moves no node (R1); the vl ramp stays at or under 0.05 V/ns
+     - rows wake_quiet, wake_quiet_all and the 10 mV aim wake_quiet_aim; RESULT_R6
+   * - R7
+     - outn's dummy CE cells and the vl sleep clamp on vddl (0.7 pC a falling edge, 48 pC a sleep entry)
+     - moderate
+     - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; vl discharged into vss by a PMOS one Vsg under vddl, with the vddl clamp closing last
+     - biasgood design deck (charge into vddl at sleep entry at most about 7 pC, schematic); rows vce_active, vce_idle, pd_current, wake_quiet; RESULT_R7
+   * - R9
+     - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
+     - serious (process)
+     - three wake cases a corner instead of five, the trigger and timing from ready, saved nodes only, a 20 ps bound in the pulse and wake benches, the idle clock started before its window
+     - .ci/run prints its wall and CPU time; RESULT_R9

@@ -138,6 +138,11 @@ C-R differentiator and shaper
 Bias and level shifter
 ----------------------
 
+- **The limiter bench lost its operating point at ff_hot** (CI run) after the vl sleep clamp
+  was added. The clamp's pull-up chain MPU1 to MPU5 had every gate on bias_en, so while awake
+  its inner nodes sat between off devices. Fix: MPU1 alone switches and MPU2 to MPU5 have their
+  gates on vss, so the chain follows xg, which MXD holds low while awake.
+
 - **PTAT current 9.7 % high.** Delta-Vbe was 58.6 mV against VT ln 8 = 53.8 mV, because the mirror
   gave Q1 about 55 uA. Fix: RW 1.20 kohm, and the 1:8 pair from repeated Nx=1 instances.
 - **Regulator phase margin 53.7 degrees at ff_hot.** The feed gate pole sat too near the crossover.

@@ -258,29 +258,29 @@ C {lab_pin.sym} 1620 1770 0 1 {name=l2040 lab=vcca}
 C {lab_pin.sym} 1580 1800 0 0 {name=l2041 lab=bias_en}
 C {lab_pin.sym} 1620 1830 0 1 {name=l2042 lab=pu1}
 C {lab_pin.sym} 1620 1800 0 1 {name=l2043 lab=vcca}
-T {MPU1 to MPU5 0.3u/100u in all: 100 to 230 nA pull-up of xg, the current at which MCL closes} 1640 1840 0 0 0.15 0.15 {}
+T {MPU1 to MPU5 0.3u/100u in all: 100 to 230 nA pull-up of xg, the current at which MCL closes; MPU1 alone switches, so the chain nodes sit at xg while awake rather than float} 1640 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1800 0 0 {name=MPU2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {lab_pin.sym} 2020 1770 0 1 {name=l2044 lab=pu1}
-C {lab_pin.sym} 1980 1800 0 0 {name=l2045 lab=bias_en}
+C {lab_pin.sym} 1980 1800 0 0 {name=l2045 lab=vss}
 C {lab_pin.sym} 2020 1830 0 1 {name=l2046 lab=pu2}
 C {lab_pin.sym} 2020 1800 0 1 {name=l2047 lab=vcca}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MPU3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {lab_pin.sym} 20 2070 0 1 {name=l2048 lab=pu2}
-C {lab_pin.sym} -20 2100 0 0 {name=l2049 lab=bias_en}
+C {lab_pin.sym} -20 2100 0 0 {name=l2049 lab=vss}
 C {lab_pin.sym} 20 2130 0 1 {name=l2050 lab=pu3}
 C {lab_pin.sym} 20 2100 0 1 {name=l2051 lab=vcca}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPU4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {lab_pin.sym} 420 2070 0 1 {name=l2052 lab=pu3}
-C {lab_pin.sym} 380 2100 0 0 {name=l2053 lab=bias_en}
+C {lab_pin.sym} 380 2100 0 0 {name=l2053 lab=vss}
 C {lab_pin.sym} 420 2130 0 1 {name=l2054 lab=pu4}
 C {lab_pin.sym} 420 2100 0 1 {name=l2055 lab=vcca}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MPU5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
 C {lab_pin.sym} 820 2070 0 1 {name=l2056 lab=pu4}
-C {lab_pin.sym} 780 2100 0 0 {name=l2057 lab=bias_en}
+C {lab_pin.sym} 780 2100 0 0 {name=l2057 lab=vss}
 C {lab_pin.sym} 820 2130 0 1 {name=l2058 lab=xg}
 C {lab_pin.sym} 820 2100 0 1 {name=l2059 lab=vcca}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MXD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X

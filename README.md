@@ -14,7 +14,8 @@ trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + co
    iref ──► bias (mirrors, PTAT tail 2, buffered vbq) ──► vlreg (vl series regulator)
                ▲ bias_en
  en, clk, wake_cycles ──► sequencer (1.2 V) ──► lshift x2 ──► bias_en, t2en (2.5 V)
-                 ready ◄──── AND ◄── t2en back on vddl (lshift done)
+            bias_good ◄──── biasgood (vl below vcca - 0.25 V, bias running)
+                 ready ◄──── AND ◄── t2done (handover finished) back on vddl
 ```
 
 ## Results
@@ -117,7 +118,7 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `limiter`, `crdiff`, `shaper`, `bias`, `vlreg`, `lshift` (schematic and symbol) |
+| `xschem/` | Leaf cells: `limiter`, `crdiff`, `shaper`, `bias`, `vlreg`, `lshift`, `biasgood` (schematic and symbol) |
 | `spice/` | The hand-written top, `maypulse.spice` |
 | `layout/` | Magic Tcl scripts of the drawn core (`limiter`, `crdiff`, `shaper`), the kit PCell step and the plot script |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
@@ -140,9 +141,9 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 | trig_p, trig_n | in | vcca | Trigger, DC-coupled CML, 300 mV pp differential, common mode vcca - 0.45 V |
 | iref | in | vcca | 50 uA into a diode-connected master, off in sleep |
 | en | in | vddl | Enable, asynchronous; low clears the sequencer at once |
-| clk | in | vddl | 200 MHz |
-| wake_cycles_0..2 | in | vddl | Static; clock cycles from bias enable to ready (the benches use 5) |
-| ready | out | vddl | Triggers are answered from here on; it rises once tail 2 is steered in, about 1 ns after its clock edge |
+| clk | in | vddl | 200 MHz; it may run in sleep, where the macro gates it |
+| wake_cycles_0..2 | in | vddl | Static; clock cycles of the synchronised bias good before tail 2 is steered in (the benches use 2) |
+| ready | out | vddl | Triggers are answered from here on, one at once included; it rises once the tail 2 handover has finished |
 | out | out | | To the 50 ohm antenna port, AC-coupled through cout |
 
 ## Plots
