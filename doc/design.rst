@@ -160,18 +160,11 @@ Bias and vl supply
   0.18 V at tt.
 - **Bias devices in sleep.** The PTAT cell's Q2 and the regulator's error transistor have sg13_hv
   NMOS cascodes whose gates are low in sleep, so their collectors cannot follow vcca.
-- **vl in sleep.** MCL used to tie vl to vddl at every sleep entry, so cvl poured about 48 pC
-  into the logic supply. Now a PMOS (MD) with its gate one Vsg under vddl discharges vl into vss
-  (at most 0.015 V/ns, ff_cold) and stops near vddl. Its gate comes from a diode (MREF) on vddl at 30 to 70 nA.
-  MD has a quarter of MREF's density, so at vl = vddl it carries a quarter of that current. MD's
-  current is mirrored (MDD, MK) against a 100 to 230 nA pull-up (MPU) on MCL's gate, so MCL closes
-  only once MD has almost stopped and then holds vl at vddl. 40 us after sleep entry vl is 30 to
-  120 mV over vddl, so at most about 7 pC reach vddl, slowly, against 48 pC before. With
-  vcca up and vddl off, MK carries nothing, MCL is on and vl sits at 0 V. With vddl up and vcca off,
-  MCL's gate is low and vl stays at 0 V. While awake, MSW opens the discharge and MXD holds MCL off.
-  A follower pair around vddl with no switch was not used, because cvl then settles on a
-  subthreshold tail (C nVT/t, about 2 uA 1.4 us after vddl comes up), which the idle bench would
-  read as sleep current.
+- **vl in sleep.** MCL still ties vl to vddl in sleep, so cvl pours about 48 pC into the logic
+  supply at every sleep entry. A discharge into vss was built (a PMOS one Vsg under vddl, with
+  MCL closing only once the discharge had nearly stopped) and removed again, because with it the
+  limiter bench, whose bias is awake from the start, found no operating point at ff_hot and then
+  at ff_cold in CI. This part of the review's R7 is open and stands in ``signoff/pending``.
 - **Bias good.** ``biasgood`` tells the sequencer (bias_good, vddl domain) that the bias runs and
   that vl has headroom under vcca. RG (10 kohm at 25 uA) sets nr 0.25 V under vcca, MD shifts it
   down by one Vsg, and MS, at twice MD's size against twice the sink, compares vl with nr. nb falls
@@ -188,9 +181,10 @@ Bias good and vl sleep figures
 
 ``tb/biasgood.sp`` (bias, vlreg, biasgood, the level shifter and the vl load as in the top, en
 rising at 20 ns and falling at 150 ns) and ``tb/biasgood_ramp.sp`` (vddl up, en high, vcca from 0
-to its corner value between 100 ns and 1.1 us) are plain decks. They are not benches of the
-configuration yet, and the figures below come from one schematic run a corner with the corner's
-models included by hand.
+to its corner value between 100 ns and 1.1 us) are plain decks, registered as benches with no
+rows (``signoff sim signoff/maypulse.toml biasgood``). The figures below come from one
+schematic run a corner with the vl discharge that was later removed (see Bias and vl supply),
+so the columns on vddl charge and on vl in sleep no longer describe the macro.
 
 ========  ==========  ==========  ==========  ============  ==========  ==========
 Corner    bias_good   vl within   vl ramp     Into vddl,    vl at       Sleep entry

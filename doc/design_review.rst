@@ -255,8 +255,8 @@ R4, R5 and R8 are open and carried to the amplitude work.
    * - R7
      - outn's dummy CE cells and the vl sleep clamp on vddl (0.7 pC a falling edge, 48 pC a sleep entry)
      - moderate
-     - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; vl discharged into vss by a PMOS one Vsg under vddl, with the vddl clamp closing last
-     - biasgood design deck (charge into vddl at sleep entry at most about 7 pC, schematic); rows vce_active, vce_idle, pd_current, wake_quiet; RESULT_R7
+     - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; the vl sleep clamp is still on vddl (a discharge into vss cost the limiter bench its operating point at ff_hot and ff_cold, and was removed)
+     - rows vce_active, vce_idle, pd_current, wake_quiet for the dummy move; the clamp is open in signoff/pending; RESULT_R7
    * - R9
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)

@@ -138,11 +138,11 @@ C-R differentiator and shaper
 Bias and level shifter
 ----------------------
 
-- **The limiter bench lost its operating point at ff_hot** (CI run) after the vl sleep clamp
-  was added. The clamp's pull-up chain MPU1 to MPU5 had every gate on bias_en, so while awake
-  its inner nodes sat between off devices. Fix: MPU1 alone switches and MPU2 to MPU5 have their
-  gates on vss, so the chain follows xg, which MXD holds low while awake.
-
+- **The limiter bench lost its operating point at ff_hot, then at ff_cold** (CI runs) with the
+  vl discharge into vss in vlreg. Its pull-up chain MPU1 to MPU5 had every gate on bias_en, so
+  while awake its inner nodes sat between off devices; with one switch the ff_hot case
+  converged, but ff_cold still failed. Not fixed: the discharge was removed and MCL again ties vl
+  to vddl in sleep (open, pending).
 - **PTAT current 9.7 % high.** Delta-Vbe was 58.6 mV against VT ln 8 = 53.8 mV, because the mirror
   gave Q1 about 55 uA. Fix: RW 1.20 kohm, and the 1:8 pair from repeated Nx=1 instances.
 - **Regulator phase margin 53.7 degrees at ff_hot.** The feed gate pole sat too near the crossover.
@@ -187,9 +187,9 @@ Bias and level shifter
   sinks from iref instead of vbn slowed the iref line and so the vl ramp (0.9 ns at tt). Fix: the
   sinks stay on vbn, a 15 fF kick from bias_enb starts nb lower, and a weak MI1 raises the NOR's
   trip (3.77 ns at ss_cold).
-- **Sleep clamp onto vddl.** MCL tied vl to vddl whenever bias_enb was high, so cvl's 48 pC went
-  into vddl at every sleep entry. Fix: MD discharges vl into vss and MCL closes only once MD's
-  mirrored current falls under MPU's (see doc/design.rst).
+- **Sleep clamp onto vddl.** MCL ties vl to vddl whenever bias_enb is high, so cvl's 48 pC go
+  into vddl at every sleep entry. A discharge into vss through a PMOS one Vsg under vddl, with MCL
+  closing last, was built and removed again (see the note on the limiter bench above); open.
 - **vl at 1.959 V after a slow vcca ramp** (ff_hot, vddl first, en high), against 2.004 V after a
   normal wake at the same corner, with the former vlreg too. ku sits at 2.40 V and vq2 at 1.51 V
   in that state. Open: the bias cell needs its state after a slow supply ramp checked.

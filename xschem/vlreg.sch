@@ -170,10 +170,10 @@ T {MSD: vbp to vss in sleep} 440 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MCL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
 C {lab_pin.sym} 820 1170 0 1 {name=l93 lab=vl}
-C {lab_pin.sym} 780 1200 0 0 {name=l94 lab=xg}
+C {lab_pin.sym} 780 1200 0 0 {name=l94 lab=bias_enb}
 C {lab_pin.sym} 820 1230 0 1 {name=l95 lab=vddl}
 C {lab_pin.sym} 820 1200 0 1 {name=l96 lab=vss}
-T {MCL 20u l=1u: holds vl at vddl once MD has taken it down} 840 1240 0 0 0.15 0.15 {}
+T {MCL 20u l=1u: vl to vddl in sleep, ramp-down limited} 840 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 1 {name=l97 lab=vl}
 C {lab_pin.sym} 1200 1230 0 1 {name=l98 lab=vss}
@@ -186,118 +186,6 @@ C {sg13g2_pr/cap_cpara.sym} 2000 1200 0 0 {name=CW3 C=10f model=cparasitic spice
 C {lab_pin.sym} 2000 1170 0 1 {name=l101 lab=sense}
 C {lab_pin.sym} 2000 1230 0 1 {name=l102 lab=vss}
 T {wire: sense line from cvl} 2040 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MD l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 20 1470 0 1 {name=l2000 lab=vl}
-C {lab_pin.sym} -20 1500 0 0 {name=l2001 lab=gd}
-C {lab_pin.sym} 20 1530 0 1 {name=l2002 lab=msd}
-C {lab_pin.sym} 20 1500 0 1 {name=l2003 lab=vl}
-T {MD 10u: sleep discharge of vl into vss, at most 0.015 V/ns; a quarter of MREF's density, so its current at vl = vddl is a quarter of MREF's} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSW l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 420 1470 0 1 {name=l2004 lab=msd}
-C {lab_pin.sym} 380 1500 0 0 {name=l2005 lab=bias_enb}
-C {lab_pin.sym} 420 1530 0 1 {name=l2006 lab=md}
-C {lab_pin.sym} 420 1500 0 1 {name=l2007 lab=vss}
-T {MSW: discharge leg open while awake} 440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MDD l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
-C {lab_pin.sym} 820 1470 0 1 {name=l2008 lab=md}
-C {lab_pin.sym} 780 1500 0 0 {name=l2009 lab=md}
-C {lab_pin.sym} 820 1530 0 1 {name=l2010 lab=vss}
-C {lab_pin.sym} 820 1500 0 1 {name=l2011 lab=vss}
-T {MDD 10u: returns the discharge current} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MK l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.4e-12 ps=4.136e-05 pd=2.068e-05}
-C {lab_pin.sym} 1220 1470 0 1 {name=l2012 lab=xg}
-C {lab_pin.sym} 1180 1500 0 0 {name=l2013 lab=md}
-C {lab_pin.sym} 1220 1530 0 1 {name=l2014 lab=vss}
-C {lab_pin.sym} 1220 1500 0 1 {name=l2015 lab=vss}
-T {MK 20u: 2 x MDD, holds MCL off while MD still carries over MPU/2} 1240 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MREF l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-11 ad=6.8e-12 ps=6.204e-05 pd=4.136e-05}
-C {lab_pin.sym} 1620 1470 0 1 {name=l2016 lab=vddl}
-C {lab_pin.sym} 1580 1500 0 0 {name=l2017 lab=gd}
-C {lab_pin.sym} 1620 1530 0 1 {name=l2018 lab=gd}
-C {lab_pin.sym} 1620 1500 0 1 {name=l2019 lab=vddl}
-T {MREF 40u: gd one Vsg (0.23 to 0.58 V) under vddl at the MS1-MS5 current} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MS1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 2020 1470 0 1 {name=l2020 lab=gd}
-C {lab_pin.sym} 1980 1500 0 0 {name=l2021 lab=vddl}
-C {lab_pin.sym} 2020 1530 0 1 {name=l2022 lab=ms1}
-C {lab_pin.sym} 2020 1500 0 1 {name=l2023 lab=vss}
-T {MS1 to MS5 0.3u/100u in all: 30 to 70 nA reference sink} 2040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MS2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 20 1770 0 1 {name=l2024 lab=ms1}
-C {lab_pin.sym} -20 1800 0 0 {name=l2025 lab=vddl}
-C {lab_pin.sym} 20 1830 0 1 {name=l2026 lab=ms2}
-C {lab_pin.sym} 20 1800 0 1 {name=l2027 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MS3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 420 1770 0 1 {name=l2028 lab=ms2}
-C {lab_pin.sym} 380 1800 0 0 {name=l2029 lab=vddl}
-C {lab_pin.sym} 420 1830 0 1 {name=l2030 lab=ms3}
-C {lab_pin.sym} 420 1800 0 1 {name=l2031 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MS4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 820 1770 0 1 {name=l2032 lab=ms3}
-C {lab_pin.sym} 780 1800 0 0 {name=l2033 lab=vddl}
-C {lab_pin.sym} 820 1830 0 1 {name=l2034 lab=ms4}
-C {lab_pin.sym} 820 1800 0 1 {name=l2035 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MS5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 1220 1770 0 1 {name=l2036 lab=ms4}
-C {lab_pin.sym} 1180 1800 0 0 {name=l2037 lab=vddl}
-C {lab_pin.sym} 1220 1830 0 1 {name=l2038 lab=vss}
-C {lab_pin.sym} 1220 1800 0 1 {name=l2039 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MPU1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 1620 1770 0 1 {name=l2040 lab=vcca}
-C {lab_pin.sym} 1580 1800 0 0 {name=l2041 lab=bias_en}
-C {lab_pin.sym} 1620 1830 0 1 {name=l2042 lab=pu1}
-C {lab_pin.sym} 1620 1800 0 1 {name=l2043 lab=vcca}
-T {MPU1 to MPU5 0.3u/100u in all: 100 to 230 nA pull-up of xg, the current at which MCL closes; MPU1 alone switches, so the chain nodes sit at xg while awake rather than float} 1640 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1800 0 0 {name=MPU2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 2020 1770 0 1 {name=l2044 lab=pu1}
-C {lab_pin.sym} 1980 1800 0 0 {name=l2045 lab=vss}
-C {lab_pin.sym} 2020 1830 0 1 {name=l2046 lab=pu2}
-C {lab_pin.sym} 2020 1800 0 1 {name=l2047 lab=vcca}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MPU3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 20 2070 0 1 {name=l2048 lab=pu2}
-C {lab_pin.sym} -20 2100 0 0 {name=l2049 lab=vss}
-C {lab_pin.sym} 20 2130 0 1 {name=l2050 lab=pu3}
-C {lab_pin.sym} 20 2100 0 1 {name=l2051 lab=vcca}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MPU4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 420 2070 0 1 {name=l2052 lab=pu3}
-C {lab_pin.sym} 380 2100 0 0 {name=l2053 lab=vss}
-C {lab_pin.sym} 420 2130 0 1 {name=l2054 lab=pu4}
-C {lab_pin.sym} 420 2100 0 1 {name=l2055 lab=vcca}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MPU5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 820 2070 0 1 {name=l2056 lab=pu4}
-C {lab_pin.sym} 780 2100 0 0 {name=l2057 lab=vss}
-C {lab_pin.sym} 820 2130 0 1 {name=l2058 lab=xg}
-C {lab_pin.sym} 820 2100 0 1 {name=l2059 lab=vcca}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MXD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 1220 2070 0 1 {name=l2060 lab=xg}
-C {lab_pin.sym} 1180 2100 0 0 {name=l2061 lab=bias_en}
-C {lab_pin.sym} 1220 2130 0 1 {name=l2062 lab=vss}
-C {lab_pin.sym} 1220 2100 0 1 {name=l2063 lab=vss}
-T {MXD: MCL off while awake} 1240 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 1 {name=l2064 lab=xg}
-C {lab_pin.sym} 1600 2130 0 1 {name=l2065 lab=vss}
-T {wire: clamp gate} 1640 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=CW5 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 1 {name=l2066 lab=gd}
-C {lab_pin.sym} 2000 2130 0 1 {name=l2067 lab=vss}
-T {wire: discharge gate} 2040 2140 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
@@ -311,4 +199,4 @@ C {ipin.sym} -300 -220 0 0 {name=p10 lab=sense}
 T {vl 2.00 V, s 0.83 V, xs 0.97 V, x 1.34 V, g 1.48 V at tt; 22 uA in QS} -300 2700 0 0 0.2 0.2 {}
 T {sense is the Kelvin tap of vl at cvl; the top ties it to vl, the loop bench breaks the loop there} -300 2730 0 0 0.2 0.2 {}
 T {loop (cvl, coil, cout and the shaper bleed as load): 28 MHz, 65 deg and 22 dB at tt; worst 59 deg and 20 dB at ff_hot} -300 2760 0 0 0.2 0.2 {}
-T {sleep: feed, sensor legs and PTAT sink off, every sensor node tied; MD takes vl down to vddl into vss, then MCL holds it there} -300 2790 0 0 0.2 0.2 {}
+T {sleep: feed, sensor legs and PTAT sink off, every sensor node tied, vl held at vddl by MCL} -300 2790 0 0 0.2 0.2 {}
