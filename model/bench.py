@@ -18,7 +18,7 @@ from maypulse_model import monocycle, params  # noqa: E402
 
 BLOCK_RISE = 25.5e-9      # settled rising trigger crossing of tb/shaper.sp
 BLOCK_FALL = 15.5e-9
-WHOLE_STOP = "71n"        # two rising edges after ready, the second settled
+WHOLE_STOP = "78n"        # two rising edges after ready, the second settled
 RESIDUE_STEP = 1e-12
 FAILED = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)", re.I | re.M)
 
@@ -113,7 +113,7 @@ def main():
     spice_init(folder)
     simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 28n 0 1p\n", "tran 0.5p 28n 0 1p\nwrdata shaper.txt v(out)\n")]))
     jitter_text = simulate(folder, deck(folder, "jitter", "tb/jitter.sp"))
-    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 101n 0 20p", f".tran 2p {WHOLE_STOP} 0 20p"),
+    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 108n 0 20p", f".tran 2p {WHOLE_STOP} 0 20p"),
                                                            (f".include {ROOT}/build/spice/probes_top.sp\n", "")]))
 
     rise, delay, residual, scale, fall, block_pp, fall_pp = block_parameters(folder)

@@ -4,7 +4,9 @@ maypulse pulse bench: every trigger edge after ready, amplitude, duration, PSD a
 .include $ROOT/build/spice/probes_top.sp
 .include $ROOT/tb/stimulus.inc
 
-.param en_phase_ns=0.2 trig_lag_ns=2.5
+* The first answered edge comes 9.5 ns after the ready clock edge, since ready now waits for the
+* finished tail 2 handover (2.7 ns after its clock edge at tt, and one clock later at ss_cold).
+.param en_phase_ns=0.2 trig_lag_ns=9.5
 
 * DUT
 xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
@@ -19,7 +21,7 @@ Cready ready 0 10f
 * The step is bounded at 20 ps and otherwise set by the truncation error. Against a 7 ps bound
 * over the handover and every judged edge, amplitude moved by 0.04 %, duration by 0.3 % and the
 * PSD peak by 0.4 % (tt, core extracted).
-.tran 2p 101n 0 20p
+.tran 2p 108n 0 20p
 
 .control
 set num_threads=1

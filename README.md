@@ -20,8 +20,10 @@ trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + co
 
 ## Results
 
-Every row of the specification and of the project, with its limit and its worst figure over the
-five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_hot 2.625 V
+The table below is from the CI run of the previous tree (before the tail 2 handover, the clock
+gate, bias good and the new wake bench); the figures of this tree that were run are in
+[doc/design_review.rst](doc/design_review.rst) (Drawn core and wake-up). Every row of the
+specification and of the project, with its limit and its worst figure over the five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_hot 2.625 V
 1.26 V; cold -40 C, hot 85 C). The limiter, crdiff and the shaper are drawn, so every bench that
 holds them simulates their extracted netlists; bias, vlreg, lshift and the sequencer are
 schematic. Figures are from one `.ci/run` of this tree on a clean clone with an empty HOME
@@ -100,12 +102,12 @@ Magic, Netgen, KLayout, Icarus Verilog and OpenROAD with OpenROAD-flow-scripts i
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
-A whole `.ci/run` on a clean clone with an empty HOME took 2791 s (47 minutes) on 8 cores and
-ended SIGNOFF OPEN for maypulse (every failing item on the pending list) and SIGNOFF PASS for
-limiter, crdiff and shaper. That is still over the 25 minutes of the plan and the 30 minutes
-that CI aims at. The wake bench (five runs a corner, 190 to 210 ns each) takes most of it,
-458 to 735 s a run, after its step bound was raised from 7 to 20 ps outside the
-tail 2 handovers.
+`.ci/run` prints its wall time and the CPU time of every process it waited for. The last
+whole run that finished (the previous tree) took 2791 s on 8 cores. The run of this tree on a
+clean clone with an empty HOME passed crdiff and limiter and was stopped inside maypulse at the
+end of the working session, so its totals were not printed. Its pulse runs took 198 to 456 s
+each and its wake runs over 10 minutes each on a loaded machine, which puts the whole run well
+over the budget of 25 minutes and 150 CPU-min (listed in signoff/pending).
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
