@@ -337,10 +337,13 @@ Open items
 
 These are unmet and stand in ``signoff/pending``, which CI prints:
 
-- wake_first_pulse. The first monocycle after ready comes out 11.2 % (ss_hot) to 20.5 %
-  (ss_cold) larger than the settled one (CI run), against the specification's 10 %, because
-  the tail 2 handover kicks vbt. Three recorded attempts did not close it (doc/design.rst, Tail 2 handover). Every rising edge still
-  meets the 150 mV of amp_rise.
+- wake_time, wake_first_pulse, wake_quiet and wake_quiet_all at ss_cold. ready comes one clock
+  late there (43.1 ns from en), and a pre-ready trigger edge is answered once tail 2 is in. At
+  tt, ss_hot and ff_hot the first monocycle with the trigger at ready is within 0.9 to 4.6 % of
+  the settled one (stopped CI run of this tree, core extracted).
+- wake_vddl_first_pulse, judged while vcca still ramps, and the vl sleep clamp, which still
+  discharges cvl into vddl.
+- The CI run is over its budget of 25 minutes and 150 CPU-min.
 - shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
   the shaper's current peak and sigma follow the limiter's edge.
 
