@@ -392,25 +392,64 @@ Wake bench and run cost
 The wake bench runs the macro as a user would. The 200 MHz clock runs in sleep, the trigger
 runs before ready, and the bench restarts the trigger with a rising edge at ready, as a
 baseband that fires on ready would, so the first answered edge crosses about 0.1 ns after
-ready at every corner. The en drop 52 ns after ready and sleep entry 12 ns after the rewake's
-answered edge are timed from ready too. These timing sources are bench-side behavioural
-sources (tanh steps, clamped pwl tables and two integrators); they feed the macro through
-50 ohm like the other bench sources. A negative en_phase_ns puts en high before vcca, with
-vddl up and vcca ramping from 0 over 1 us. That case is the deck's own (rows that name no
-phase), so vce_wake and the vddl-first rows share one run at each corner and no run repeats
-another's case. Every corner runs three wake cases, where the earlier bench ran five.
+ready at every corner. Before ready the trigger gives two 50 MHz periods that end with a
+falling edge 2.6 ns before clock edge 8, the earliest edge that can raise tail2_en, so no
+trigger lands inside the handover when ready is late. These timing sources are bench-side
+behavioural sources (tanh steps, clamped pwl tables and two integrators); they feed the macro
+through 50 ohm like the other bench sources, and the trigger's common mode follows vcca as the
+datasheet gives it.
+
+Each run wakes the macro and answers two or more triggers after ready; the last of them gives
+the settled amplitude. The rows' enable phases (0.2 and 2.6 ns) stop there. The deck's own
+phase (1.4 ns) goes on to a 1 ns drop of en 32 ns after ready, a rewake with one answered
+trigger, and 40 ns or more of sleep, since these steps do not depend on the enable phase. That
+run serves vce_wake and the quiet rows that include the drop and sleep entry. A negative
+en_phase_ns puts en high before vcca, with vddl up and vcca ramping from 0 over 1 us; it runs
+only at ff_hot and ss_cold, for the two vddl-first rows. No run repeats another's case.
 
 Each whole-circuit bench saves only its measured nodes and the headroom probes
-(``tools/npn_probes.py`` writes a ``.save`` line for each probe). The pulse bench and the
-wake bench's enable-phase runs are bounded at 20 ps and otherwise stepped by the truncation
-error. Against 7 ps over the handover and every judged edge, the pulse bench at tt moved
-amplitude from 327.47 to 327.60 mV (0.04 %), duration from 133.4 to 133.8 ps (0.3 %) and
-the PSD peak from 5.687 to 5.711 GHz (0.4 %), schematic bias with the core extracted, one
-run each. A 7 ps breakpoint window over each edge gave 15,000 time points against 5,700 at
-20 ps and cost more than it saved. The vddl-first run is bounded at 200 ps, because its
-1.25 us at 20 ps would take over 30 minutes; its figures have no finer run to compare with.
-The idle bench starts the clock 100 ns before its 500 ns current window, since a clock
-running over the whole 3 us run did not finish in 10 minutes at ff_hot.
+(``tools/npn_probes.py`` writes a ``.save`` line for each probe), and every transient is
+stepped by the truncation error under a bound. The cost of these runs is the number of time
+points, about 22 ms each for the whole circuit; the clock's edges after ready add little (a
+pulse run with the clock stopped after 60 ns took 58 s against 60 s), and the KLU solver
+gave no gain. ``reltol`` stays at 1e-4, since 1e-3 moved the pulse bench's amplitude by 17 %.
+The bounds and what they moved, one run each against the finer setting (tt, core extracted,
+schematic bias, signoff sim outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Bound
+     - Finer run
+     - Figures moved
+     - Time points, run time
+   * - pulse
+     - 100 ps
+     - 20 ps
+     - amplitude 319.91 to 321.51 mV (0.5 %), duration 139.88 to 139.61 ps (0.2 %), PSD peak 5.685 to 5.687 GHz (0.04 %)
+     - 2,624 against 6,094; 60 s against 111 s
+   * - wake (full sequence, phase 0.2)
+     - 100 ps
+     - 20 ps
+     - first monocycle 316.93 to 318.44 mV (0.5 %), settled 322.60 to 320.52 mV (0.6 %), quiet 8.30 to 8.22 mV (1.0 %), wake 37.528 to 37.524 ns; first_err_pct, a difference of the two, 1.76 to 0.65 %
+     - 4,106 against 9,507 saved points
+   * - shaper
+     - 3 ps
+     - 1 ps
+     - collector peak 9.861 to 9.855 mA (0.06 %), sigma 21.04 to 21.07 ps (0.12 %)
+     - 77 s
+   * - power
+     - 100 ps
+     - 10 ps
+     - active power 42.147 to 42.148 mW
+     -
+
+The vddl-first run is bounded at 200 ps; it has no finer run to compare with. The idle bench
+starts the clock 20 ns before its 100 ns current window (20 clock periods, 2.9 to 3 us). At
+ff_hot it gave 0.421 uA in 82 s, against 0.434 uA in 187 s for the earlier window of
+100 periods from 2.5 us (same tree, signoff sim, one run each). The 3 % between them was
+not traced further; both are far under the 2 uA limit.
 
 Sequencer verification
 ----------------------

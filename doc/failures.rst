@@ -219,6 +219,27 @@ Whole circuit
   but the first time point then stalls on the PTAT cell's diode-connected npn13G2 at zero current.
   Not fixed; the rows stand in the pending list.
 
+- **Wake-up at ss_cold: ready a clock late and a small first monocycle (open).** With en 0.2 ns
+  after a clock edge, bias good rises 9.4 ns after bias_en (32.0 ns), misses clock edge 6 by
+  1 ns, and ready follows at 54.3 ns (wake 43.1 ns). The first monocycle 0.1 ns after ready is
+  10.9 % under the settled one: the tail 2 step pulls the CE base down by 48 mV through C1, and
+  1.8 ns after t2en it is still 6.3 mV low (wake bench, tt timeline, core extracted). Three
+  attempts, each at a different cause:
+
+  - wake_cycles 1, one clock less after bias good. ready came at 43.8 ns at tt and 49.3 ns at
+    ss_cold, but the first monocycle at tt was 26.8 % off, since vbq and vl were still settling
+    (vbq 11 mV high at 44 ns), and at ss_cold bias good dropped after the rewake, taking ready
+    down once.
+  - vl held at 1.40 V in sleep instead of vddl (bench-side source in place of the clamp's
+    vddl). vl reached 1.95 V 7 ns earlier, but bias good still rose at 31.96 ns, since it waits
+    for vbn (0.81 V of 0.85 V at 32 ns), so wake stayed 43.1 ns and the first monocycle 10.7 %.
+  - Ready from the finished handover, with the tail shifter's done from t2done (the limiter
+    notes). It removed the answered pre-ready edge at tt, but at ss_cold the 3.3 ns from the
+    clock edge to ready is the last of the 40 ns.
+
+  What is left is a faster vbn start-up (bias good rises with it) and a base that recovers from
+  the tail 2 step within 2 ns at -40 C. The rows stand in the pending list with these figures.
+
 Benches
 -------
 
@@ -234,6 +255,15 @@ Benches
 - **A 7 ps window over each judged edge cost more than it saved.** Each PWL corner is a
   breakpoint, so the windows held the pulse bench at 15,000 points. Fix: a 20 ps bound over the
   whole run, within 0.4 % of the windowed figures at tt.
+
+- **The wake bench's fixed pre-ready trigger reached pair 2 at ss_cold.** Its 50 MHz train ran on
+  past the expected ready edge, so once ready came a clock late a rising edge fell into the
+  handover and gave 135 mV before ready. Fix: the train is two periods that end with a falling
+  edge 2.6 ns before clock edge 8, the earliest that can raise tail2_en, and stays low after it.
+- **The wake bench put the macro to sleep 24 ns after ready.** A braced sum inside a B-source
+  expression (``v(st) - {t_drop + 8}``) is pasted without parentheses, so it read
+  ``v(st) - 32 + 8``. Fix: ``v(st) - ({t_drop} + 8)``. A ``pwl()`` table in a B-source takes
+  literal points only, so the enable drop is written against ``v(st) - {t_drop}``.
 
 - **The idle bench stopped at "More than 99 function calls to par()".** The repeated instances put
   140 par() measures in its two probe files. Fix: parallel devices share one measure, and each

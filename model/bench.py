@@ -111,9 +111,9 @@ def whole_amplitude(folder):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     spice_init(folder)
-    simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 28n 0 1p\n", "tran 0.5p 28n 0 1p\nwrdata shaper.txt v(out)\n")]))
+    simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 28n 0 3p\n", "tran 0.5p 28n 0 3p\nwrdata shaper.txt v(out)\n")]))
     jitter_text = simulate(folder, deck(folder, "jitter", "tb/jitter.sp"))
-    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 108n 0 20p", f".tran 2p {WHOLE_STOP} 0 20p"),
+    simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 108n 0 100p", f".tran 2p {WHOLE_STOP} 0 100p"),
                                                            (f".include {ROOT}/build/spice/probes_top.sp\n", "")]))
 
     rise, delay, residual, scale, fall, block_pp, fall_pp = block_parameters(folder)

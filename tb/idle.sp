@@ -12,9 +12,9 @@ Vddl vddl_s 0 PWL(0 0 1u 0 1.1u {vddl})
 Rddl vddl_s vddl 1
 
 * INPUTS: en low, no reference, trigger resting low
-* The 200 MHz clock runs in sleep on the chip. Here it starts 100 ns before the current is
+* The 200 MHz clock runs in sleep on the chip. Here it starts 20 ns before the current is
 * measured, since every clock edge costs simulation time over the 3 us run.
-Vclk clk_s 0 PULSE(0 {vddl} 2.4u 50p 50p 2.45n 5n)
+Vclk clk_s 0 PULSE(0 {vddl} 2.88u 50p 50p 2.45n 5n)
 Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 50
@@ -35,14 +35,14 @@ Cready ready 0 10f
 .save i(vcca) i(vddl)
 .tran 1n 3u 0 2n
 
-* SUPPLY CURRENT over 2.5 to 3 us, 100 clock periods
+* SUPPLY CURRENT over 2.9 to 3 us, 20 clock periods
 .control
 set num_threads=1
 run
 let icca = -1e6*i(vcca)
 let iddl = -1e6*i(vddl)
-meas tran icca_ua avg icca from=2.5u to=3u
-meas tran iddl_ua avg iddl from=2.5u to=3u
+meas tran icca_ua avg icca from=2.9u to=3u
+meas tran iddl_ua avg iddl from=2.9u to=3u
 let ipd_ua = icca_ua + iddl_ua
 echo ipd_ua = $&ipd_ua
 .endc

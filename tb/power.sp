@@ -15,7 +15,7 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 5p 89n 0 10p
+tran 5p 89n 0 100p
 
 * SUPPLY POWER over one settled trigger period, 68.025 to 88.025 ns
 let p_cca = -1e3*v(vcca_s)*i(vcca)

@@ -18,10 +18,9 @@ Cready ready 0 10f
 
 .save v(out) v(trig_p) v(trig_n) v(ready) v(xdut.outp)
 
-* The step is bounded at 20 ps and otherwise set by the truncation error. Against a 7 ps bound
-* over the handover and every judged edge, amplitude moved by 0.04 %, duration by 0.3 % and the
-* PSD peak by 0.4 % (tt, core extracted).
-.tran 2p 108n 0 20p
+* The step is bounded at 100 ps and otherwise set by the truncation error. Against a 20 ps bound,
+* amplitude moved by 0.5 %, duration by 0.2 % and the PSD peak by 0.04 % (tt, core extracted).
+.tran 2p 108n 0 100p
 
 .control
 set num_threads=1

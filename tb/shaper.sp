@@ -57,7 +57,8 @@ XCvl vl 0 cap_cmim w=100u l=100u m=4
 .control
 set num_threads=1
 save i(vcol) v(out) v(vl) v(outp) v(vbq) v(base) v(colm) v(vcasc) v(xsh.cen) v(xsh.ea)
-tran 0.5p 28n 0 1p
+* A 3 ps bound moved the current peak by 0.06 % and sigma by 0.12 % against 1 ps (tt).
+tran 0.5p 28n 0 3p
 
 * COLLECTOR CURRENT, SETTLED EDGE
 * ipk is the peak above the resting current and sigma is FWHM / 2.3548. rise_ps and

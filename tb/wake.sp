@@ -1,17 +1,21 @@
-maypulse wake bench: power-down to ready, first monocycle on a trigger right after ready, quiet output, a 1 ns enable drop and sleep entry
+maypulse wake bench: power-down to ready, first monocycle on a trigger right after ready, quiet output, and at the default phase a 1 ns enable drop and sleep entry
 .include $ROOT/spice/maypulse.spice
 .include $ROOT/build/spice/sequencer.spice
 .include $ROOT/build/spice/probes_top.sp
 .option method=gear reltol=1e-4
 
-* A negative en_phase_ns puts en high before vcca: vddl is up, vcca ramps from 0 over 1 us, and
-* ready must wait for the analog side. The rows' phases wake the circuit with both supplies up.
-.param en_phase_ns=-1040
+* en rises en_phase_ns after a clock edge, with both supplies up. A negative en_phase_ns puts en
+* high before vcca: vddl is up, vcca ramps from 0 over 1 us, and ready must wait for the analog
+* side. The default phase lies between the two of the wake rows, so no run repeats another's case.
+* Only the default phase goes on to the enable drop, the rewake and sleep entry; the other runs
+* stop after the settled edge, since those steps do not depend on the enable phase.
+.param en_phase_ns=1.4
+.param full={abs(en_phase_ns - 1.4) < 1m ? 1 : 0}
 .param vddl_first={en_phase_ns < 0 ? 1 : 0}
 .param t_up={vddl_first ? 1.05u : 0} v_start={vddl_first ? 0 : vdd}
 .param t_ramp0={vddl_first ? 50n : 1n} t_ramp1={vddl_first ? 1.05u : 2n}
 .param tclk=5n t_edge0={t_up+1.025n} t_en={t_edge0+2*tclk+en_phase_ns*1n}
-.param t_stop={t_up+200n}
+.param t_stop={t_up + (full ? 190n : 90n)}
 .param ready_level={vddl/2}
 
 * SUPPLIES
@@ -40,32 +44,40 @@ Rst st 0 1T
 Btr 0 tr I = 1m*step(v(ready) - {ready_level}, 50m) - 10m*v(tr)*step({ready_level} - v(ready), 50m)
 Ctr tr 0 1p
 Rtr tr 0 1T
-* Sleep entry: 12 ns after the answered trigger of the rewake.
-Bsl 0 sl I = 1m*max(step(v(st) - 60, 0.1)*step(v(tr) - 12, 0.1), step(v(sl) - 0.05, 5m))
+* Sleep entry: 12 ns after the answered trigger of the rewake. A braced sum inside a B-source
+* expression is pasted without parentheses, so it is written out here.
+Bsl 0 sl I = 1m*max(step(v(st) - ({t_drop} + 8), 0.1)*step(v(tr) - 12, 0.1), step(v(sl) - 0.05, 5m))
 Csl sl 0 1p
 Rsl sl 0 1T
 * The counters are latches of their own, so the operating point is pinned at zero.
 .ic v(st)=0 v(tr)=0 v(sl)=0
 
 * ENABLE
-* en rises at t_en, drops for 1 ns 52 ns after the first ready (2 ns after the third trigger
-* after it falls), and falls for good at sleep entry. iref follows en, as the chip's reference does.
+* en rises at t_en. At the default phase it drops for 1 ns 32 ns after the first ready (2 ns after
+* the second trigger after it falls) and falls for good at sleep entry. iref follows en, as the
+* chip's reference does.
+.param t_drop=32
 Venp enp 0 PWL(0 0 {t_en - 50p} 0 {t_en + 50p} 1)
-Bens en_s 0 V = {vddl}*(step(v(st) - 0.05, 5m)*pwl(min(max(v(st), 51), 54), 51, 1, 51.95, 1, 52.05, 0, 52.95, 0, 53.05, 1, 54, 1)*pwl(min(v(sl), 1), 0, 1, 0.1, 0, 1, 0)
+Bens en_s 0 V = {vddl}*(step(v(st) - 0.05, 5m)*({full}*pwl(min(max(v(st) - {t_drop}, -1), 2), -1, 1, -0.05, 1,
++ 0.05, 0, 0.95, 0, 1.05, 1, 2, 1)*pwl(min(v(sl), 1), 0, 1, 0.1, 0, 1, 0) + (1 - {full}))
 + + step(0.05 - v(st), 5m)*v(enp))
 Ren en_s en 50
 Biref vcca_s iref I = 50u*v(en_s)/{vddl}*min(1, v(vcca_s)/2)
 
-* TRIGGER: 300 mV pp differential, 200 ps edges, 50 ohm a side
-* Before the first ready it runs at 50 MHz with a falling edge 2.5 ns before the ready clock edge
-* and rising edges 10 ns before that (none in the vddl-first run). From ready on it restarts with a
-* rising edge at ready, as a baseband that fires on ready would, every 20 ns while ready is high.
-Vfix fix 0 PULSE(0 {vddl_first ? 0 : 1} {t_edge0+9*tclk-12.6n} 200p 200p 9.8n 20n)
+* TRIGGER: 300 mV pp differential at vcca - 0.45 V, 200 ps edges, 50 ohm a side
+* Before ready it gives two 50 MHz periods, the last falling edge 2.6 ns before clock edge 8, the
+* earliest edge that can raise tail2_en (fast corners, wake_cycles 2), and nothing after it, so that
+* no trigger falls into the handover at a slow corner (none in the vddl-first run). From ready on it
+* restarts with a rising edge at ready, as a baseband that fires on ready would, every 20 ns while
+* ready is high.
+.param t_fix={t_edge0+8*tclk-2.6n} fix_on={vddl_first ? 0 : 1}
+Vfix fix 0 PWL(0 0 {t_fix-32.7n} 0 {t_fix-32.5n} {fix_on} {t_fix-22.7n} {fix_on} {t_fix-22.5n} 0
++ {t_fix-12.7n} 0 {t_fix-12.5n} {fix_on} {t_fix-0.2n} {fix_on} {t_fix} 0)
 Bs s 0 V = step(v(st) - 0.05, 5m)*step(v(ready) - {ready_level}, 50m)
 + *pwl(max(v(tr), 0) - 20*floor(max(v(tr), 0)/20), 0, 0, 0.2, 1, 10, 1, 10.2, 0, 20, 0)
 + + step(0.05 - v(st), 5m)*v(fix)
-Btp tp_s 0 V = {vdd - 0.525} + 0.15*v(s)
-Btn tn_s 0 V = {vdd - 0.375} - 0.15*v(s)
+Btp tp_s 0 V = v(vcca_s) - 0.525 + 0.15*v(s)
+Btn tn_s 0 V = v(vcca_s) - 0.375 - 0.15*v(s)
 Rtp tp_s trig_p 50
 Rtn tn_s trig_n 50
 
@@ -74,15 +86,18 @@ xdut vcca vddl 0 trig_p trig_n iref en clk wc0 wc1 wc2 ready out maypulse
 Rant out 0 50
 Cready ready 0 10f
 
-.save v(out) v(trig_p) v(trig_n) v(ready) v(en) v(vcca)
+Bfull seq_full 0 V = {full}
+Rfull seq_full 0 1k
 
-* The step is bounded at 20 ps and otherwise set by the truncation error. In the vddl-first run
-* the bound is 200 ps, because its 1 us vcca ramp at 20 ps would take over 30 minutes.
-.tran 20p {t_stop} 0 {vddl_first ? 200p : 20p}
+.save v(out) v(trig_p) v(trig_n) v(ready) v(en) v(vcca) v(seq_full)
+
+* The step is bounded at 100 ps and otherwise set by the truncation error, 200 ps in the
+* vddl-first run with its 1 us vcca ramp.
+.tran 20p {t_stop} 0 {vddl_first ? 200p : 100p}
 
 .control
 set num_threads=1
 run
-wrdata wake.txt v(out) v(trig_p,trig_n) v(ready) v(en) v(vcca)
+wrdata wake.txt v(out) v(trig_p,trig_n) v(ready) v(en) v(vcca) v(seq_full)
 .endc
 .end
