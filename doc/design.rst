@@ -160,11 +160,14 @@ Bias and vl supply
   0.18 V at tt.
 - **Bias devices in sleep.** The PTAT cell's Q2 and the regulator's error transistor have sg13_hv
   NMOS cascodes whose gates are low in sleep, so their collectors cannot follow vcca.
-- **vl in sleep.** MCL still ties vl to vddl in sleep, so cvl pours about 48 pC into the logic
-  supply at every sleep entry. A discharge into vss was built (a PMOS one Vsg under vddl, with
-  MCL closing only once the discharge had nearly stopped) and removed again, because with it the
-  limiter bench, whose bias is awake from the start, found no operating point at ff_hot and then
-  at ff_cold in CI. This part of the review's R7 is open and stands in ``signoff/pending``.
+- **vl in sleep.** MSW, a PMOS with its well on vl, puts vl on the clamp node cl while bias_en
+  is low. MREF sets gd one Vsg under vddl, from a reference of 25 to 60 nA (MPR into MMN and MS).
+  MD has a tenth of MREF's W/L, so it sinks cl into vss once cl is a little over vddl, and cvl
+  discharges into vss at sleep entry, not into vddl. MMD and MMO mirror MD's current 1:8 against
+  MPG onto pg, the gate of MPC, an NMOS follower from vcca. While MD carries less than an eighth
+  of MPG's current, pg is high and MPC charges cl, so vl is also brought up from vcca after a
+  power-up in sleep. The clamp stays biased while awake and only MSW switches, so none of its
+  nodes floats and vl carries only MSW's drain while awake.
 - **Bias good.** ``biasgood`` tells the sequencer (bias_good, vddl domain) that the bias runs and
   that vl has headroom under vcca. RG (10 kohm at 25 uA) sets nr 0.25 V under vcca, MD shifts it
   down by one Vsg, and MS, at twice MD's size against twice the sink, compares vl with nr. nb falls
@@ -216,6 +219,56 @@ The configuration's benches with these changes, schematic:
   trigger), a settled monocycle of 327.8 mV and 2.44 mV at sleep entry. vce_wake is 1.416 V on the
   shaper cascode after the 1 ns enable drop (1.407 V before), because vl no longer falls toward
   vddl during the drop. first_err_pct stays at 17.2 % (the tail 2 handover).
+
+vl sleep clamp figures
+----------------------
+
+We checked the clamp in two decks of the whole top with the sequencer replaced by en, schematic,
+one run a corner. In the power-up deck vcca rises in 100 ns, vddl 1 us later, and en stays low.
+Figures are read at 12 us, without the clock. The former vlreg gives 0.142 uA (vcca) and 0.029 uA
+(vddl) at ff_hot in the same deck.
+
+========  ========  =========  ============  ============
+Corner    vddl (V)  vl (V)     vcca (uA)     vddl (uA)
+========  ========  =========  ============  ============
+tt        1.20      1.270      0.268         0.053
+ss_cold   1.14      1.195      0.235         0.050
+ss_hot    1.14      1.201      0.195         0.036
+ff_cold   1.26      1.336      0.384         0.082
+ff_hot    1.26      1.352      0.363         0.087
+========  ========  =========  ============  ============
+
+Most of the added current is MPG's pull-up of pg, which must be strong enough that MPC has
+charged cvl before the idle bench reads its current. The vddl figure includes MREF's reference
+current. MPC brings vl to its level about 0.7 us after vddl starts to rise (ff_hot). While vddl
+rises over a vl that is still low, vddl gives about 21 pC through the shaper cascode's
+base-collector junction, once per power-up.
+
+In the sleep-entry deck en rises at 0.3 us and falls at 1.3 us. The table gives the charge that
+goes into vddl after en falls (negative when vddl supplies it, for the shaper's cen and vcasc
+ties) and vl after the fall.
+
+========  ===============  ===============  ============================
+Corner    Into vddl,       Into vddl,       vl 1, 5 and 19 us after
+          100 ns (pC)      1 us (pC)        (V)
+          before / after   before / after
+========  ===============  ===============  ============================
+tt        14.7 / -0.53     49.4 / -0.59     1.77, 1.51, 1.37
+ss_cold   7.6 / 0.27       57.0 / 0.22      1.69, 1.41, 1.28
+ff_hot    22.3 / -1.46     40.2 / -1.54     1.82, 1.60, 1.46
+========  ===============  ===============  ============================
+
+MD discharges cvl at 10 to 20 uA, so vl takes tens of microseconds to reach its level. A wake
+in that time starts from a higher vl and is only quicker. The configuration's benches, schematic:
+
+- idle gives pd_current 0.812 uA at ff_hot (0.434 uA before) and 0.364 uA at ss_cold, with
+  vce_idle 1.26 V and 1.14 V.
+- limiter converges at all five corners with its figures unchanged (outp edge 87.97 ps at
+  ff_cold, 87.98 ps before).
+- loop gives 58.97 degrees and 19.58 dB at ff_hot and 64.67 degrees and 21.59 dB at tt.
+- wake at tt (en_phase_ns 0.2) gives wake_time 37.53 ns, first_err_pct 0.111 %, quiet_mvpp
+  8.776 mV and vce_max_v 1.425 V on the shaper cascode, against 37.53 ns, 0.888 %, 8.292 mV and
+  1.408 V before.
 
 Feedback loops
 --------------

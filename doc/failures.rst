@@ -141,8 +141,9 @@ Bias and level shifter
 - **The limiter bench lost its operating point at ff_hot, then at ff_cold** (CI runs) with the
   vl discharge into vss in vlreg. Its pull-up chain MPU1 to MPU5 had every gate on bias_en, so
   while awake its inner nodes sat between off devices; with one switch the ff_hot case
-  converged, but ff_cold still failed. Not fixed: the discharge was removed and MCL again ties vl
-  to vddl in sleep (open, pending).
+  converged, but ff_cold still failed. The discharge was removed. Fix: the present clamp stays
+  biased while awake and only its switch MSW opens, and the limiter bench converges at all five
+  corners with it.
 - **PTAT current 9.7 % high.** Delta-Vbe was 58.6 mV against VT ln 8 = 53.8 mV, because the mirror
   gave Q1 about 55 uA. Fix: RW 1.20 kohm, and the 1:8 pair from repeated Nx=1 instances.
 - **Regulator phase margin 53.7 degrees at ff_hot.** The feed gate pole sat too near the crossover.
@@ -187,9 +188,24 @@ Bias and level shifter
   sinks from iref instead of vbn slowed the iref line and so the vl ramp (0.9 ns at tt). Fix: the
   sinks stay on vbn, a 15 fF kick from bias_enb starts nb lower, and a weak MI1 raises the NOR's
   trip (3.77 ns at ss_cold).
-- **Sleep clamp onto vddl.** MCL ties vl to vddl whenever bias_enb is high, so cvl's 48 pC go
-  into vddl at every sleep entry. A discharge into vss through a PMOS one Vsg under vddl, with MCL
-  closing last, was built and removed again (see the note on the limiter bench above); open.
+- **Sleep clamp onto vddl.** MCL tied vl to vddl whenever bias_enb was high, so cvl's 48 pC went
+  into vddl at every sleep entry (14.7 pC in the first 100 ns at tt). Fix: MCL is gone. MSW puts
+  vl on a clamp that sinks into vss through MD and charges from vcca through MPC, both referred
+  to vddl through MREF, so vl sleeps 0.05 to 0.09 V over vddl and vddl gives 0.5 pC instead.
+- **vl stuck under vddl after power-up in sleep** with a weak pull-up from vcca into a stack of
+  two diode-connected NMOS (the first clamp tried). With vddl 1 us after vcca (idle bench), vl
+  was at 0.75 V 1.4 us after vddl at ff_hot, and vddl fed it 2.6 uA through the shaper cascode's
+  base-collector junction and the bias cell's vcasc clamp (MPK). The stack's level also spans
+  0.98 V (ff_hot) to 1.46 V (ss_cold) at 30 nA, and under about 1.2 V at ff_hot vddl draws
+  current again. Fix: a clamp referred to vddl with a strong charger from vcca (MPC).
+- **Clamp still charging in the idle window.** A source follower from vcca with its gate one
+  Vgs over vddl approaches its level exponentially, so 1.4 us after vddl it still drew 11 uA at
+  ff_hot. With an NMOS switch (gate on bias_enb) the clamp node could not rise over vcca minus
+  Vth, which held the discharge to about 8 uA. Fix: a PMOS switch, and MPC gated by MD's own
+  current through the 1:8 mirror MMD, MMO against MPG, so it stays fully on until the level.
+- **pd_current 1.48 uA at ff_hot** with MSW 4 um and MPC 10 um. vl lagged the clamp node by
+  0.3 V through the switch, so cvl was still charging in the bench's window. Fix: both 20 um,
+  0.81 uA.
 - **vl at 1.959 V after a slow vcca ramp** (ff_hot, vddl first, en high), against 2.004 V after a
   normal wake at the same corner, with the former vlreg too. ku sits at 2.40 V and vq2 at 1.51 V
   in that state. Open: the bias cell needs its state after a slow supply ramp checked.

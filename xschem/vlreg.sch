@@ -167,13 +167,6 @@ C {lab_pin.sym} 380 1200 0 0 {name=l90 lab=bias_enb}
 C {lab_pin.sym} 420 1230 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 420 1200 0 1 {name=l92 lab=vss}
 T {MSD: vbp to vss in sleep} 440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MCL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
-C {lab_pin.sym} 820 1170 0 1 {name=l93 lab=vl}
-C {lab_pin.sym} 780 1200 0 0 {name=l94 lab=bias_enb}
-C {lab_pin.sym} 820 1230 0 1 {name=l95 lab=vddl}
-C {lab_pin.sym} 820 1200 0 1 {name=l96 lab=vss}
-T {MCL 20u l=1u: vl to vddl in sleep, ramp-down limited} 840 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 1 {name=l97 lab=vl}
 C {lab_pin.sym} 1200 1230 0 1 {name=l98 lab=vss}
@@ -186,6 +179,80 @@ C {sg13g2_pr/cap_cpara.sym} 2000 1200 0 0 {name=CW3 C=10f model=cparasitic spice
 C {lab_pin.sym} 2000 1170 0 1 {name=l101 lab=sense}
 C {lab_pin.sym} 2000 1230 0 1 {name=l102 lab=vss}
 T {wire: sense line from cvl} 2040 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MSW l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+C {lab_pin.sym} 820 1230 0 1 {name=l201 lab=cl}
+C {lab_pin.sym} 780 1200 0 0 {name=l202 lab=bias_en}
+C {lab_pin.sym} 820 1170 0 1 {name=l203 lab=vl}
+C {lab_pin.sym} 820 1200 0 1 {name=l204 lab=vl}
+T {MSW 20u: vl onto the clamp in sleep, under 3 kohm so vl follows cl within 0.2 us; well on vl} 840 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MREF l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
+C {lab_pin.sym} 20 1530 0 1 {name=l205 lab=gd}
+C {lab_pin.sym} -20 1500 0 0 {name=l206 lab=gd}
+C {lab_pin.sym} 20 1470 0 1 {name=l207 lab=vddl}
+C {lab_pin.sym} 20 1500 0 1 {name=l208 lab=vddl}
+T {MREF 10u l=0.5u: gd one Vsg under vddl, 10x MD's W/L} 40 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MS l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 420 1470 0 1 {name=l209 lab=gd}
+C {lab_pin.sym} 380 1500 0 0 {name=l210 lab=nr}
+C {lab_pin.sym} 420 1530 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 420 1500 0 1 {name=l212 lab=vss}
+T {MS 2u l=2u: MREF current from MPR, 1:1} 440 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MMN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 820 1470 0 1 {name=l213 lab=nr}
+C {lab_pin.sym} 780 1500 0 0 {name=l214 lab=nr}
+C {lab_pin.sym} 820 1530 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 820 1500 0 1 {name=l216 lab=vss}
+T {MMN: mirror input} 840 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPR l=300u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {lab_pin.sym} 1220 1530 0 1 {name=l217 lab=nr}
+C {lab_pin.sym} 1180 1500 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 1220 1470 0 1 {name=l219 lab=vcca}
+C {lab_pin.sym} 1220 1500 0 1 {name=l220 lab=vcca}
+T {MPR 0.3u l=300u: 25 to 60 nA reference} 1240 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 1620 1530 0 1 {name=l221 lab=md}
+C {lab_pin.sym} 1580 1500 0 0 {name=l222 lab=gd}
+C {lab_pin.sym} 1620 1470 0 1 {name=l223 lab=cl}
+C {lab_pin.sym} 1620 1500 0 1 {name=l224 lab=cl}
+T {MD 4u l=1u: sinks vl into vss; a tenth of MREF's W/L puts vl about 0.1 V over vddl} 1640 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MMD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {lab_pin.sym} 2020 1470 0 1 {name=l225 lab=md}
+C {lab_pin.sym} 1980 1500 0 0 {name=l226 lab=md}
+C {lab_pin.sym} 2020 1530 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=l228 lab=vss}
+T {MMD 1u l=1u: senses the MD current} 2040 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MMO l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
+C {lab_pin.sym} 20 1770 0 1 {name=l229 lab=pg}
+C {lab_pin.sym} -20 1800 0 0 {name=l230 lab=md}
+C {lab_pin.sym} 20 1830 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l232 lab=vss}
+T {MMO 8u l=1u: 8x MMD, turns MPC off once MD carries an eighth of MPG} 40 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MPG l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {lab_pin.sym} 420 1830 0 1 {name=l233 lab=pg}
+C {lab_pin.sym} 380 1800 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 420 1770 0 1 {name=l235 lab=vcca}
+C {lab_pin.sym} 420 1800 0 1 {name=l236 lab=vcca}
+T {MPG 0.3u l=60u: pg pull-up, 0.15 to 0.3 uA; short enough that pg rises within 0.5 us of vddl} 440 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MPC l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05}
+C {lab_pin.sym} 820 1770 0 1 {name=l237 lab=vcca}
+C {lab_pin.sym} 780 1800 0 0 {name=l238 lab=pg}
+C {lab_pin.sym} 820 1830 0 1 {name=l239 lab=cl}
+C {lab_pin.sym} 820 1800 0 1 {name=l240 lab=vss}
+T {MPC 20u: charges vl from vcca while MD is off, 60 pF to the sleep level in about 0.7 us} 840 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 1 {name=l241 lab=pg}
+C {lab_pin.sym} 1200 1830 0 1 {name=l242 lab=vss}
+T {wire: clamp gate} 1240 1840 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
@@ -199,4 +266,5 @@ C {ipin.sym} -300 -220 0 0 {name=p10 lab=sense}
 T {vl 2.00 V, s 0.83 V, xs 0.97 V, x 1.34 V, g 1.48 V at tt; 22 uA in QS} -300 2700 0 0 0.2 0.2 {}
 T {sense is the Kelvin tap of vl at cvl; the top ties it to vl, the loop bench breaks the loop there} -300 2730 0 0 0.2 0.2 {}
 T {loop (cvl, coil, cout and the shaper bleed as load): 28 MHz, 65 deg and 22 dB at tt; worst 59 deg and 20 dB at ff_hot} -300 2760 0 0 0.2 0.2 {}
-T {sleep: feed, sensor legs and PTAT sink off, every sensor node tied, vl held at vddl by MCL} -300 2790 0 0 0.2 0.2 {}
+T {sleep: feed, sensor legs and PTAT sink off, every sensor node tied; MSW puts vl on the clamp, which sinks it into vss through MD and holds it about 0.1 V over vddl from vcca through MPC} -300 2790 0 0 0.2 0.2 {}
+T {the clamp stays biased while awake, so none of its nodes floats; only MSW switches} -300 2820 0 0 0.2 0.2 {}
