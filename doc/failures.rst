@@ -235,26 +235,31 @@ Whole circuit
   but the first time point then stalls on the PTAT cell's diode-connected npn13G2 at zero current.
   Not fixed; the rows stand in the pending list.
 
-- **Wake-up at ss_cold: ready a clock late and a small first monocycle (open).** With en 0.2 ns
-  after a clock edge, bias good rises 9.4 ns after bias_en (32.0 ns), misses clock edge 6 by
-  1 ns, and ready follows at 54.3 ns (wake 43.1 ns). The first monocycle 0.1 ns after ready is
-  10.9 % under the settled one: the tail 2 step pulls the CE base down by 48 mV through C1, and
-  1.8 ns after t2en it is still 6.3 mV low (wake bench, tt timeline, core extracted). Three
-  attempts, each at a different cause:
+- **Wake-up at ss_cold: ready a clock late (open).** With en 0.2 ns after a clock edge, bias good
+  rises 9.4 ns after bias_en (32.0 ns), misses clock edge 6 by about 1 ns, and ready follows at
+  54.3 ns (wake 43.1 ns, 40.7 ns with en 2.6 ns after the edge). The wake-up is set by settling,
+  not by the sequencer: vl ramps at about 32 mV/ns (a faster ramp raises the quiet output through
+  cout) and vbq needs about 27 ns after bias_en, while en to bias_en takes 11.4 ns of the 40.
+  Four attempts, each at a different cause (wake bench, core extracted, signoff sim):
 
   - wake_cycles 1, one clock less after bias good. ready came at 43.8 ns at tt and 49.3 ns at
     ss_cold, but the first monocycle at tt was 26.8 % off, since vbq and vl were still settling
     (vbq 11 mV high at 44 ns), and at ss_cold bias good dropped after the rewake, taking ready
     down once.
-  - vl held at 1.40 V in sleep instead of vddl (bench-side source in place of the clamp's
+  - vl held at 1.40 V in sleep instead of vddl (a bench-side source in place of the clamp's
     vddl). vl reached 1.95 V 7 ns earlier, but bias good still rose at 31.96 ns, since it waits
-    for vbn (0.81 V of 0.85 V at 32 ns), so wake stayed 43.1 ns and the first monocycle 10.7 %.
+    for vbn (0.81 V of 0.85 V at 32 ns), so wake stayed 43.1 ns.
+  - A 0.6 pF kick from bias_en onto vbn. vbn reached 0.77 V 3 ns earlier and bias good rose at
+    30.24 ns, so ready came a clock earlier (wake 38.1 ns), but the first monocycle after ready
+    was 79 % off, since the handover then falls before vl and vbq have settled. Removed.
   - Ready from the finished handover, with the tail shifter's done from t2done (the limiter
-    notes). It removed the answered pre-ready edge at tt, but at ss_cold the 3.3 ns from the
-    clock edge to ready is the last of the 40 ns.
+    notes). It removed the answered pre-ready edge, and the first monocycle at ss_cold is now
+    9.2 % off with the vl clamp referred to vddl (10.9 % with vl slept at vddl), but the 3.3 ns
+    from the clock edge to ready at ss_cold is part of the 40.
 
-  What is left is a faster vbn start-up (bias good rises with it) and a base that recovers from
-  the tail 2 step within 2 ns at -40 C. The rows stand in the pending list with these figures.
+  What is left is a vl and vbq start-up that settles in about 20 ns at -40 C without a larger
+  step on the output, or an enable path that starts the bias before the synchroniser's second
+  flop. The row stands in the pending list with these figures.
 
 Benches
 -------
