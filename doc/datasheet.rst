@@ -337,12 +337,14 @@ Open items
 
 These are unmet and stand in ``signoff/pending``, which CI prints:
 
-- wake_time, wake_first_pulse, wake_quiet and wake_quiet_all at ss_cold. ready comes one clock
-  late there (43.1 ns from en), and a pre-ready trigger edge is answered once tail 2 is in. At
-  tt, ss_hot and ff_hot the first monocycle with the trigger at ready is within 0.9 to 4.6 % of
-  the settled one (stopped CI run of this tree, core extracted).
-- wake_vddl_first_pulse, judged while vcca still ramps, and the vl sleep clamp, which still
-  discharges cvl into vddl.
+- wake_time at ss_cold: ready comes one clock late there (43.1 ns from en at the worst phase),
+  since vl and vbq need about 27 ns after bias_en at -40 C. The first monocycle with the trigger
+  at ready is within 0.26 % (tt) to 9.2 % (ss_cold) of the settled one (clean-clone CI run,
+  core extracted).
+- wake_vddl_first_pulse at ff_hot: with vddl first and en high, ready rises with vcca at 2.24 V,
+  and the first monocycle is 68 % under the one after vcca is up, since the amplitude follows
+  vcca. The same case at ss_cold does not finish in CI's 30 minutes.
+- After a 1 ns drop of en, the rewake's first monocycle is 11 to 16 % off the settled one.
 - The CI run is over its budget of 25 minutes and 150 CPU-min.
 - shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
   the shaper's current peak and sigma follow the limiter's edge.

@@ -236,29 +236,29 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - First monocycle after ready 11.2 % (ss_hot) to 20.5 % (ss_cold) over the settled one; both tail 2 switches off for 0.3 ns, vbt kicked by 56 mV, e2 and e2d floating
      - serious
      - make-before-break gates (M8B under the ga inverter, MNU starting ga from t2en), 0.6 uA bleeds on e2 and e2d, 1.7 pF on vbt over M6, ready from t2done (gb low and ga high) through the tail level shifter
-     - wake bench with the trigger restarted at ready, rows wake_first_pulse and wake_first_pulse_aim; first_err_pct 0.89 % (tt), 4.3 % (ss_hot), 4.6 % (ff_hot) with the trigger at ready; no figure at ss_cold, where ready comes one clock late (stopped CI run of this tree, core extracted); pending
+     - wake bench with the trigger restarted at ready (first edge 0.1 ns after it), rows wake_first_pulse and wake_first_pulse_aim; first_err_pct 0.26 % (tt), 3.4 % (ff_hot), 0.48 % (ff_cold), 5.9 % (ss_hot), 9.2 % (ss_cold) (clean-clone CI run, core extracted); met, the 5 % aim missed at ss_hot and ss_cold; after a 1 ns enable drop the rewake's first monocycle is 11.4 % (tt) to 16.2 % (ss_hot) off, which no row judges (pending)
    * - R2
      - 21.1 uA from vddl in sleep with the 200 MHz clock running (ff_hot)
      - serious
      - clock held high inside the sequencer while en is low (kit or2 cell), so every gated edge is one of clk's
-     - idle bench with the clock running, row pd_current; logic bench with en at 18 phases around the clock edge; pd_current 0.434 uA at ff_hot with the clock running (CI run of this tree, core extracted), against 21.2 uA before; logic bench 0 failures, reset test 0 unknown outputs
+     - idle bench with the clock running over its 100 ns window, row pd_current; logic bench with en at 18 phases around the clock edge; pd_current 0.81 uA at ff_hot (clean-clone CI run, core extracted; 0.43 uA before the vl clamp moved off vddl), against 21.2 uA before; logic bench 0 failures, reset test 0 unknown outputs
    * - R3
      - vddl first, en high: ready rose with vcca at 0.70 V
      - serious
      - biasgood cell (vl below vcca - 0.25 V with the bias running), synchronised in the sequencer; the wake count runs only while it is high and restarts when it drops
-     - wake bench's vddl-first run (vcca 0 to vdd over 1 us, en high), rows wake_vddl_first_pulse and wake_vddl_first_quiet at ff_hot and ss_cold; vcca at ready 2.27 V at tt in the vddl-first run (stopped CI run); first_err_pct there 10.8 % against the third edge while vcca still ramps; ff_hot and ss_cold not reached; pending
+     - wake bench's vddl-first run (vcca 0 to vdd over 1 us, en high, trigger common mode on vcca), rows wake_vddl_first_pulse and wake_vddl_first_quiet at ff_hot; ready with vcca at 2.24 V, quiet 2.36 mV (met), first monocycle 68 % under the one after vcca is up, since the amplitude follows vcca (pending); the ss_cold run did not finish in 30 minutes (pending)
    * - R6
      - wake_quiet 13.34 mV at ff_cold, with a -4.85 mV step at the handover
      - moderate
      - handover that moves no node (R1); the vl ramp stays at or under 0.05 V/ns
-     - rows wake_quiet, wake_quiet_all and the 10 mV aim wake_quiet_aim; quiet_mvpp 8.3 mV (tt), 7.5 mV (ss_hot), 10.2 mV (ff_hot); 135 mV at ss_cold from a pre-ready trigger edge answered after the late handover (stopped CI run); pending
+     - rows wake_quiet, wake_quiet_all and the 10 mV aim wake_quiet_aim; quiet_mvpp 8.8 mV (tt), 10.1 mV (ff_cold and ff_hot), 7.4 mV (ss_hot), 8.0 mV (ss_cold) (clean-clone CI run); met, the aim missed by 0.13 mV at ff_cold
    * - R7
      - outn's dummy CE cells and the vl sleep clamp on vddl (0.7 pC a falling edge, 48 pC a sleep entry)
      - moderate
-     - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; the vl sleep clamp is still on vddl (a discharge into vss cost the limiter bench its operating point at ff_hot and ff_cold, and was removed)
-     - rows vce_active, vce_idle, pd_current, wake_quiet for the dummy move; the clamp is open in signoff/pending; vce_active 1.2975 V worst (ss_cold), vce_idle 1.26 V, pd_current met; clamp open
+     - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; the vl clamp sinks cvl into vss through MD and holds vl just over vddl from vcca through MPC, both referred to vddl by MREF, with only MSW switching
+     - rows vce_active, vce_idle, pd_current, wake_quiet; charge into vddl in the 100 ns after sleep entry 14.7 to -0.53 pC (tt) and 22.3 to -1.46 pC (ff_hot) (sleep-entry deck, schematic); pd_current 0.81 uA at ff_hot, vce_idle 1.26 V (clean-clone CI run); met
    * - R9
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)
-     - three wake cases a corner instead of five, the trigger and timing from ready, saved nodes only, a 20 ps bound in the pulse and wake benches, the idle clock started before its window
-     - .ci/run prints its wall and CPU time; the run of this tree was stopped inside maypulse: pulse runs 198 to 456 s, wake runs over 10 minutes each on a loaded machine; over budget, pending
+     - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
+     - .ci/run prints its wall and CPU time; the figures of this tree's run are in the README's CI paragraph; over budget, pending

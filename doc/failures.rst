@@ -286,6 +286,22 @@ Benches
   ``v(st) - 32 + 8``. Fix: ``v(st) - ({t_drop} + 8)``. A ``pwl()`` table in a B-source takes
   literal points only, so the enable drop is written against ``v(st) - {t_drop}``.
 
+- **The shaper bench finds no operating point at some corners (open).** The bench starts with
+  the bias awake, and the operating point stalls on the PTAT diode Q1A, whose VBIC model returns
+  NaN on the way: at ss_cold with the extracted limiter (signoff/maypulse.toml, and so the model
+  bench's block run), and at ss_hot, ff_cold and ff_hot with the schematic limiter
+  (signoff/shaper.toml), on this tree and on the one before the vl clamp moved. A node guess for
+  bq and vbn and ``rshunt=1e12`` did not help; ``gmin=1e-10`` found ss_cold (6.84 mA, 28.5 ps)
+  but lost ff_hot, also with ``itl1=1000``, and the schematic-limiter runs at ss_hot, ff_cold and
+  ff_hot. Starting the bench asleep and waking the bias, as the whole-circuit benches do, would
+  double its 28 ns. The options were taken out again, and the rows that read the bench there
+  stand in the pending list.
+- **The vddl-first wake run at ss_cold did not finish in 30 minutes** (clean-clone CI run). The
+  200 MHz clock runs through the whole 1 us vcca ramp, at about 15 time points a nanosecond,
+  and the run at -40 C is slower still. A clock source without breakpoints saved only 15 % of
+  the points over 300 ns. Not fixed: the vddl-first rows run at ff_hot, and ss_cold stands in
+  the pending list.
+
 - **The idle bench stopped at "More than 99 function calls to par()".** The repeated instances put
   140 par() measures in its two probe files. Fix: parallel devices share one measure, and each
   Vce and Vbc is a B-source node that a plain measure reads.

@@ -41,7 +41,7 @@ def monocycles(spec, folder):
 
 
 def wake(spec, folder):
-    time, (out, trigger, ready, en) = measure.load_wrdata(os.path.join(spec, "wake", "tt_en_phase_ns_0.2", "wake.txt"), 4)
+    time, (out, trigger, ready, en, _, _) = measure.load_wrdata(os.path.join(spec, "wake", "tt_en_phase_ns_0.2", "wake.txt"), 6)
     shown = time < 100e-9
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.6), dpi=100, sharex=True)
     top.plot(1e9 * time[shown], en[shown], label="en")

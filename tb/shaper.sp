@@ -53,9 +53,7 @@ XCout col out cap_cmim w=52u l=52u m=1
 Rant out 0 50
 XCvl vl 0 cap_cmim w=100u l=100u m=4
 
-* At ss_cold the operating point of the awake bias stalls on the PTAT diode Q1A (the VBIC model
-* returns NaN on the way there); with gmin at 1e-10 S it is found.
-.options method=gear reltol=1e-4 gmin=1e-10
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vcol) v(out) v(vl) v(outp) v(vbq) v(base) v(colm) v(vcasc) v(xsh.cen) v(xsh.ea)
