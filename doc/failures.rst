@@ -357,6 +357,9 @@ Model
 CI
 --
 
+- **CI printed 0 CPU-min.** ``times`` ran inside a command substitution, so it reported the
+  subshell's own children. Fix: ``times`` writes to a file from the script's shell. The run
+  before the fix took 126.9 min user and 0.9 min system time by ``time`` around ``.ci/run``.
 - **CI failed on a time-out.** The early-trigger wake runs took up to 27 minutes at ss_cold with
   the 7 ps step bound, against 30 minutes allowed for one run, and the CI machine was slower.
   A 50 ps bound ran at tt in 313 s against 846 s, but stopped on a timestep error at ff_hot.

@@ -20,10 +20,8 @@ trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + co
 
 ## Results
 
-The table below is from the CI run of the previous tree (before the tail 2 handover, the clock
-gate, bias good and the new wake bench); the figures of this tree that were run are in
-[doc/design_review.rst](doc/design_review.rst) (Drawn core and wake-up). Every row of the
-specification and of the project, with its limit and its worst figure over the five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_hot 2.625 V
+Every row of the specification and of the project, with its limit and its worst figure over the
+five corners (tt 2.5 V 1.2 V 27 C; ss_cold, ss_hot 2.375 V 1.14 V; ff_cold, ff_hot 2.625 V
 1.26 V; cold -40 C, hot 85 C). The limiter, crdiff and the shaper are drawn, so every bench that
 holds them simulates their extracted netlists; bias, vlreg, lshift and the sequencer are
 schematic. Figures are from one `.ci/run` of this tree on a clean clone with an empty HOME
