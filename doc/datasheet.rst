@@ -104,7 +104,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (2791 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (1737 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.
@@ -128,10 +128,10 @@ errors, LVS match):
      - 51.7 (ff_hot) to 72.9 ps (ss_cold)
    * - shaper_ipk
      - 6 to 19 mA
-     - 7.34 (ss_hot) to 17.25 mA (ff_cold)
+     - not measured: no operating point at ss_hot, ff_cold and ff_hot (pending)
 
 The model bench at each corner of the same run (block parameters against the whole circuit's
-settled edge):
+settled edge). At ss_cold its block run, the shaper bench, found no operating point (pending):
 
 .. list-table::
    :header-rows: 1
@@ -144,40 +144,40 @@ settled edge):
      - Fit residual
      - Jitter (ps rms, estimate)
    * - tt
-     - 329.3
-     - 325.6
-     - 1.12
-     - 18.5 / 33.0
-     - 0.95 %
-     - 0.274
+     - 322.3
+     - 321.6
+     - 0.23
+     - 19.0 / 32.5
+     - 0.90 %
+     - 0.277
    * - ss_cold
-     - 180.8
-     - 184.2
-     - 1.84
-     - 26.3 / 37.5
-     - 0.85 %
-     - 0.449
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
    * - ss_hot
-     - 201.9
-     - 201.2
-     - 0.36
-     - 20.3 / 36.0
-     - 1.10 %
-     - 0.236
+     - 199.5
+     - 197.2
+     - 1.17
+     - 21.0 / 37.3
+     - 1.01 %
+     - 0.237
    * - ff_cold
-     - 437.7
-     - 439.6
-     - 0.43
-     - 20.5 / 29.3
-     - 1.09 %
-     - 0.454
+     - 424.9
+     - 430.5
+     - 1.29
+     - 21.3 / 28.8
+     - 1.04 %
+     - 0.463
    * - ff_hot
-     - 394.4
-     - 393.7
-     - 0.17
-     - 17.0 / 29.8
-     - 1.00 %
-     - 0.210
+     - 390.1
+     - 389.5
+     - 0.15
+     - 17.3 / 29.5
+     - 0.95 %
+     - 0.211
 
 Planted faults caught in the same run: the vl regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin), crdiff's R1 via stack left out (LVS), C1 entered twice too large
@@ -187,8 +187,9 @@ Curves
 ------
 
 The monocycle at tt and at the two corners that bound it, on the settled rising edge after
-ready (pulse bench, core extracted, CI run), and the wake-up at tt with en 0.2 ns after a
-clock edge (wake bench, same run):
+ready (pulse bench, core extracted), and the wake-up at tt with en 0.2 ns after a clock edge
+(wake bench). Both plots are from the CI run of the tree before the tail 2 handover and were
+not redrawn for this one (``make datasheet``):
 
 .. image:: plots/monocycle_corners.png
 .. image:: plots/wake.png

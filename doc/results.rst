@@ -29,55 +29,55 @@
      - met
    * - amp_rise
      - at least 150 mV
-     - 184.09 mV
+     - 181.71 mV
      - ss_cold
      - whole circuit, core extracted
      - met
    * - amp_rise_mismatch
      - at least 150 mV
-     - 284.51 mV
-     - tt sample 3
+     - 246.47 mV
+     - tt sample 4
      - whole circuit, core extracted
      - met
    * - amp_rise_stretch
      - at least 250 mV
-     - 184.09 mV
+     - 181.71 mV
      - ss_cold
      - whole circuit, core extracted
      - missed (stretch)
    * - amp_fall
      - at most 15 mV
-     - 5.5 mV
+     - 5.02 mV
      - ff_cold
      - whole circuit, core extracted
      - met
    * - amp_fall_mismatch
      - at most 15 mV
-     - 4.38 mV
-     - tt sample 7
+     - 4.08 mV
+     - tt sample 6
      - whole circuit, core extracted
      - met
    * - duration
      - at least 100, at most 220 ps
-     - 120.21 ps
+     - 121.65 ps
      - ff_hot
      - whole circuit, core extracted
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 4.746 GHz
+     - 4.756 GHz
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_active
      - at most 1.5 V
-     - 1.2974 V
+     - 1.2982 V
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_wake
      - at most 1.5 V
-     - 1.4068 V
+     - 1.4252 V
      - tt
      - whole circuit with the sequencer, core extracted
      - met
@@ -89,64 +89,64 @@
      - met
    * - wake_time
      - at most 40 ns
-     - 36.252 ns
-     - ss_hot en_phase_ns=0.2
+     - 43.1 ns
+     - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
-     - met
+     - missed
    * - wake_time_stretch
      - at most 25 ns
-     - 36.252 ns
-     - ss_hot en_phase_ns=0.2
+     - 43.1 ns
+     - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - missed (stretch)
    * - wake_first_pulse
      - at most 10 %
-     - 20.469 %
+     - 9.156 %
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
-     - missed
+     - met
    * - wake_quiet
      - at most 15 mV
-     - 13.336 mV
-     - ff_cold en_phase_ns=0.2
+     - 10.128 mV
+     - ff_cold en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met
    * - pd_current
      - at most 2 uA
-     - 0.27445 uA
+     - 0.80004 uA
      - ff_hot
      - whole circuit, core extracted
      - met
    * - active_power
      - at most 50 mW
-     - 41.932 mW
+     - 42.149 mW
      - tt
      - whole circuit, core extracted
      - met
    * - jitter
      - at most 0.5 ps
-     - 0.4544 ps
+     - 0.4634 ps
      - ff_cold
      - .noise estimate, core extracted
      - met
    * - vl_loop_phase_margin
      - at least 45 deg
-     - 58.961 deg
+     - 58.968 deg
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - vl_loop_gain_margin
      - at least 10 dB
-     - 19.581 dB
+     - 19.584 dB
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - model_agreement
      - at most 10 %
-     - 1.841 %
-     - ss_cold
+     - not measured
+     - 
      - model against the whole circuit, core extracted
-     - met
+     - not measured
    * - logic_bench
      - at most 0
      - 0
@@ -161,13 +161,13 @@
      - met
    * - flow_setup_slack
      - at least 0 ns
-     - 0.6132 ns
+     - 0.6037 ns
      - tt
      - OpenROAD flow, routed database
      - met
    * - flow_hold_slack
      - at least 0 ns
-     - 0.0692 ns
+     - 0.063 ns
      - tt
      - OpenROAD flow, routed database
      - met
@@ -177,33 +177,51 @@
      - tt
      - OpenROAD flow, routed database
      - met
-   * - wake_early_trigger
-     - at most 10 %
-     - 1.072 %
-     - ss_hot en_phase_ns=0.2 trig_lag_ns=-2.5
-     - whole circuit with the sequencer, core extracted
-     - met
    * - wake_quiet_all
      - at most 15 mV
-     - 13.336 mV
-     - ff_cold en_phase_ns=0.2
+     - 10.127 mV
+     - ff_cold
      - whole circuit with the sequencer, core extracted
      - met
-   * - wake_quiet_early
+   * - wake_quiet_aim
+     - at most 10 mV
+     - 10.127 mV
+     - ff_cold
+     - whole circuit with the sequencer, core extracted
+     - missed (stretch)
+   * - wake_first_pulse_aim
+     - at most 5 %
+     - 9.156 %
+     - ss_cold en_phase_ns=0.2
+     - whole circuit with the sequencer, core extracted
+     - missed (stretch)
+   * - vce_wake_phases
+     - at most 1.5 V
+     - 1.2982 V
+     - ss_cold en_phase_ns=0.2
+     - whole circuit with the sequencer, core extracted
+     - met
+   * - wake_vddl_first_pulse
+     - at most 10 %
+     - 68.005 %
+     - ff_hot en_phase_ns=-1040
+     - whole circuit with the sequencer, core extracted
+     - missed
+   * - wake_vddl_first_quiet
      - at most 15 mV
-     - 12.344 mV
-     - ff_cold en_phase_ns=0.2 trig_lag_ns=-2.5
+     - 2.363 mV
+     - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - met
    * - shaper_peak
      - at least 8, at most 12 mA
-     - 13.933 mA
-     - ff_cold
+     - not measured
+     - 
      - limiter, C-R and shaper, core extracted
-     - missed
+     - not measured
    * - shaper_sigma
      - at least 21, at most 30 ps
-     - 18.698 ps
-     - ff_hot
+     - not measured
+     - 
      - limiter, C-R and shaper, core extracted
-     - missed
+     - not measured

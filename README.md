@@ -5,7 +5,7 @@ edge becomes one Gaussian first-derivative monocycle (sigma near 25 ps, negative
 50 ohm antenna port. A two-stage npn13G2 limiter squares the CML trigger, a C-R network turns its
 rising edge into a short base pulse, and a degenerated npn13G2 with a cascode switches a current
 pulse of about 10 mA into a coil. The coil voltage reaches the antenna through a MIM capacitor. The
-macro sleeps between bursts and wakes through a clocked sequencer in about 36 ns.
+macro sleeps between bursts and wakes through a clocked sequencer in 34 to 43 ns.
 
 ```
 trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + cout ──► out (50 ohm)
@@ -38,36 +38,39 @@ by CI.
 | function_tt | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function_mismatch | at most 0 | 0 | tt sample 1 | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 184.09 mV | ss_cold | whole circuit, core extracted | met |
-| amp_rise_mismatch | at least 150 mV | 284.51 mV | tt sample 3 | whole circuit, core extracted | met |
-| amp_rise_stretch | at least 250 mV | 184.09 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
-| amp_fall | at most 15 mV | 5.5 mV | ff_cold | whole circuit, core extracted | met |
-| amp_fall_mismatch | at most 15 mV | 4.38 mV | tt sample 7 | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 120.21 ps | ff_hot | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.746 GHz | ss_cold | whole circuit, core extracted | met |
-| vce_active | at most 1.5 V | 1.2974 V | ss_cold | whole circuit, core extracted | met |
-| vce_wake | at most 1.5 V | 1.4068 V | tt | whole circuit with the sequencer, core extracted | met |
+| amp_rise | at least 150 mV | 181.71 mV | ss_cold | whole circuit, core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 246.47 mV | tt sample 4 | whole circuit, core extracted | met |
+| amp_rise_stretch | at least 250 mV | 181.71 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
+| amp_fall | at most 15 mV | 5.02 mV | ff_cold | whole circuit, core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.08 mV | tt sample 6 | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 121.65 ps | ff_hot | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.756 GHz | ss_cold | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.2982 V | ss_cold | whole circuit, core extracted | met |
+| vce_wake | at most 1.5 V | 1.4252 V | tt | whole circuit with the sequencer, core extracted | met |
 | vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
-| wake_time | at most 40 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_time_stretch | at most 25 ns | 36.252 ns | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
-| wake_first_pulse | at most 10 % | 20.469 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
-| wake_quiet | at most 15 mV | 13.336 mV | ff_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| pd_current | at most 2 uA | 0.27445 uA | ff_hot | whole circuit, core extracted | met |
-| active_power | at most 50 mW | 41.932 mW | tt | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.4544 ps | ff_cold | .noise estimate, core extracted | met |
-| vl_loop_phase_margin | at least 45 deg | 58.961 deg | ff_hot | vl loop (Tian), schematic | met |
-| vl_loop_gain_margin | at least 10 dB | 19.581 dB | ff_hot | vl loop (Tian), schematic | met |
-| model_agreement | at most 10 % | 1.841 % | ss_cold | model against the whole circuit, core extracted | met |
+| wake_time | at most 40 ns | 43.1 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_time_stretch | at most 25 ns | 43.1 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
+| wake_first_pulse | at most 10 % | 9.156 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 10.128 mV | ff_cold en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
+| pd_current | at most 2 uA | 0.80004 uA | ff_hot | whole circuit, core extracted | met |
+| active_power | at most 50 mW | 42.149 mW | tt | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.4634 ps | ff_cold | .noise estimate, core extracted | met |
+| vl_loop_phase_margin | at least 45 deg | 58.968 deg | ff_hot | vl loop (Tian), schematic | met |
+| vl_loop_gain_margin | at least 10 dB | 19.584 dB | ff_hot | vl loop (Tian), schematic | met |
+| model_agreement | at most 10 % | not measured |  | model against the whole circuit, core extracted | not measured |
 | logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
-| flow_setup_slack | at least 0 ns | 0.6132 ns | tt | OpenROAD flow, routed database | met |
-| flow_hold_slack | at least 0 ns | 0.0692 ns | tt | OpenROAD flow, routed database | met |
+| flow_setup_slack | at least 0 ns | 0.6037 ns | tt | OpenROAD flow, routed database | met |
+| flow_hold_slack | at least 0 ns | 0.063 ns | tt | OpenROAD flow, routed database | met |
 | flow_violations | at most 0 | 0 | tt | OpenROAD flow, routed database | met |
-| wake_early_trigger | at most 10 % | 1.072 % | ss_hot en_phase_ns=0.2 trig_lag_ns=-2.5 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet_all | at most 15 mV | 13.336 mV | ff_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet_early | at most 15 mV | 12.344 mV | ff_cold en_phase_ns=0.2 trig_lag_ns=-2.5 | whole circuit with the sequencer, core extracted | met |
-| shaper_peak | at least 8, at most 12 mA | 13.933 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
-| shaper_sigma | at least 21, at most 30 ps | 18.698 ps | ff_hot | limiter, C-R and shaper, core extracted | missed |
+| wake_quiet_all | at most 15 mV | 10.127 mV | ff_cold | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_aim | at most 10 mV | 10.127 mV | ff_cold | whole circuit with the sequencer, core extracted | missed (stretch) |
+| wake_first_pulse_aim | at most 5 % | 9.156 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
+| vce_wake_phases | at most 1.5 V | 1.2982 V | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_vddl_first_pulse | at most 10 % | 68.005 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
+| wake_vddl_first_quiet | at most 15 mV | 2.363 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | not measured |  | limiter, C-R and shaper, core extracted | not measured |
+| shaper_sigma | at least 21, at most 30 ps | not measured |  | limiter, C-R and shaper, core extracted | not measured |
 
 Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
 
@@ -75,7 +78,7 @@ Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, 
 |---|---|---|---|
 | signoff/limiter.toml | limiter_gain_db | 21 to 32 dB | 23.89 (ss_hot) to 29.25 dB (ff_cold) |
 | signoff/crdiff.toml | cr_tau_ps | 40 to 75 ps | 51.7 (ff_hot) to 72.9 ps (ss_cold) |
-| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.34 (ss_hot) to 17.25 mA (ff_cold) |
+| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | not measured: the bench finds no operating point at ss_hot, ff_cold and ff_hot (pending) |
 
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin fails), crdiff's R1 via stack left out (LVS fails), C1 entered twice
@@ -100,12 +103,13 @@ Magic, Netgen, KLayout, Icarus Verilog and OpenROAD with OpenROAD-flow-scripts i
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
-`.ci/run` prints its wall time and the CPU time of every process it waited for. The last
-whole run that finished (the previous tree) took 2791 s on 8 cores. The run of this tree on a
-clean clone with an empty HOME passed crdiff and limiter and was stopped inside maypulse at the
-end of the working session, so its totals were not printed. Its pulse runs took 198 to 456 s
-each and its wake runs over 10 minutes each on a loaded machine, which puts the whole run well
-over the budget of 25 minutes and 150 CPU-min (listed in signoff/pending).
+`.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
+this tree on a clean clone with an empty HOME took 1737 s (29 min) on 8 cores and 127.8 CPU-min
+(by `time` around it, since the script's own CPU line printed 0 before a fix in the same tree;
+see doc/failures.rst). That is within the 150 CPU-min of the budget and over its 25 minutes,
+because the one vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running)
+starts late and takes about 15 minutes; this stands in signoff/pending. The last line of that
+run was SIGNOFF OPEN for maypulse and shaper and SIGNOFF PASS for limiter and crdiff.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
