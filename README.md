@@ -104,12 +104,11 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
-this tree on a clean clone with an empty HOME took 1737 s (29 min) on 8 cores and 127.8 CPU-min
-(by `time` around it, since the script's own CPU line printed 0 before a fix in the same tree;
-see doc/failures.rst). That is within the 150 CPU-min of the budget and over its 25 minutes,
-because the one vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running)
-starts late and takes about 15 minutes; this stands in signoff/pending. The last line of that
-run was SIGNOFF OPEN for maypulse and shaper and SIGNOFF PASS for limiter and crdiff.
+this tree on a clean clone with an empty HOME took 1765 s (29 min) on 8 cores and 127 CPU-min.
+That is within the 150 CPU-min of the budget and over its 25 minutes, because the one
+vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running) starts late and
+takes about 15 minutes; this stands in signoff/pending. signoff gave SIGNOFF OPEN for maypulse
+and shaper (every failure on the pending list) and SIGNOFF PASS for limiter and crdiff.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
