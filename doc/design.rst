@@ -455,8 +455,10 @@ datasheet gives it.
 Each run wakes the macro and answers two or more triggers after ready; the last of them gives
 the settled amplitude. The rows' enable phases (0.2 and 2.6 ns) stop there. The deck's own
 phase (1.4 ns) goes on to a 1 ns drop of en 32 ns after ready, a rewake with one answered
-trigger, and 40 ns or more of sleep, since these steps do not depend on the enable phase. That
-run serves vce_wake and the quiet rows that include the drop and sleep entry. A negative
+trigger, and 40 ns or more of sleep. These steps are timed from ready, which follows a clock
+edge whatever the enable phase, so the rows' phases do not repeat them; their drop and sleep
+quiet is therefore judged at the deck's phase only (wake_quiet_all, wake_quiet_aim), while the
+pre-ready quiet is judged at every phase (wake_quiet). That run also serves vce_wake. A negative
 en_phase_ns puts en high before vcca, with vddl up and vcca ramping from 0 over 1 us; it runs
 only at ff_hot and ss_cold, for the two vddl-first rows. No run repeats another's case.
 
