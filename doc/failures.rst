@@ -264,9 +264,9 @@ Whole circuit
 - **First monocycle 68 % small with vddl first (open).** With vddl up, en high and vcca ramping
   over 1 us, bias good lets ready rise with vcca at 2.24 V (ff_hot), and the amplitude follows
   vcca (233 mV at 2.24 V, 741 mV at 2.60 V), so the first monocycle is far under the one after
-  vcca is up (wake bench, core extracted, clean-clone CI run). A bench error made it look like
-  54 % first: the trigger's common mode was tied to the final vdd instead of vcca; the bench now
-  follows vcca, as the datasheet gives the input. Not fixed; the row stands in the pending list.
+  vcca is up (wake bench, core extracted, clean-clone CI run). With the trigger's common mode
+  tied to the final vdd the figure was 53.9 %; the bench now follows vcca, as the datasheet gives
+  the input. Not fixed; the row stands in the pending list.
 
 Benches
 -------
