@@ -132,21 +132,21 @@ monocycle rows of the pulse bench and the jitter estimate.
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.6      5.574     124.4     0.219
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.6      5.575     124.4     0.219
                     2.375 V, 1.14 V
 cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    227.5     4.523     112.1     0.491
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   477.6     4.681     95.4      0.536
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   478.3     4.680     95.5      0.536
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
-The figures are from ``signoff run signoff/crossings.toml`` of this tree, and for cold_slow_high
-from ``signoff sim`` of the same configuration. The amplitude at hot_fast_passives and the jitter
+The figures are from the clean-clone CI run of this tree. The amplitude at hot_fast_passives and the jitter
 estimate at cold_slow_passives miss the specification's limits and stand in ``signoff/pending``.
 The sleeping circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
 configuration sets. The monocycle follows the outp edge times the C-R time constant, and the 1 ohm
 CE degeneration turns that drive into a nearly exponential peak current. Fast passives with slow,
 hot transistors therefore shrink the pulse, and slow, cold transistors at the high supply widen it.
+The attempts at a fix are in doc/failures.rst.
 
 Output network
 --------------

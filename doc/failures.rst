@@ -135,6 +135,41 @@ C-R differentiator and shaper
   -40 C (make temperature, outside CI) found no operating point. Not fixed: a bleed on e2 and
   e2d is the fix (open).
 
+Crossings of the ranges
+-----------------------
+
+- **Monocycle 93.6 mV pp at hot_fast_passives and jitter estimate 0.536 ps at
+  cold_slow_passives** (crossings configuration, core extracted). The base pulse is the outp slope
+  times the C-R time constant, and the CE's 1 ohm of degeneration turns it into a nearly
+  exponential peak current, so fast passives with slow, hot transistors starve the pulse. At
+  cold_slow_passives the rppd pair 1 loads give pair 1 its widest swing and gain (31.5 dB), and the
+  falling EF 1 output drags e2 down by about half that swing, which starves pair 2 while outp
+  crosses its threshold (5.2 mV/ps). Three attempts at different causes, each on the schematic
+  and none drawn yet:
+
+  - *CE rest current referred to temperature.* vbq rests a fixed drop (rppd RS, 45 uA) under a
+    single denser replica, so the rest current rises with temperature (27 uA at ss_cold to
+    154 uA at hot_fast_passives). hot_fast_passives rose from 103 to 216 mV, but the hot corners
+    then get their current from the rest current rather than from the pulse, so the PSD peak fell
+    from 5.58 to 4.75 GHz at ss_hot and to 4.82 GHz at hot_fast_passives. The extracted limiter
+    has cost ss_hot about 0.5 GHz before, so this would miss the PSD row there. An overflow npn
+    beside the cascode (peak capped at 7.7 mA at tt, fall stretched from 22.8 to 32.8 ps, no gain
+    when hot) and a larger fixed rest current (29 mA and 23 mV on the falling edge at ff_cold)
+    failed first. Not adopted.
+  - *Pair 1 loads in rsil.* rsil's +3100 ppm/K follows VT, so pair 1's gain and swing no longer
+    peak cold (24.8 to 26.9 dB over the corners). The jitter estimate fell to 0.418 ps at
+    cold_slow_passives and to 0.33 ps or less at the other seven corners, and the monocycle grew
+    by up to 14 % (117.5 mV at hot_fast_passives, still short). The shaper cascode's Vbc rose with
+    the larger pulses, to 0.39 V at ff_cold (0.365 V before). This meets the jitter row on the
+    schematic, and it waits for the limiter's layout to carry 75 um rsil loads. Capacitance across
+    f1p and f1n (0.31 ps, but 11 % of the monocycle at tt and no sleeping operating point at
+    cold_slow_high), across c1 or the inputs (slope cut as much as noise), and pair 1's tail on
+    vbt (0.41 ps, first monocycle after ready 110 against 230 mV at ss_cold) were dropped.
+  - *A faster outp edge.* Pair 2 driven from the pair 1 collectors, pair 1 of Nx=2 units on a
+    PTAT tail from vbt, a 0.39 pF and 150 ohm C-R whose long time constant lets the base follow
+    the swing, and 5 ohm of CE degeneration in all. The run of this change had not finished its
+    eight corners when the notes were written, so it is not judged here and not adopted.
+
 Bias and level shifter
 ----------------------
 

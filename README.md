@@ -80,6 +80,26 @@ Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, 
 | signoff/crdiff.toml | cr_tau_ps | 40 to 75 ps | 51.7 (ff_hot) to 72.9 ps (ss_cold) |
 | signoff/shaper.toml | shaper_ipk | 6 to 19 mA | not measured: the bench finds no operating point at ss_hot, ff_cold and ff_hot (pending) |
 
+Rows of the crossings configuration (`signoff/crossings.toml`), the monocycle and jitter rows at
+three crossings of the specification's ranges that the five corners leave out:
+hot_fast_passives (ss MOS, npn13G2 wcs, rppd and cap_cmim bcs, 85 C, 2.375 V and 1.14 V),
+cold_slow_high (ss MOS, npn13G2 and passives wcs, -40 C, 2.625 V and 1.26 V) and
+cold_slow_passives (ff MOS, npn13G2 bcs, passives wcs, -40 C, 2.625 V and 1.26 V). The table
+is written by `python/results_table.py` from the same CI run.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function | at most 0 | 0 | hot_fast_passives | whole circuit, core extracted | met |
+| amp_rise | at least 150 mV | 93.64 mV | hot_fast_passives | whole circuit, core extracted | missed |
+| amp_fall | at most 15 mV | 5.71 mV | cold_slow_passives | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 183.37 ps | cold_slow_high | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.523 GHz | cold_slow_high | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.3176 V | cold_slow_passives | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.5357 ps | cold_slow_passives | .noise estimate, core extracted | missed |
+
+Both misses stand in signoff/pending with their attempts in
+[doc/failures.rst](doc/failures.rst).
+
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin fails), crdiff's R1 via stack left out (LVS fails), C1 entered twice
 too large in the schematic and the layout (cr_tau_ps fails), and the sequencer's counter compared
@@ -104,11 +124,14 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
-this tree on a clean clone with an empty HOME took 1765 s (29 min) on 8 cores and 127 CPU-min.
-That is within the 150 CPU-min of the budget and over its 25 minutes, because the one
-vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running) starts late and
-takes about 15 minutes; this stands in signoff/pending. signoff gave SIGNOFF OPEN for maypulse
-and shaper (every failure on the pending list) and SIGNOFF PASS for limiter and crdiff.
+this tree on a clean clone with an empty HOME passed, with SIGNOFF OPEN for maypulse, shaper and
+crossings (every failure on the pending list) and SIGNOFF PASS for limiter and crdiff. It took
+3672 s (61 min) and 210 CPU-min on 8 cores, but it shared the machine with other simulation jobs
+(load average 11 to 16), so these times are not the tree's own. The last run alone on the
+machine, of the tree before the crossings configuration, took 1765 s (29 min) and 127 CPU-min,
+over the 25 minutes of the budget because the one vddl-first wake run (vcca ramping over 1 us
+with the 200 MHz clock running) starts late and takes about 15 minutes. The crossings
+configuration runs on two cores beside the others. Both stand in signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
@@ -132,7 +155,7 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 | `python/` | Measurements run after the benches (function check, duration, PSD, lobes, edges, jitter), the logic bench's runner, the Monte Carlo summary, the results table and the plot scripts |
 | `tests/` | Tests of the measurements (inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | The datasheet, design notes, the model notes, the review table, the failure notes, the Monte Carlo page and the plots |
-| `signoff/` | The configurations (`maypulse` of kind models, `limiter`, `crdiff`, `shaper` of kind analog), the copy of the locked limits and the pending list |
+| `signoff/` | The configurations (`maypulse` and `crossings` of kind models, `limiter`, `crdiff`, `shaper` of kind analog), the leaf cells that maypulse and crossings share (`cells.inc`), the copy of the locked limits and the pending list |
 
 ## Ports
 
