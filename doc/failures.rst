@@ -165,10 +165,16 @@ Crossings of the ranges
     f1p and f1n (0.31 ps, but 11 % of the monocycle at tt and no sleeping operating point at
     cold_slow_high), across c1 or the inputs (slope cut as much as noise), and pair 1's tail on
     vbt (0.41 ps, first monocycle after ready 110 against 230 mV at ss_cold) were dropped.
-  - *A faster outp edge.* Pair 2 driven from the pair 1 collectors, pair 1 of Nx=2 units on a
-    PTAT tail from vbt, a 0.39 pF and 150 ohm C-R whose long time constant lets the base follow
-    the swing, and 5 ohm of CE degeneration in all. The run of this change had not finished its
-    eight corners when the notes were written, so it is not judged here and not adopted.
+  - *A faster outp edge.* Pair 2 driven straight from the pair 1 collectors, pair 1 of Nx=2 units
+    on a PTAT tail from vbt, pair 2 of Nx=4 units, a 0.39 pF and 150 ohm C-R whose long time
+    constant lets the base follow the swing, and 5 ohm of CE degeneration in all. On the
+    schematic the outp edge is 38 to 70 ps, every monocycle row holds at the five corners and the
+    three crossings (hot_fast_passives 178 mV, PSD 4.78 to 6.6 GHz, duration at most 146 ps) and
+    the jitter estimate is 0.18 ps or less everywhere. In ten mismatch samples the least monocycle
+    is 162.5 mV (ss_cold), two ss_cold samples gave no value, and the shaper cascode's Vbc reaches
+    0.44 V (ff_cold) against the 0.3 V we hold to. This is the fix we carry forward, and it waits
+    for the three drawn cells to be redrawn and judged extracted.
+
 
 Bias and level shifter
 ----------------------
