@@ -265,5 +265,5 @@ R4, R5 and R8 are open and carried to the amplitude work.
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
-     - faster outp edge with a long C-R, on the schematic only (doc/failures.rst)
+     - none adopted yet, three attempts in doc/failures.rst (rsil pair 1 loads meet the jitter row on the schematic)
      - crossings configuration in CI (signoff/crossings.toml); both missed, pending

@@ -165,15 +165,20 @@ Crossings of the ranges
     f1p and f1n (0.31 ps, but 11 % of the monocycle at tt and no sleeping operating point at
     cold_slow_high), across c1 or the inputs (slope cut as much as noise), and pair 1's tail on
     vbt (0.41 ps, first monocycle after ready 110 against 230 mV at ss_cold) were dropped.
-  - *A faster outp edge.* Pair 2 driven straight from the pair 1 collectors, pair 1 of Nx=2 units
-    on a PTAT tail from vbt, pair 2 of Nx=4 units, a 0.39 pF and 150 ohm C-R whose long time
-    constant lets the base follow the swing, and 5 ohm of CE degeneration in all. On the
-    schematic the outp edge is 38 to 70 ps, every monocycle row holds at the five corners and the
-    three crossings (hot_fast_passives 178 mV, PSD 4.78 to 6.6 GHz, duration at most 146 ps) and
-    the jitter estimate is 0.18 ps or less everywhere. In ten mismatch samples the least monocycle
-    is 162.5 mV (ss_cold), two ss_cold samples gave no value, and the shaper cascode's Vbc reaches
-    0.44 V (ff_cold) against the 0.3 V we hold to. This is the fix we carry forward, and it waits
-    for the three drawn cells to be redrawn and judged extracted.
+  - *A faster outp edge.* Pair 2 driven straight from the pair 1 collectors with EF 1 removed,
+    pair 1's loads on an rppd and cmim rail (vc1, 0.21 V down) so that e2 sits near 1.1 V at
+    ss_cold, 139 ohm between e2 and the steering switch to hide the tail capacitance, pair 1 on
+    the PTAT vbt, a 0.39 pF and 166 ohm C-R whose long time constant lets the base follow the
+    swing, and 5 ohm of CE degeneration in all. On the schematic the outp edge fell to 38 to 70 ps
+    (at most 50 ps at three of the eight corners), every monocycle row held at the five corners
+    and the three crossings (hot_fast_passives 178 mV, PSD 4.78 to 6.6 GHz) and the jitter
+    estimate was 0.18 ps or less everywhere. But it drops the first emitter-follower pair, which the
+    specification's limiter must have, crdiff's time constant (61 to 87 ps) leaves the
+    cr_tau_ps row at ss_cold and ss_hot, and the shaper cascode reaches Vbc 0.38 V at ff_cold. An
+    ideal 4 mA tail still gave 70 ps at tt, so the tail capacitance was not the last limit. The
+    remaining edge follows the 200 ps trigger, which only more gain would change, and the gain row
+    caps it at 32 dB. Not adopted. A version that keeps EF 1 with the long C-R and the isolated
+    tail is the next step.
 
 
 Bias and level shifter
