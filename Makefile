@@ -10,8 +10,6 @@ PROBE_TOP := --cell maypulse --instance xdut --pins "vcca vddl 0 trig_p trig_n i
 PROBE_SOURCES := spice/maypulse.spice $(NETLISTS)
 PROBES := build/spice/probes_top.sp build/spice/probes_idle_seq.sp build/spice/probes_idle_pd.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The crossings run on two cores beside the others, whose last minutes leave most cores idle.
-SIDE_CONFIG := signoff/crossings.toml
 PULSE_RUN := build/signoff/maypulse.sim.pulse/spec/pulse/tt
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -121,15 +119,7 @@ test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
 check: build test
-	@mkdir -p build
-	@signoff run $(SIDE_CONFIG) -j 2 > build/side_config.log 2>&1 & side=$$!; \
-	status=0; \
-	for config in $(filter-out $(SIDE_CONFIG),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config || { status=1; break; }; \
-	done; \
-	wait $$side || status=1; \
-	echo "== signoff run $(SIDE_CONFIG)"; cat build/side_config.log; \
-	exit $$status
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
