@@ -124,14 +124,13 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `build/venv` from
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
-this tree on a clean clone with an empty HOME passed, with SIGNOFF OPEN for maypulse, shaper and
-crossings (every failure on the pending list) and SIGNOFF PASS for limiter and crdiff. It took
-3672 s (61 min) and 210 CPU-min on 8 cores, but it shared the machine with other simulation jobs
-(load average 11 to 16), so these times are not the tree's own. The last run alone on the
-machine, of the tree before the crossings configuration, took 1765 s (29 min) and 127 CPU-min,
-over the 25 minutes of the budget because the one vddl-first wake run (vcca ramping over 1 us
-with the 200 MHz clock running) starts late and takes about 15 minutes. The crossings
-configuration runs on two cores beside the others. Both stand in signoff/pending.
+this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
+OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
+limiter and crdiff. It took 2403 s (40 min) and 168 CPU-min, over the budget's 25 minutes and
+150 CPU-min. The maypulse configuration alone took 1882 s, with its one vddl-first wake run
+(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking about
+15 minutes. The crossings configuration took 164 s and 443 s of ngspice time. This stands in
+signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
