@@ -261,7 +261,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 1765 s and 127 CPU-min on 8 cores, within the CPU budget and over the 25 minutes (one vddl-first wake run of about 15 minutes starts late); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 2403 s and 168 CPU-min on 8 cores, over both budgets (one vddl-first wake run of about 15 minutes starts late); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
