@@ -53,6 +53,61 @@ def test_psd_peak_of_ideal_monocycle():
     assert measure.psd_peak(time, value, 1e-9) == pytest.approx(6.37e9, rel=0.01)
 
 
+def direct_peak(time, value, centre):
+    """Frequency of the largest |X(f)|^2 of the samples within 1 ns of centre, X the
+    Fourier sum over those samples as they are, searched every 10 MHz and then every
+    0.1 MHz about the best."""
+    near = np.abs(time - centre) <= 1e-9
+    t, v = time[near], value[near]
+
+    def best(freq):
+        power = np.abs(np.exp(-2j * math.pi * freq[:, None] * t[None, :]) @ v) ** 2
+        return freq[int(np.argmax(power))]
+
+    coarse = best(np.arange(0.0, 20e9, 10e6))
+    return best(np.arange(max(0.0, coarse - 10e6), coarse + 10e6, 0.1e6))
+
+
+def lopsided(sigma=SIGMA, ratio=0.5):
+    """An f(t) monocycle at 2 ns, 1 ps samples, its positive lobe scaled by ratio, so it
+    has a net area, as the circuit's monocycles do."""
+    time = np.arange(0, 4e-9, 1e-12)
+    shape = measure.monocycle(time, -1.0, sigma, 2e-9)
+    shape = shape * 0.3 / measure.peak_to_peak(shape)
+    return time, np.where(shape > 0, ratio * shape, shape)
+
+
+def test_psd_peak_of_unequal_lobes_is_their_own_fft():
+    time, value = lopsided()
+    expected = direct_peak(time, value, 2e-9)
+    assert expected == pytest.approx(6.18e9, rel=0.005)
+    for centre in (2e-9, 1.9e-9, 2.13e-9):
+        assert measure.psd_peak(time, value, centre) == pytest.approx(expected, rel=0.002)
+
+
+def test_wide_unequal_monocycle_peaks_under_the_limit():
+    time, value = lopsided(sigma=35e-12)
+    expected = direct_peak(time, value, 2e-9)
+    assert expected == pytest.approx(4.414e9, rel=0.003)
+    assert measure.psd_peak(time, value, 2e-9) == pytest.approx(expected, rel=0.002)
+    assert measure.psd_peak(time, value, 2e-9) < 4.5e9
+
+
+def test_net_area_within_the_window_counts():
+    time, value = lopsided()
+    tail = np.where(time > 2.1e-9, -0.004 * (1 - np.exp(-(time - 2.1e-9) / 100e-12)), 0.0)
+    expected = direct_peak(time, value + tail, 2e-9)
+    assert expected != pytest.approx(direct_peak(time, value, 2e-9), rel=0.002)
+    assert measure.psd_peak(time, value + tail, 2e-9) == pytest.approx(expected, rel=0.002)
+
+
+def test_gaussian_pulse_peaks_at_zero_frequency():
+    time = np.arange(0, 4e-9, 1e-12)
+    value = 0.1 * np.exp(-((time - 2e-9) ** 2) / (2 * SIGMA**2))
+    assert direct_peak(time, value, 2e-9) == 0.0
+    assert measure.psd_peak(time, value, 2e-9) == pytest.approx(0.0, abs=1e6)
+
+
 def test_duration_follows_sigma():
     time, value = ideal(sigma=50e-12)
     assert measure.duration(time, value) == pytest.approx(276e-12, abs=3e-12)
@@ -102,6 +157,14 @@ def test_offset_before_edge_is_taken_off():
     assert error is None
     assert span == pytest.approx(138e-12, abs=1.5e-12)
     assert peak == pytest.approx(6.37e9, rel=0.01)
+
+
+def test_rise_psd_is_taken_against_the_level_before_the_edge():
+    time, value = lopsided()
+    error, _, _, peak, lobe = measure.judge_rise(time, value + 0.014, 1.7e-9)
+    assert error is None
+    assert lobe == pytest.approx(0.5, abs=0.01)
+    assert peak == pytest.approx(direct_peak(time, value, 2e-9), rel=0.002)
 
 
 def test_lobe_ratio_of_unequal_lobes():
