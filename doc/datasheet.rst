@@ -111,6 +111,14 @@ bias, vlreg, lshift and the sequencer are schematic. A missed row without "stret
 
 .. include:: results.rst
 
+The monocycle figures of each rising edge (``python/measure.py``) are taken of the output
+against its level before the edge, the mean over the 100 ps that end 0.5 ns before the
+trigger's crossing. Amplitude is the peak-to-peak from 0.5 ns before the crossing to 2 ns after
+it, and duration runs between the first and last points where the output reaches 10 % of its
+peak. The PSD peak is the frequency of the largest squared magnitude of the FFT of that output
+over 2 ns centred on the fitted monocycle, with nothing else taken out, so the monocycle's own
+net area over the window counts.
+
 The drawn cells' own rows, from their configurations in the same run (extracted, zero DRC
 errors, LVS match):
 

@@ -131,15 +131,14 @@ def _crossing(time, value, index, level):
 def psd_peak(time, value, centre):
     """Frequency of the PSD peak of one monocycle, windowed to 2 ns about its centre.
 
-    The window's mean is taken out first, so a slow offset (vl still settling)
-    does not put the peak at the lowest bin.
+    The FFT takes the samples as they are: a monocycle's net area over the window
+    is part of its spectrum. The caller takes off the output's level before the
+    edge (judge_rise). A peak at the lowest bin gives 0 Hz.
     """
     grid, samples = resample(time, value, centre - WINDOW / 2, centre + WINDOW / 2)
-    samples = samples - np.mean(samples)
     points = 1 << 17
     spectrum = np.abs(np.fft.rfft(samples, points)) ** 2
     freq = np.fft.rfftfreq(points, STEP)
-    spectrum[0] = 0
     index = int(np.argmax(spectrum))
     if 0 < index < len(spectrum) - 1:
         a, b, c = spectrum[index - 1:index + 2]
@@ -179,8 +178,8 @@ def judge_rise(time, value, edge):
     """One rising edge: exactly one monocycle from 0.5 ns before it to 2 ns after, A negative, residual under 25 % of peak.
 
     The output's level just before the window is taken off first, so a slow
-    offset (vl or vbq still settling) neither stretches the 10 % points nor
-    moves the PSD peak. Returns (error text or None, pp volts, duration s,
+    offset (vl or vbq still settling) does not stretch the 10 % points, and the
+    PSD is that of the output against this level. Returns (error text or None, pp volts, duration s,
     PSD peak Hz, lobe ratio).
     """
     level = baseline(time, value, edge)

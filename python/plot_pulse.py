@@ -19,6 +19,8 @@ def main(path, folder):
     rises, _ = measure.crossings(time, trigger)
     # the last rising edge of the run, the most settled one
     edge = [t for t in rises if ready_at < t < time[-1] - measure.WINDOW][-1]
+    # the output against its level before the edge, as the pulse bench judges it
+    out = out - measure.baseline(time, out, edge)
     grid, samples = measure.resample(time, out, edge - measure.LEAD, edge + measure.WINDOW)
     amplitude, sigma, centre, _ = measure.fit_monocycle(grid, samples)
     os.makedirs(folder, exist_ok=True)
@@ -37,7 +39,7 @@ def main(path, folder):
 
     grid, samples = measure.resample(time, out, centre - measure.WINDOW / 2, centre + measure.WINDOW / 2)
     points = 1 << 15
-    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples), points)) ** 2
+    spectrum = np.abs(np.fft.rfft(samples, points)) ** 2
     freq = np.fft.rfftfreq(points, measure.STEP)
     keep = (freq > 0) & (freq < 20e9)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
