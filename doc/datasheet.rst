@@ -202,10 +202,9 @@ not redrawn for this one (``make datasheet``):
 .. image:: plots/monocycle_corners.png
 .. image:: plots/wake.png
 
-Amplitude over temperature at tt and 2.5 V, the least rising edge after ready (``make
-temperature``, pulse bench, core extracted). At -40 C the run found no operating point for the
-sleeping circuit, so that point is missing; the cause is the same floating e2 and e2d that
-the Tail 2 handover notes describe, and it stays open.
+Amplitude over temperature at tt and 2.5 V, the least rising edge after ready, with the
+duration and PSD peak of the edge farthest from their nominal figures (``make temperature``,
+pulse bench, core extracted, one run of this tree):
 
 .. list-table::
    :header-rows: 1
@@ -217,21 +216,21 @@ the Tail 2 handover notes describe, and it stays open.
      - 55
      - 85
    * - Amplitude (mV pp)
-     - no result
-     - 316.7
-     - 325.6
-     - 315.8
-     - 285.6
+     - 262.8
+     - 306.0
+     - 321.0
+     - 311.2
+     - 281.6
    * - Duration (ps)
-     - no result
-     - 146.5
-     - 134.4
-     - 130.2
-     - 129.8
+     - 160.2
+     - 148.1
+     - 139.7
+     - 135.2
+     - 135.3
    * - PSD peak (GHz)
-     - no result
-     - 5.60
-     - 5.70
+     - 5.14
+     - 5.44
+     - 5.63
      - 5.75
      - 5.75
 

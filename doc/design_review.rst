@@ -267,3 +267,8 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - serious
      - none adopted yet, three attempts in doc/failures.rst (rsil pair 1 loads meet the jitter row on the schematic)
      - crossings configuration in CI (signoff/crossings.toml); both missed, pending
+   * - X2
+     - PSD peak taken without the window's mean, so a monocycle's net area moved it up (4.52 against 4.41 GHz, cold_slow_high)
+     - serious
+     - FFT of the output against its level before the edge
+     - tests/test_measure.py against Fourier sums; missed at cold_slow_high, pending

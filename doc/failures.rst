@@ -133,7 +133,8 @@ C-R differentiator and shaper
   sits in the dump (and e2d once it is in pair 2), held only by leakage, so the solver's path
   turns on small changes. The same holds in sleep, where both float: the pulse bench at tt and
   -40 C (make temperature, outside CI) found no operating point. Not fixed: a bleed on e2 and
-  e2d is the fix (open).
+  e2d is the fix (open). The run of make temperature after the PSD measurement's fix found the
+  -40 C point (262.8 mV pp), with no change to e2 or e2d.
 
 Crossings of the ranges
 -----------------------
@@ -361,6 +362,15 @@ Benches
 - **The pulse bench hid the first edge after ready.** It judged amplitude on settled edges only.
   Fix: every rising edge after ready counts, and the output's level just before an edge is taken
   off before the 10 % points and the PSD.
+- **The PSD peak was read after the window's mean was taken out.** psd_peak subtracted the mean
+  of its own 2 ns window from an output whose level before the edge was already off. A monocycle
+  has a net area over that window (a window mean of about -1.2 mV on each edge at
+  cold_slow_high), and taking it out moved the peak up, to 4.519 GHz against the 4.406 GHz of the
+  FFT of the monocycle itself there, so the crossings configuration read the row met. The only
+  test used an ideal monocycle, whose area is zero. Fix: the FFT takes the output against its
+  level before the edge as it is, and the tests compare monocycles with unequal lobes and a
+  Gaussian pulse with their own Fourier sums. PSD figures in the older notes on this page were
+  taken the earlier way.
 
 - **Measures of par() expressions failed** under a `.save` list, since ngspice keeps only the saved
   vectors. Fix: the headroom benches save every node.
