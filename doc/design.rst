@@ -506,7 +506,7 @@ schematic bias, signoff sim outside CI):
    * - pulse
      - 100 ps
      - 20 ps
-     - amplitude 319.91 to 321.51 mV (0.5 %), duration 139.88 to 139.61 ps (0.2 %), PSD peak 5.685 to 5.687 GHz (0.04 %)
+     - amplitude 319.91 to 321.51 mV (0.5 %), duration 139.88 to 139.61 ps (0.2 %), PSD peak 5.685 to 5.687 GHz (0.04 %, window mean taken out, as the measurement then did)
      - 2,624 against 6,094; 60 s against 111 s
    * - wake (full sequence, phase 0.2)
      - 100 ps

@@ -61,7 +61,8 @@ on an end of its grid fails the bench, as does a block monocycle with its positi
 first. On the tt block
 run they were 1.033 and 1.0 % of the peak, and the model's PSD peak, lobe ratio and
 duration were 5.87 GHz, 0.50 and 136 ps against the block run's 5.71 GHz, 0.48 and 137 ps
-(refit of a model-bench run at tt, before the final CI run).
+(refit of a model-bench run at tt, before the final CI run; both PSD peaks with the window's
+mean taken out, as the measurement then did).
 
 The bench prints amp_err_pct, the model's peak-to-peak against the transistors' at that
 corner (the specification allows 10 %), and the fitted parameters, and writes them to
