@@ -80,24 +80,25 @@ bench), because outp approaches its high level slowly and outn falls late.
 Whole circuit
 -------------
 
-The pulse bench with all three core cells extracted, one ``signoff sim`` run a corner (ff_hot
-with the 7 ps step limit of the committed bench):
+The pulse bench with all three core cells extracted, from the clean-clone CI run of this tree
+(``signoff run signoff/maypulse.toml``); amplitude is the least rising edge after ready,
+duration and PSD peak the edge farthest from their nominal figures:
 
 ========  ========  ========  ==========  ========  ======  =======
 Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
                     (mV)      (ps)        (GHz)             (V)
 ========  ========  ========  ==========  ========  ======  =======
-tt        327.4     3.60      134.3       5.708     0.51    1.228
-ss_cold   185.2     3.98      171.6       4.756     0.57    1.297
-ss_hot    198.7     2.39      149.5       5.020     0.48    1.209
-ff_cold   438.5     5.50      143.8       5.737     0.62    1.283
-ff_hot    393.7     2.67      120.2       6.665     0.53    1.269
+tt        321.0     3.66      139.7       5.631     0.52    1.229
+ss_cold   181.7     4.12      173.3       4.768     0.60    1.298
+ss_hot    197.2     2.24      149.9       5.093     0.49    1.183
+ff_cold   408.7     5.02      144.8       5.662     0.64    1.284
+ff_hot    389.5     2.76      121.7       6.438     0.53    1.262
 ========  ========  ========  ==========  ========  ======  =======
 
 Every locked row of the pulse bench is met at every corner. The margins we aimed at before
 drawing (200 mV, a PSD peak of at least 5.0 GHz) are missed at ss_cold and, for the amplitude, at
 ss_hot. Drawing the limiter cost 16 % of amplitude at tt (388 to 327 mV) and 25 % at ss_cold
-(248 to 185 mV) against its schematic with estimated wire loads, because its extracted outp edge
+(248 to 185 mV, in the runs of that change) against its schematic with estimated wire loads, because its extracted outp edge
 is slower (111 against 103 ps at tt in the limiter bench).
 
 Crossings of the ranges
@@ -132,16 +133,17 @@ monocycle rows of the pulse bench and the jitter estimate.
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.6      5.575     124.4     0.219
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.6      5.263     124.4     0.219
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    227.5     4.523     112.1     0.491
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    227.5     4.407     112.1     0.491
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   478.3     4.680     95.5      0.536
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   478.3     4.626     95.5      0.536
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
-The figures are from the clean-clone CI run of this tree. The amplitude at hot_fast_passives and the jitter
-estimate at cold_slow_passives miss the specification's limits and stand in ``signoff/pending``.
+The figures are from the clean-clone CI run of this tree. The amplitude at hot_fast_passives, the PSD
+peak at cold_slow_high and the jitter estimate at cold_slow_passives miss the specification's
+limits and stand in ``signoff/pending``.
 The sleeping circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
 configuration sets. The monocycle follows the outp edge times the C-R time constant, and the 1 ohm
 CE degeneration turns that drive into a nearly exponential peak current. Fast passives with slow,

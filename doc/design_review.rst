@@ -22,7 +22,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.746 to 6.665 GHz and duration 120 to 172 ps over the corners (CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
+     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.768 to 6.438 GHz and duration 121.7 to 173.3 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
@@ -127,7 +127,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - No operating point at ss_cold
      - serious
      - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
-     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 184.1 mV and a 4.746 GHz PSD peak (CI run, core extracted)
+     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 181.7 mV and a 4.768 GHz PSD peak (clean-clone CI run, core extracted)
    * - W7
      - vl regulator stability shown at tt only
      - serious
@@ -137,7 +137,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Lobes -178 / +95 mV, PSD 5.4 GHz, 4.555 GHz at ss_cold
      - serious
      - C-R re-centred (45 ohm, 5.4 pF return), CE degeneration 1.0 ohm, faster limiter edge
-     - pulse bench lobe_ratio: 0.48 to 0.62 over the corners against the 0.75 target; PSD 4.75 to 6.67 GHz (core extracted). The lobes stay open, since outp approaches its high level slowly and outn falls late
+     - pulse bench lobe_ratio: 0.49 to 0.64 over the corners against the 0.75 target; PSD 4.77 to 6.44 GHz (clean-clone CI run, core extracted). The lobes stay open, since outp approaches its high level slowly and outn falls late
    * - W9
      - make failed on a fresh machine (no matplotlib, no pytest)
      - serious
@@ -261,7 +261,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 2403 s and 168 CPU-min on 8 cores, over both budgets (one vddl-first wake run of about 15 minutes starts late); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 3940 s and 318 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1513 s starts late; the same decks took 2403 s and 168 CPU-min in the run before); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious

@@ -65,7 +65,7 @@
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 4.756 GHz
+     - 4.768 GHz
      - ss_cold
      - whole circuit, core extracted
      - met

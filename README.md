@@ -44,7 +44,7 @@ by CI.
 | amp_fall | at most 15 mV | 5.02 mV | ff_cold | whole circuit, core extracted | met |
 | amp_fall_mismatch | at most 15 mV | 4.08 mV | tt sample 6 | whole circuit, core extracted | met |
 | duration | at least 100, at most 220 ps | 121.65 ps | ff_hot | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.756 GHz | ss_cold | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.768 GHz | ss_cold | whole circuit, core extracted | met |
 | vce_active | at most 1.5 V | 1.2982 V | ss_cold | whole circuit, core extracted | met |
 | vce_wake | at most 1.5 V | 1.4252 V | tt | whole circuit with the sequencer, core extracted | met |
 | vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
@@ -93,11 +93,11 @@ is written by `python/results_table.py` from the same CI run.
 | amp_rise | at least 150 mV | 93.64 mV | hot_fast_passives | whole circuit, core extracted | missed |
 | amp_fall | at most 15 mV | 5.71 mV | cold_slow_passives | whole circuit, core extracted | met |
 | duration | at least 100, at most 220 ps | 183.37 ps | cold_slow_high | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.523 GHz | cold_slow_high | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.407 GHz | cold_slow_high | whole circuit, core extracted | missed |
 | vce_active | at most 1.5 V | 1.3176 V | cold_slow_passives | whole circuit, core extracted | met |
 | jitter | at most 0.5 ps | 0.5357 ps | cold_slow_passives | .noise estimate, core extracted | missed |
 
-Both misses stand in signoff/pending with their attempts in
+The three misses stand in signoff/pending, with their attempts in
 [doc/failures.rst](doc/failures.rst).
 
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
@@ -126,11 +126,13 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
 OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter and crdiff. It took 2403 s (40 min) and 168 CPU-min, over the budget's 25 minutes and
-150 CPU-min. The maypulse configuration alone took 1882 s, with its one vddl-first wake run
-(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking about
-15 minutes. The crossings configuration took 164 s and 443 s of ngspice time. This stands in
-signoff/pending.
+limiter and crdiff. It took 3940 s (65 min) and 318 CPU-min, over the budget's 25 minutes and
+150 CPU-min. The maypulse configuration's rows took 3103 s, with its one vddl-first wake run
+(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1513 s. The
+crossings configuration took 257 s and 714 s of ngspice time. The decks are those of the tree
+before, whose clean-clone run took 2403 s and 168 CPU-min (crossings 164 s and 443 s of
+ngspice), so each ngspice run here took about 1.6 times as long. This
+stands in signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
