@@ -179,8 +179,8 @@ def judge_rise(time, value, edge):
 
     The output's level just before the window is taken off first, so a slow
     offset (vl or vbq still settling) does not stretch the 10 % points, and the
-    PSD is that of the output against this level. Returns (error text or None, pp volts, duration s,
-    PSD peak Hz, lobe ratio).
+    PSD is that of the output against this level. Returns (error text or None,
+    pp volts, duration s, PSD peak Hz, lobe ratio).
     """
     level = baseline(time, value, edge)
     grid, samples = resample(time, value - level, edge - LEAD, edge + WINDOW)
