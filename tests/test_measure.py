@@ -108,6 +108,12 @@ def test_gaussian_pulse_peaks_at_zero_frequency():
     assert measure.psd_peak(time, value, 2e-9) == pytest.approx(0.0, abs=1e6)
 
 
+def test_psd_window_outside_the_run_fails():
+    time, value = lopsided()
+    with pytest.raises(measure.MeasureError):
+        measure.psd_peak(time, value, 3.5e-9)
+
+
 def test_duration_follows_sigma():
     time, value = ideal(sigma=50e-12)
     assert measure.duration(time, value) == pytest.approx(276e-12, abs=3e-12)
