@@ -364,9 +364,11 @@ Benches
   off before the 10 % points and the PSD.
 - **The PSD peak was read after the window's mean was taken out.** psd_peak subtracted the mean
   of its own 2 ns window from an output whose level before the edge was already off. A monocycle
-  has a net area over that window (a window mean of about -1.2 mV on each edge at
-  cold_slow_high), and taking it out moved the peak up, to 4.519 GHz against the 4.406 GHz of the
-  FFT of the monocycle itself there, so the crossings configuration read the row met. The only
+  has a net area over that window (a window mean of -1.22 to -1.25 mV on each edge at
+  cold_slow_high, in the clean-clone CI run after the fix), and taking it out moved the peak up,
+  to 4.523 GHz in the run before the fix against the 4.407 GHz of the FFT of the first monocycle
+  after ready itself (4.47 GHz on the later edges), so the crossings configuration read the row
+  met. The only
   test used an ideal monocycle, whose area is zero. Fix: the FFT takes the output against its
   level before the edge as it is, and the tests compare monocycles with unequal lobes and a
   Gaussian pulse with their own Fourier sums. PSD figures in the older notes on this page were
