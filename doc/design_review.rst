@@ -261,7 +261,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 3940 s and 318 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1513 s starts late; the same decks took 2403 s and 168 CPU-min in the run before); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4151 s and 329 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1626 s starts late; the same decks took 2403 s and 168 CPU-min in the run before); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious

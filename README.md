@@ -126,10 +126,10 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
 OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter and crdiff. It took 3940 s (65 min) and 318 CPU-min, over the budget's 25 minutes and
-150 CPU-min. The maypulse configuration's rows took 3103 s, with its one vddl-first wake run
-(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1513 s. The
-crossings configuration took 257 s and 714 s of ngspice time. The decks are those of the tree
+limiter and crdiff. It took 4151 s (69 min) and 329 CPU-min, over the budget's 25 minutes and
+150 CPU-min. The maypulse configuration's rows took 3308 s, with its one vddl-first wake run
+(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1626 s. The
+crossings configuration took 252 s and 697 s of ngspice time. The decks are those of the tree
 before, whose clean-clone run took 2403 s and 168 CPU-min (crossings 164 s and 443 s of
 ngspice), so each ngspice run here took about 1.6 times as long. This
 stands in signoff/pending.
