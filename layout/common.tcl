@@ -3,9 +3,14 @@ file mkdir build/gds
 # DEVICES
 # Kit PCells come from KLayout as one GDS and are read read-only, so Magic
 # writes their layers back untouched (rppd keeps its EXTBlock this way).
+# The kit's PCell library writes and then deletes a fixed file name in the
+# temporary folder as it loads, so builds running side by side would race on
+# it; each build gets a temporary folder of its own next to its GDS.
 proc kit_devices {gds specs} {
     file mkdir [file dirname $gds]
-    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    set tmp [file normalize [file rootname $gds].tmp]
+    file mkdir $tmp
+    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$tmp \
         klayout -zz -r layout/devices.py -rd out=$gds -rd devices=[join $specs " "]
     gds readonly true
     gds rescale false
