@@ -67,7 +67,7 @@ build/spice/probes_top.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 
 build/spice/probes_idle_seq.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \
-	  --prefix s --window "from=100n to=1u" --map build/spice/probes_idle_seq.map --output $@ $(PROBE_SOURCES)
+	  --prefix s --window "from=0 to=1u" --map build/spice/probes_idle_seq.map --output $@ $(PROBE_SOURCES)
 
 build/spice/probes_idle_pd.sp: $(PROBE_SOURCES) tools/npn_probes.py $(VENV)/.done
 	$(PYTHON) tools/npn_probes.py $(PROBE_TOP) \

@@ -45,11 +45,11 @@ Ports
    * - trig_p, trig_n
      - in
      - vcca
-     - trigger, DC-coupled CML, 300 mV pp differential, common mode vcca - 0.45 V
+     - trigger, DC-coupled CML, 300 mV pp differential, common mode vcca - 0.45 V; each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %), see Operating conditions
    * - iref
      - in
      - vcca
-     - 50 uA into a diode-connected master, off in sleep
+     - 50 uA into a diode-connected master, off in sleep; the wake-up figures hold with no capacitance added at the pin, see Operating conditions
    * - en
      - in
      - vddl
@@ -65,7 +65,7 @@ Ports
    * - ready
      - out
      - vddl
-     - triggers are answered from here on, a trigger edge at once included; rises once the tail 2 handover has finished (the limiter's t2done), about 1.2 ns after its clock edge
+     - triggers are answered from here on, a trigger edge at once included; rises once the tail 2 handover has finished (the limiter's t2done), 2.7 ns after its clock edge at tt and 1.9 (ff_cold) to 3.9 ns (ss_hot) over the corners (wake bench, en 0.2 ns after a clock edge, core extracted)
    * - out
      - out
      -
@@ -81,14 +81,16 @@ Operating conditions
      - Value
    * - vcca, vddl
      - 2.5 V and 1.2 V, each +/- 5 %
+   * - Supply ramp
+     - vcca rises from 0 in 100 ns or longer. The idle bench ramps vcca over 100 ns with vddl off and holds every npn13G2 within Vce 1.5 V at the five corners (row vce_vcca_ramp, largest 1.157 V at ss_cold). A 10 ns ramp takes the limiter cascode Q12 to 1.515 V at ss_cold, over the limit (the idle deck at ss_cold with vcca_rise_ns = 10 and its stop time cut to 1 us, core extracted; the full 3 us run stops on a timestep error when vddl rises). With vddl first, the benches ramp vcca over 1 us
    * - Temperature
      - -40 to 85 C
    * - Trigger
-     - 50 MHz square wave, 300 mV pp differential, 200 ps edges from 50 ohm a side
+     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges fail rows at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the first monocycle after ready is 138.7 mV pp and 13.4 % under the settled one at ss_cold (worse enable phase), the PSD peak 4.386 GHz at ss_cold, and the jitter estimate 0.533 ps at ss_cold and 0.521 ps at ff_cold (wake, pulse and jitter benches with trig_edge_ps = 250, core extracted)
    * - Clock
      - 200 MHz, 50 ps edges from 50 ohm; it may run in sleep, where the macro gates it
    * - Reference
-     - 50 uA into iref
+     - 50 uA into iref from a source with no capacitance added at the pin, as in every bench. With 0.2 pF at iref the bias starts later: ready comes 42.5 ns (tt) and 43.7 ns (ss_hot) after en, over the 40 ns limit, and at ss_cold the first monocycle after ready is 15.4 % under the settled one, over the 10 % limit (wake bench with ciref = 0.2 pF, en 0.2 ns after a clock edge, core extracted)
    * - Load
      - 50 ohm antenna, 0 dBi in the spectrum checks
    * - Coil

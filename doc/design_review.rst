@@ -272,3 +272,8 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - serious
      - FFT of the output against its level before the edge
      - tests/test_measure.py against Fourier sums; missed at cold_slow_high, pending
+   * - X3
+     - Datasheet left the trigger edge, iref capacitance and vcca ramp open, and put ready 1.2 ns after its clock edge
+     - moderate
+     - operating conditions and port rows state them
+     - bench parameters trig_edge_ps, ciref, vcca_rise_ns; row vce_vcca_ramp

@@ -5,8 +5,9 @@ maypulse idle bench: power-down current and headroom with the clock running, vdd
 .include $ROOT/build/spice/probes_idle_pd.sp
 .option method=gear reltol=1e-4
 
-* SUPPLIES: vcca first, vddl 1 us later
-Vcca vcca_s 0 PWL(0 0 100n {vdd})
+* SUPPLIES: vcca first, a linear ramp from 0 over vcca_rise_ns, vddl 1 us later
+.param vcca_rise_ns=100
+Vcca vcca_s 0 PWL(0 0 {vcca_rise_ns*1n} {vdd})
 Rcca vcca_s vcca 1
 Vddl vddl_s 0 PWL(0 0 1u 0 1.1u {vddl})
 Rddl vddl_s vddl 1
@@ -22,8 +23,8 @@ Iref vcca_s iref 0
 Rwc0 wc0 0 1k
 Rwc1 vddl wc1 1k
 Rwc2 wc2 0 1k
-Vtp tp_s 0 PWL(0 0 100n {vdd - 0.525})
-Vtn tn_s 0 PWL(0 0 100n {vdd - 0.375})
+Vtp tp_s 0 PWL(0 0 {vcca_rise_ns*1n} {vdd - 0.525})
+Vtn tn_s 0 PWL(0 0 {vcca_rise_ns*1n} {vdd - 0.375})
 Rtp tp_s trig_p 50
 Rtn tn_s trig_n 50
 

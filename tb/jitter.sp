@@ -18,9 +18,11 @@ Vt2en t2en 0 {vdd}
 Vt2enb t2enb 0 0
 
 * TRIGGER, 50 OHM PER SIDE
-* DC holds it at threshold for op, ac and noise. The transient uses the bench edge (300 mV pp, 200 ps).
-Vtrigp srcp 0 DC {vdd-0.45} AC 0.5 PULSE({vdd-0.45-0.075} {vdd-0.45+0.075} 1n 200p 200p 4.8n 10n)
-Vtrign srcn 0 DC {vdd-0.45} AC 0.5 180 PULSE({vdd-0.45+0.075} {vdd-0.45-0.075} 1n 200p 200p 4.8n 10n)
+* DC holds it at threshold for op, ac and noise. The transient uses the bench edge: 300 mV pp, a
+* linear ramp of trig_edge_ps from 0 to 100 % (200 ps, so 160 ps from 10 to 90 %).
+.param trig_edge_ps=200
+Vtrigp srcp 0 DC {vdd-0.45} AC 0.5 PULSE({vdd-0.45-0.075} {vdd-0.45+0.075} 1n {trig_edge_ps*1p} {trig_edge_ps*1p} 4.8n 10n)
+Vtrign srcn 0 DC {vdd-0.45} AC 0.5 180 PULSE({vdd-0.45+0.075} {vdd-0.45-0.075} 1n {trig_edge_ps*1p} {trig_edge_ps*1p} 4.8n 10n)
 Rtrigp srcp inp 50
 Rtrign srcn inn 50
 

@@ -17,6 +17,9 @@ maypulse wake bench: power-down to ready, first monocycle on a trigger right aft
 .param tclk=5n t_edge0={t_up+1.025n} t_en={t_edge0+2*tclk+en_phase_ns*1n}
 .param t_stop={t_up + (full ? 190n : 90n)}
 .param ready_level={vddl/2}
+* Each trigger edge is a linear ramp of trig_edge_ps from 0 to 100 % (200 ps, so 160 ps from 10 to
+* 90 %). ciref is capacitance added at iref, none by default.
+.param trig_edge_ps=200 trig_edge_ns={trig_edge_ps*1m} trig_fall_ns={10+trig_edge_ps*1m} ciref=0
 
 * SUPPLIES
 Vcca vcca_s 0 PWL(0 {v_start} {t_ramp0} {v_start} {t_ramp1} {vdd})
@@ -63,18 +66,19 @@ Bens en_s 0 V = {vddl}*(step(v(st) - 0.05, 5m)*({full}*pwl(min(max(v(st) - {t_dr
 + + step(0.05 - v(st), 5m)*v(enp))
 Ren en_s en 50
 Biref vcca_s iref I = 50u*v(en_s)/{vddl}*min(1, v(vcca_s)/2)
+Ciref iref 0 {ciref}
 
-* TRIGGER: 300 mV pp differential at vcca - 0.45 V, 200 ps edges, 50 ohm a side
+* TRIGGER: 300 mV pp differential at vcca - 0.45 V, edges of trig_edge_ps, 50 ohm a side
 * Before ready it gives two 50 MHz periods, the last falling edge 2.6 ns before clock edge 8, the
 * earliest edge that can raise tail2_en (fast corners, wake_cycles 2), and nothing after it, so that
 * no trigger falls into the handover at a slow corner (none in the vddl-first run). From ready on it
 * restarts with a rising edge at ready, as a baseband that fires on ready would, every 20 ns while
 * ready is high.
 .param t_fix={t_edge0+8*tclk-2.6n} fix_on={vddl_first ? 0 : 1}
-Vfix fix 0 PWL(0 0 {t_fix-32.7n} 0 {t_fix-32.5n} {fix_on} {t_fix-22.7n} {fix_on} {t_fix-22.5n} 0
-+ {t_fix-12.7n} 0 {t_fix-12.5n} {fix_on} {t_fix-0.2n} {fix_on} {t_fix} 0)
+Vfix fix 0 PWL(0 0 {t_fix-32.5n-trig_edge_ps*1p} 0 {t_fix-32.5n} {fix_on} {t_fix-22.5n-trig_edge_ps*1p} {fix_on}
++ {t_fix-22.5n} 0 {t_fix-12.5n-trig_edge_ps*1p} 0 {t_fix-12.5n} {fix_on} {t_fix-trig_edge_ps*1p} {fix_on} {t_fix} 0)
 Bs s 0 V = step(v(st) - 0.05, 5m)*step(v(ready) - {ready_level}, 50m)
-+ *pwl(max(v(tr), 0) - 20*floor(max(v(tr), 0)/20), 0, 0, 0.2, 1, 10, 1, 10.2, 0, 20, 0)
++ *pwl(max(v(tr), 0) - 20*floor(max(v(tr), 0)/20), 0, 0, {trig_edge_ns}, 1, 10, 1, {trig_fall_ns}, 0, 20, 0)
 + + step(0.05 - v(st), 5m)*v(fix)
 Btp tp_s 0 V = v(vcca_s) - 0.525 + 0.15*v(s)
 Btn tn_s 0 V = v(vcca_s) - 0.375 - 0.15*v(s)
