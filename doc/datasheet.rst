@@ -106,7 +106,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4151 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4105 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.

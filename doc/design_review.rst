@@ -27,7 +27,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Peak current and width follow VT and the rppd corner
      - serious
      - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; amplitude 184.1 (ss_cold) to 439.6 mV (ff_cold), all met (CI run, core extracted)
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 181.7 (ss_cold) to 408.7 mV (ff_cold), all met (clean-clone CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
@@ -67,7 +67,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Sleep protection depends on vddl
      - moderate
      - clamps to vddl, level shifter comes up disabled
-     - idle bench vce_seq_v; 1.06 V at tt, limiter at most 1.15 V with vddl off (limiter designer's idle runs); no locked row
+     - row vce_vcca_ramp (idle bench, vcca rising over 100 ns and 900 ns more with vddl off); 0.98 (ff_hot) to 1.157 V (ss_cold), met (clean-clone CI run, core extracted)
    * - DR11
      - Power-down current through the cascode bias
      - serious
@@ -261,7 +261,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4151 s and 329 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1626 s starts late; the same decks took 2403 s and 168 CPU-min in the run before); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4105 s and 330 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1523 s starts late; the same decks once took 2403 s and 168 CPU-min); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
@@ -273,7 +273,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - FFT of the output against its level before the edge
      - tests/test_measure.py against Fourier sums; missed at cold_slow_high, pending
    * - X3
-     - Datasheet left the trigger edge, iref capacitance and vcca ramp open, and put ready 1.2 ns after its clock edge
+     - Datasheet left trigger edge, iref capacitance and vcca ramp open; ready given 1.2 ns after its clock edge
      - moderate
-     - operating conditions and port rows state them
-     - bench parameters trig_edge_ps, ciref, vcca_rise_ns; row vce_vcca_ramp
+     - stated in operating conditions and port rows
+     - bench parameters trig_edge_ps, ciref, vcca_rise_ns; row vce_vcca_ramp 1.157 V at ss_cold, met

@@ -201,6 +201,12 @@
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
+   * - vce_vcca_ramp
+     - at most 1.5 V
+     - 1.1566 V
+     - ss_cold
+     - whole circuit, core extracted
+     - met
    * - wake_vddl_first_pulse
      - at most 10 %
      - 68.005 %

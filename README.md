@@ -67,6 +67,7 @@ by CI.
 | wake_quiet_aim | at most 10 mV | 10.127 mV | ff_cold | whole circuit with the sequencer, core extracted | missed (stretch) |
 | wake_first_pulse_aim | at most 5 % | 9.156 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
 | vce_wake_phases | at most 1.5 V | 1.2982 V | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| vce_vcca_ramp | at most 1.5 V | 1.1566 V | ss_cold | whole circuit, core extracted | met |
 | wake_vddl_first_pulse | at most 10 % | 68.005 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
 | wake_vddl_first_quiet | at most 15 mV | 2.363 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
 | shaper_peak | at least 8, at most 12 mA | not measured |  | limiter, C-R and shaper, core extracted | not measured |
@@ -126,12 +127,12 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
 OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter and crdiff. It took 4151 s (69 min) and 329 CPU-min, over the budget's 25 minutes and
-150 CPU-min. The maypulse configuration's rows took 3308 s, with its one vddl-first wake run
-(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1626 s. The
-crossings configuration took 252 s and 697 s of ngspice time. The decks are those of the tree
-before, whose clean-clone run took 2403 s and 168 CPU-min (crossings 164 s and 443 s of
-ngspice), so each ngspice run here took about 1.6 times as long. This
+limiter and crdiff. It took 4105 s (68 min) and 330 CPU-min, over the budget's 25 minutes and
+150 CPU-min. The maypulse configuration's rows took 3203 s, with its one vddl-first wake run
+(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1523 s. The
+crossings configuration took 270 s and 752 s of ngspice time. An earlier clean-clone run with
+the same ngspice decks took 2403 s and 168 CPU-min (crossings 164 s and 443 s of ngspice), so
+each ngspice run here took about 1.6 times as long. This
 stands in signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
