@@ -383,7 +383,7 @@ Benches
   to 21 GHz, and the integration interpolates at the band edges.
 - **Measure names shadowed node names** (a result named vl hid the node vector vl). Fix: result names
   carry a suffix.
-- **A planted-fault build failed on a 2-core CI machine** with FileNotFoundError for
+- **A planted-fault build failed in CI** with FileNotFoundError for
   /tmp/bondpad_code_pre.py. The kit's KLayout PCell library writes that fixed name in the temporary
   folder and deletes it as it loads, so two layout builds running at once (the planted faults'
   copies) raced on it. Fix: each device build runs KLayout with a temporary folder of its own
