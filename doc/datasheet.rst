@@ -86,11 +86,11 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Trigger
-     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges fail rows at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the first monocycle after ready is 138.7 mV pp and 13.4 % under the settled one at ss_cold (worse enable phase), the PSD peak 4.386 GHz at ss_cold, and the jitter estimate 0.533 ps at ss_cold and 0.521 ps at ff_cold (wake, pulse and jitter benches with trig_edge_ps = 250, core extracted)
+     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges fail the jitter row at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the jitter estimate is 0.534 ps at ss_cold and 0.522 ps at ff_cold, while at ss_cold the amplitude (157.4 mV pp), the PSD peak (4.605 GHz) and the first monocycle after ready (within 2.1 % of the settled one) stay met (jitter, pulse and wake benches with trig_edge_ps = 250, core extracted)
    * - Clock
      - 200 MHz, 50 ps edges from 50 ohm; it may run in sleep, where the macro gates it
    * - Reference
-     - 50 uA into iref from a source with no capacitance added at the pin, as in every bench. With 0.2 pF at iref the bias starts later: ready comes 42.5 ns (tt) and 43.7 ns (ss_hot) after en, over the 40 ns limit, and at ss_cold the first monocycle after ready is 15.4 % under the settled one, over the 10 % limit (wake bench with ciref = 0.2 pF, en 0.2 ns after a clock edge, core extracted)
+     - 50 uA into iref from a source with no capacitance added at the pin, as in every bench. With 0.2 pF at iref the bias starts later: ready comes 42.6 ns (tt) and 43.7 ns (ss_hot) after en, over the 40 ns limit, while the first monocycle after ready stays within 1.6 % of the settled one at tt, ss_hot and ss_cold (wake bench with ciref = 0.2 pF, en 0.2 and 2.6 ns after a clock edge, core extracted)
    * - Load
      - 50 ohm antenna, 0 dBi in the spectrum checks
    * - Coil

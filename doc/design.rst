@@ -180,6 +180,10 @@ Bias and vl supply
   tail 2 step (about 0.7 pC through C1) left vbq 49 mV low 2 ns later at tt and 69 mV at ss_hot.
   With 1.6 mA it is within 2 mV at tt and ss_cold and 17 mV at ss_hot. An npn13G2 follower could
   not meet Vbc at ss_cold without a cascode, and with one its Vce exceeded 1.5 V.
+- **vbt.** MPT mirrors 12 times the 50 uA PTAT current into MNT (240 um, the density of the 80
+  units of M6), so at wake vbt is within 10 mV of its value 13 ns after bias_en at
+  cold_slow_high, ahead of vbq (hand run of the wake deck). With a third of that current it
+  was still slewing at the handover there.
 - **vcasc.** The plan raises the cascode base before vl so the cascode never sees vl with its
   emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so a PMOS
   clamp holds vcasc near vl + 0.2 V while vl ramps. The wake bench then shows cascode Vbc of at most
@@ -318,39 +322,20 @@ ff_hot    59.0         19.6         32.3          2.00
 Tail 2 handover
 ---------------
 
-Tail 2 moves from the dump pair (Q9, Q10) to pair 2 through M4 and M5. M8 pulls gb down before
-M7 has raised ga, so both switches are off for about 0.3 ns and M6's drain (t2) falls from 0.57
-to 0.2 V. Through M6's gate-drain capacitance that pulls vbt down by 56 mV and then 10 mV high,
-and the tail current stays high for about 10 ns while vbt recovers. The first rising edge after
-ready therefore meets an outp whose low level is still 25 mV under its settled value, and the
-first monocycle comes out 11 to 24 % larger than the settled one (wake_first_pulse, pending).
+Tail 2 moves from the dump pair (Q9, Q10) to pair 2 through M4 and M5, make before break: M8B in
+series with M8 lets gb fall only once ga is high, and small bleeds hold e2 and e2d while their
+pair carries no current. The tail shifter's done reports t2done (gb low and ga high), and ready
+waits for it.
 
-A slower M8 hands over make before break and removes the dip, but the handover must also be
-done before the first trigger, which comes 0.8 ns after ready at ss_hot and 1.5 to 1.8 ns
-after it elsewhere. The first edge's error against the settled one, from the shaper bench
-(schematic, edge 2.4 ns after the steer) and the pulse or wake bench (first edge after ready,
-core extracted, one run a corner unless named):
-
-=============  ===============  ===================================================
-M8             shaper bench     whole circuit
-=============  ===============  ===================================================
-20u/0.45u      +16.7 % (tt)     wake bench: +17.8 (tt), +11.4 to +23.6 % (CI run)
-2u/0.45u       +6.8 % (tt)
-20u/1.5u                        +6.5 (tt), +11.0 (ss_cold), -8.3 (ss_hot),
-                                +8.0 (ff_cold), +10.6 % (ff_hot)
-20u/4.5u       -0.15 % (tt)     wake bench: +5.7 (tt), +7.5 (ss_cold), +4.1
-                                (ff_cold), +2.0 (ff_hot), -77 % (ss_hot)
-=============  ===============  ===================================================
-
-With the pulse bench on the schematic at L 1.0, 1.5 and 2.5u, tt gave +12.7, +9.1 and +6.1 %
-and ss_hot +1.1, -5.0 and -12.7 %, so no single M8 serves both ends. 20u/1.5u was drawn and run
-in CI, and there the shaper bench found no operating point at ss_hot. A screen of the shaper
-bench's operating point over M8 lengths of 0.45 to 2.0u at the five corners converged for
-0.45u alone, and failed at tt for 1.2u and at ss_hot for 0.8, 1.0, 1.5 and 2.0u. The cause is
-that e2 has no defined level while tail 2 sits in the dump (and e2d once it is in pair 2):
-both are held only by leakage, so the solver's path depends on small changes. M8 therefore
-stays at 20u/0.45u. The fix that remains is a small bleed on e2 and e2d, so that neither
-floats, with ready taken from the finished handover (gb low) rather than from t2en.
+The handover still disturbs two bias lines. M6's drain moves and kicks vbt through M6's
+gate-drain capacitance, which MNT (12 units) and CVBT hold to 7 mV at tt. outp or outn falls by
+the pair 2 swing, and C1 carries that step into vbq (30 mV down at tt without correction). A
+0.15 pF cmim from t2en to vbq in the top level puts back about that charge as t2en rises. The
+values that null the first monocycle's error at tt, ff_cold, ss_hot and cold_slow_high lie
+between 0.12 and 0.17 pF, interpolated from hand runs of the wake deck with none and with
+0.2 pF. With it the first monocycle after ready is within 0.02 to 3.2 % of the settled one at
+the five corners and 0.2 to 3.3 % at the three crossings (wake bench, signoff sim, core
+extracted).
 
 Sequencer
 ---------

@@ -277,3 +277,8 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - moderate
      - stated in operating conditions and port rows
      - bench parameters trig_edge_ps, ciref, vcca_rise_ns; row vce_vcca_ramp 1.157 V at ss_cold, met
+   * - X4
+     - First monocycle after ready 22.0 % under settled at cold_slow_high
+     - serious
+     - MPT and MNT three times wider; 0.15 pF from t2en onto vbq
+     - crossings wake rows; 0.2 % there, at most 3.3 % at each corner and crossing (signoff sim, core extracted); met

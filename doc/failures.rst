@@ -181,6 +181,31 @@ Crossings of the ranges
     caps it at 32 dB. Not adopted. A version that keeps EF 1 with the long C-R and the isolated
     tail is the next step.
 
+- **First monocycle after ready 22.0 % under the settled one at cold_slow_high** (wake bench in the
+  crossings configuration, en phase 0.2, core extracted, signoff sim: 185.6 against 237.9 mV pp).
+  There bias good meets clock edge 6, so ready comes 26.5 ns after bias_en, a clock earlier than
+  at ss_cold. Two causes showed in hand runs of the exported deck with the inner nodes saved:
+
+  - *vbt still slewing.* MPT gave vbt four times the 50 uA PTAT current, so the line slewed into
+    M6 and CVBT at about 0.045 V/ns and was 15 mV low at the handover. Tail 2 then gave a pair 2
+    swing 7.5 % short on the first edge. Fix: MPT and MNT three times as wide, at the same
+    current density. vbt is then within 10 mV 13 ns after bias_en (25 ns before), and the
+    figure fell to 4.1 % (signoff sim). The same fix moved tt from 0.26 to 4.8 % and ff_cold from
+    0.48 to 5.8 % (signoff sim), because the vbt kick at the handover had been hiding the next
+    cause.
+  - *vbq dip at the handover.* When tail 2 steps in, outp (or outn) falls by the pair 2 swing and
+    C1 pulls vbq down by about 30 mV (tt). The follower recovers it with a time constant near
+    0.75 ns, and the first trigger comes 1.2 to 2.3 ns after the handover, so the base was still
+    10 to 13 mV low. Doubling the follower (MF and MNF 1280 um, 3.2 mA) made it worse (66.5 % at
+    cold_slow_high, 17.6 % at tt), since MF's larger gate slowed vq2 at wake. Fix: 0.15 pF from
+    t2en onto vbq, which puts back about the charge that C1 takes (0.2 pF over-compensated, with
+    the first monocycle 0.9 to 2.7 % large).
+
+  With both fixes the first monocycle is within 0.02 to 3.2 % of the settled one at the five
+  corners and 0.2 to 3.3 % at the three crossings, and ready comes at most 0.07 ns later
+  (signoff sim, core extracted). Active power at tt rose from 42.15 mW (clean-clone CI run) to
+  43.17 mW (signoff sim).
+
 
 Bias and level shifter
 ----------------------

@@ -16,6 +16,10 @@ xlim vcca vss trig_p trig_n outp outn vbn vbt t2en t2enb t2done limiter
 xcr outp base vbq vss crdiff
 xsh col base vcasc vbn vddl bias_enb vss nq shaper
 
+* When tail 2 steps in, outp or outn falls by the pair 2 swing and C1 pulls vbq down with it.
+* 0.15 pF from t2en puts back about that charge (C1 times the swing over vcca) at the same moment.
+xck t2en vbq cap_cmim w=10u l=10u m=1
+
 * outn carries the same C-R and base load as outp
 xcr_dummy outn base_dummy vbq vss crdiff
 * Its base load is a copy of the CE cells, so its charge into vbq cancels the real one's.

@@ -232,20 +232,20 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CK2 w=8u l=8u m=1 model=cap_cmim sp
 C {lab_pin.sym} 800 870 0 1 {name=l73 lab=vbtp}
 C {lab_pin.sym} 800 930 0 1 {name=l74 lab=bias_enb}
 T {CK2 0.1 pF: kicks np2 down at bias_en, PTAT lines start early} 840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.58e-11 ad=2.28e-11 ps=0.00014516 pd=0.00012456}
 C {lab_pin.sym} 1220 930 0 1 {name=l75 lab=vbt}
 C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=vbtp}
 C {lab_pin.sym} 1220 870 0 1 {name=l77 lab=vcca}
 C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vcca}
-T {MPT 40u: 4 x the 50 uA PTAT} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12e-11 ad=1.52e-11 ps=0.0001221 pd=8.152e-05}
+T {MPT 120u: 12 x the 50 uA PTAT, so vbt settles ahead of vbq at wake} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=240u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16e-11 ad=4.56e-11 ps=0.00028516 pd=0.00024456}
 C {lab_pin.sym} 1620 870 0 1 {name=l79 lab=vbt}
 C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vbt}
 C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l82 lab=vss}
-T {MNT 80u: 4 units at 50 uA, so tail 2 (80 units) gets 4.0 mA} 1640 940 0 0 0.15 0.15 {}
+T {MNT 240u: 12 units at 50 uA, so tail 2 (80 units) gets 4.0 mA} 1640 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 2020 870 0 1 {name=l83 lab=vbt}

@@ -167,7 +167,7 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 | vddl | supply | 1.14 to 1.26 V | Logic supply; either supply may come up first |
 | vss | ground | | One ground for both domains |
 | trig_p, trig_n | in | vcca | Trigger, DC-coupled CML, 300 mV pp differential, common mode vcca - 0.45 V; each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %); slower edges fail rows at the cold corners (datasheet, Operating conditions) |
-| iref | in | vcca | 50 uA into a diode-connected master, off in sleep; the wake-up figures hold with no capacitance added at the pin, and 0.2 pF there fails the wake rows at tt, ss_hot and ss_cold (datasheet, Operating conditions) |
+| iref | in | vcca | 50 uA into a diode-connected master, off in sleep; the wake-up figures hold with no capacitance added at the pin, and 0.2 pF there takes the wake-up past 40 ns at tt and ss_hot (datasheet, Operating conditions) |
 | en | in | vddl | Enable, asynchronous; low clears the sequencer at once |
 | clk | in | vddl | 200 MHz; it may run in sleep, where the macro gates it |
 | wake_cycles_0..2 | in | vddl | Static; clock cycles of the synchronised bias good before tail 2 is steered in (the benches use 2) |
