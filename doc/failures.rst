@@ -374,7 +374,11 @@ Benches
   but lost ff_hot, also with ``itl1=1000``, and the schematic-limiter runs at ss_hot, ff_cold and
   ff_hot. Starting the bench asleep and waking the bias, as the whole-circuit benches do, would
   double its 28 ns. The options were taken out again, and the rows that read the bench there
-  stand in the pending list.
+  stand in the pending list. With MPT and MNT three times as wide (wake-up at cold_slow_high,
+  above) the extracted-limiter bench lost tt and found ss_cold, and the schematic-limiter bench
+  found ss_hot. ``rshunt=1e12`` in the deck then found all five corners with the extracted
+  limiter and every corner but ff_cold with the schematic limiter (signoff sim, one run a
+  corner), so the deck now keeps it; ff_cold stays in the pending list.
 - **The vddl-first wake run at ss_cold did not finish in 30 minutes** (clean-clone CI run). The
   200 MHz clock runs through the whole 1 us vcca ramp, at about 15 time points a nanosecond,
   and the run at -40 C is slower still. A clock source without breakpoints saved only 15 % of

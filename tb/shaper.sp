@@ -53,7 +53,9 @@ XCout col out cap_cmim w=52u l=52u m=1
 Rant out 0 50
 XCvl vl 0 cap_cmim w=100u l=100u m=4
 
-.options method=gear reltol=1e-4
+* The bias starts awake here, so the solver must find its operating point without the sleep
+* state to start from. 1 Tohm from every node, as in the crossings configuration, helps it there.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save i(vcol) v(out) v(vl) v(outp) v(vbq) v(base) v(colm) v(vcasc) v(xsh.cen) v(xsh.ea)
