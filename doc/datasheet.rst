@@ -65,7 +65,7 @@ Ports
    * - ready
      - out
      - vddl
-     - triggers are answered from here on, a trigger edge at once included; rises once the tail 2 handover has finished (the limiter's t2done), 2.7 ns after its clock edge at tt and 1.9 (ff_cold) to 3.9 ns (ss_hot) over the corners (wake bench, en 0.2 ns after a clock edge, core extracted)
+     - triggers are answered from here on, a trigger edge at once included; rises once the tail 2 handover has finished (the limiter's t2done), 2.8 ns after its clock edge at tt and 2.0 (ff_cold) to 3.9 ns (ss_hot) over the corners (wake bench, en 0.2 ns after a clock edge, core extracted)
    * - out
      - out
      -
@@ -106,7 +106,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4105 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4221 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.
@@ -138,10 +138,10 @@ errors, LVS match):
      - 51.7 (ff_hot) to 72.9 ps (ss_cold)
    * - shaper_ipk
      - 6 to 19 mA
-     - not measured: no operating point at ss_hot, ff_cold and ff_hot (pending)
+     - 7.30 (ss_hot) to 12.14 mA (ff_hot); not measured at ff_cold, where the bench finds no operating point (pending)
 
 The model bench at each corner of the same run (block parameters against the whole circuit's
-settled edge). At ss_cold its block run, the shaper bench, found no operating point (pending):
+settled edge):
 
 .. list-table::
    :header-rows: 1
@@ -154,40 +154,40 @@ settled edge). At ss_cold its block run, the shaper bench, found no operating po
      - Fit residual
      - Jitter (ps rms, estimate)
    * - tt
-     - 322.3
-     - 321.6
-     - 0.23
+     - 321.8
+     - 320.7
+     - 0.34
      - 19.0 / 32.5
      - 0.90 %
      - 0.277
    * - ss_cold
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 177.6
+     - 183.1
+     - 3.06
+     - 26.8 / 37.5
+     - 0.87 %
+     - 0.455
    * - ss_hot
-     - 199.5
-     - 197.2
-     - 1.17
+     - 199.1
+     - 197.0
+     - 1.08
      - 21.0 / 37.3
      - 1.01 %
      - 0.237
    * - ff_cold
-     - 424.9
-     - 430.5
-     - 1.29
+     - 424.1
+     - 429.6
+     - 1.26
      - 21.3 / 28.8
      - 1.04 %
-     - 0.463
+     - 0.464
    * - ff_hot
-     - 390.1
-     - 389.5
-     - 0.15
+     - 389.3
+     - 388.6
+     - 0.17
      - 17.3 / 29.5
      - 0.95 %
-     - 0.211
+     - 0.212
 
 Planted faults caught in the same run: the vl regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin), crdiff's R1 via stack left out (LVS), C1 entered twice too large
@@ -198,8 +198,8 @@ Curves
 
 The monocycle at tt and at the two corners that bound it, on the settled rising edge after
 ready (pulse bench, core extracted), and the wake-up at tt with en 0.2 ns after a clock edge
-(wake bench). Both plots are from the CI run of the tree before the tail 2 handover and were
-not redrawn for this one (``make datasheet``):
+(wake bench). Both plots are drawn by ``make datasheet`` from the clean-clone CI run of this
+tree:
 
 .. image:: plots/monocycle_corners.png
 .. image:: plots/wake.png
@@ -218,22 +218,22 @@ pulse bench, core extracted, one run of this tree):
      - 55
      - 85
    * - Amplitude (mV pp)
-     - 262.8
-     - 306.0
-     - 321.0
-     - 311.2
-     - 281.6
+     - 262.7
+     - 303.6
+     - 318.2
+     - 310.5
+     - 281.4
    * - Duration (ps)
      - 160.2
-     - 148.1
-     - 139.7
-     - 135.2
-     - 135.3
+     - 148.0
+     - 139.6
+     - 135.1
+     - 135.0
    * - PSD peak (GHz)
-     - 5.14
+     - 5.13
      - 5.44
-     - 5.63
-     - 5.75
+     - 5.66
+     - 5.76
      - 5.75
 
 .. image:: plots/temperature.png
@@ -347,14 +347,16 @@ Open items
 
 These are unmet and stand in ``signoff/pending``, which CI prints:
 
-- wake_time at ss_cold: ready comes one clock late there (43.1 ns from en at the worst phase),
-  since vl and vbq need about 27 ns after bias_en at -40 C. The first monocycle with the trigger
-  at ready is within 0.26 % (tt) to 9.2 % (ss_cold) of the settled one (clean-clone CI run,
-  core extracted).
+- wake_time at ss_cold: ready comes one clock late there (43.2 ns from en at the worst phase),
+  since vl and vbq need about 27 ns after bias_en at -40 C. The same holds at the crossing
+  hot_fast_passives (43.7 ns). The first monocycle with the trigger at ready is within 0.02 %
+  (ss_cold) to 3.2 % (ff_hot) of the settled one at the five corners and within 3.3 % at the
+  three crossings (clean-clone CI run, core extracted).
 - wake_vddl_first_pulse at ff_hot: with vddl first and en high, ready rises with vcca at 2.24 V,
-  and the first monocycle is 68 % under the one after vcca is up, since the amplitude follows
+  and the first monocycle is 69 % under the one after vcca is up, since the amplitude follows
   vcca. The same case at ss_cold does not finish in CI's 30 minutes.
-- After a 1 ns drop of en, the rewake's first monocycle is 11 to 16 % off the settled one.
+- After a 1 ns drop of en, the rewake's first monocycle is 1.6 to 7.7 % off the settled one,
+  against the 5 % that we aim at.
 - The CI run is over its budget of 25 minutes and 150 CPU-min.
 - shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
   the shaper's current peak and sigma follow the limiter's edge.
@@ -370,5 +372,6 @@ Comparison
 
 A SiGe Monocycle Impulse Generator for Impulse Radio Ultra-Wideband Applications (Section V,
 Measurement Results, and the conclusion) reports 260 mV pp, a 150 ps pulse and 73.7 mW at
-50 MHz PRF, measured on silicon with the same technique. maypulse gives about 326 mV pp,
-134 ps and 41.9 mW at tt in simulation with the core extracted, and sleeps between bursts.
+50 MHz PRF, measured on silicon with the same technique. maypulse gives 318 mV pp, 140 ps
+and 43.2 mW at tt in simulation with the core extracted (clean-clone CI run), and sleeps
+between bursts.

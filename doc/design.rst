@@ -88,11 +88,11 @@ duration and PSD peak the edge farthest from their nominal figures:
 Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
                     (mV)      (ps)        (GHz)             (V)
 ========  ========  ========  ==========  ========  ======  =======
-tt        321.0     3.66      139.7       5.631     0.52    1.229
-ss_cold   181.7     4.12      173.3       4.768     0.60    1.298
-ss_hot    197.2     2.24      149.9       5.093     0.49    1.183
-ff_cold   408.7     5.02      144.8       5.662     0.64    1.284
-ff_hot    389.5     2.76      121.7       6.438     0.53    1.262
+tt        318.2     3.75      139.6       5.658     0.52    1.227
+ss_cold   183.2     4.13      172.6       4.770     0.60    1.297
+ss_hot    195.9     2.25      149.9       5.098     0.49    1.180
+ff_cold   407.6     5.02      144.9       5.661     0.64    1.283
+ff_hot    388.6     2.76      121.6       6.439     0.53    1.262
 ========  ========  ========  ==========  ========  ======  =======
 
 Every locked row of the pulse bench is met at every corner. The margins we aimed at before
@@ -127,23 +127,26 @@ limit but under the 200 mV we aimed at).
 
 Three crossings where the monocycle itself misses or nearly misses a row are judged in CI, in their
 own configuration (``signoff/crossings.toml``, core extracted, every row at every crossing): the
-monocycle rows of the pulse bench and the jitter estimate.
+monocycle rows of the pulse bench, the jitter estimate and the wake rows.
 
 ==================  ==========================================  ========  ========  ========  ========
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.6      5.263     124.4     0.219
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.3      5.166     124.4     0.220
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    227.5     4.407     112.1     0.491
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    229.7     4.396     112.3     0.492
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   478.3     4.626     95.5      0.536
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   477.7     4.633     95.6      0.536
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
 The figures are from the clean-clone CI run of this tree. The amplitude at hot_fast_passives, the PSD
 peak at cold_slow_high and the jitter estimate at cold_slow_passives miss the specification's
-limits and stand in ``signoff/pending``.
+limits and stand in ``signoff/pending``. In the wake bench the first monocycle after ready is
+within 0.2 to 3.3 % of the settled one at the three crossings, and ready comes 37.6 ns
+(cold_slow_high) and 36.9 ns (cold_slow_passives) after en at the worse phase, but 43.7 ns at
+hot_fast_passives, about one clock later, which also stands in the pending list.
 The sleeping circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
 configuration sets. The monocycle follows the outp edge times the C-R time constant, and the 1 ohm
 CE degeneration turns that drive into a nearly exponential peak current. Fast passives with slow,

@@ -22,12 +22,12 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.768 to 6.438 GHz and duration 121.7 to 173.3 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
+     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.770 to 6.439 GHz and duration 121.6 to 172.6 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
      - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; amplitude 181.7 (ss_cold) to 408.7 mV (ff_cold), all met (clean-clone CI run, core extracted)
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 183.2 (ss_cold) to 407.6 mV (ff_cold), all met (clean-clone CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
@@ -127,7 +127,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - No operating point at ss_cold
      - serious
      - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
-     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 181.7 mV and a 4.768 GHz PSD peak (clean-clone CI run, core extracted)
+     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 183.2 mV and a 4.770 GHz PSD peak (clean-clone CI run, core extracted)
    * - W7
      - vl regulator stability shown at tt only
      - serious
@@ -236,7 +236,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - First monocycle after ready 11.2 % (ss_hot) to 20.5 % (ss_cold) over the settled one; both tail 2 switches off for 0.3 ns, vbt kicked by 56 mV, e2 and e2d floating
      - serious
      - make-before-break gates (M8B under the ga inverter, MNU starting ga from t2en), 0.6 uA bleeds on e2 and e2d, 1.7 pF on vbt over M6, ready from t2done (gb low and ga high) through the tail level shifter
-     - wake bench with the trigger restarted at ready (first edge 0.1 ns after it), rows wake_first_pulse and wake_first_pulse_aim; first_err_pct 0.26 % (tt), 3.4 % (ff_hot), 0.48 % (ff_cold), 5.9 % (ss_hot), 9.2 % (ss_cold) (clean-clone CI run, core extracted); met, the 5 % aim missed at ss_hot and ss_cold; after a 1 ns enable drop the rewake's first monocycle is 11.4 % (tt) to 16.2 % (ss_hot) off, which no row judges (pending)
+     - wake bench with the trigger restarted at ready (first edge 0.1 ns after it), rows wake_first_pulse and wake_first_pulse_aim; first_err_pct at most 3.2 % over the corners after X4 (clean-clone CI run, core extracted); met, the 5 % aim met; after a 1 ns enable drop the rewake's first monocycle is 1.6 (ff_hot) to 7.7 % (ff_cold) off, which no row judges (pending)
    * - R2
      - 21.1 uA from vddl in sleep with the 200 MHz clock running (ff_hot)
      - serious
@@ -258,10 +258,10 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; the vl clamp sinks cvl into vss through MD and holds vl just over vddl from vcca through MPC, both referred to vddl by MREF, with only MSW switching
      - rows vce_active, vce_idle, pd_current, wake_quiet; charge into vddl in the 100 ns after sleep entry 14.7 to -0.53 pC (tt) and 22.3 to -1.46 pC (ff_hot) (sleep-entry deck, schematic); pd_current 0.81 uA at ff_hot, vce_idle 1.26 V (clean-clone CI run); met
    * - R9
-     - CI took 330 CPU-min (wake bench 219), about 165 minutes on 2 cores
+     - CI took 334 CPU-min, about 167 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4105 s and 330 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1523 s starts late; the same decks once took 2403 s and 168 CPU-min); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4221 s and 334 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1684 s starts late; nearly the same decks once took 2403 s and 168 CPU-min); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
@@ -281,4 +281,4 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - First monocycle after ready 22.0 % under settled at cold_slow_high
      - serious
      - MPT and MNT three times wider; 0.15 pF from t2en onto vbq
-     - crossings wake rows; 0.2 % there, at most 3.3 % at each corner and crossing (signoff sim, core extracted); met
+     - crossings wake rows; 0.2 % there, at most 3.3 % at each corner and crossing (clean-clone CI run, core extracted); met

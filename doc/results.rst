@@ -29,19 +29,19 @@
      - met
    * - amp_rise
      - at least 150 mV
-     - 181.71 mV
+     - 183.15 mV
      - ss_cold
      - whole circuit, core extracted
      - met
    * - amp_rise_mismatch
      - at least 150 mV
-     - 246.47 mV
+     - 248.28 mV
      - tt sample 4
      - whole circuit, core extracted
      - met
    * - amp_rise_stretch
      - at least 250 mV
-     - 181.71 mV
+     - 183.15 mV
      - ss_cold
      - whole circuit, core extracted
      - missed (stretch)
@@ -53,31 +53,31 @@
      - met
    * - amp_fall_mismatch
      - at most 15 mV
-     - 4.08 mV
+     - 4.05 mV
      - tt sample 6
      - whole circuit, core extracted
      - met
    * - duration
      - at least 100, at most 220 ps
-     - 121.65 ps
+     - 121.62 ps
      - ff_hot
      - whole circuit, core extracted
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 4.768 GHz
+     - 4.77 GHz
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_active
      - at most 1.5 V
-     - 1.2982 V
+     - 1.2968 V
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_wake
      - at most 1.5 V
-     - 1.4252 V
+     - 1.4243 V
      - tt
      - whole circuit with the sequencer, core extracted
      - met
@@ -89,64 +89,64 @@
      - met
    * - wake_time
      - at most 40 ns
-     - 43.1 ns
+     - 43.151 ns
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_time_stretch
      - at most 25 ns
-     - 43.1 ns
+     - 43.151 ns
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - missed (stretch)
    * - wake_first_pulse
      - at most 10 %
-     - 9.156 %
-     - ss_cold en_phase_ns=0.2
+     - 3.214 %
+     - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet
      - at most 15 mV
-     - 10.128 mV
-     - ff_cold en_phase_ns=2.6
+     - 9.108 mV
+     - ff_hot en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met
    * - pd_current
      - at most 2 uA
-     - 0.80004 uA
+     - 0.80083 uA
      - ff_hot
      - whole circuit, core extracted
      - met
    * - active_power
      - at most 50 mW
-     - 42.149 mW
+     - 43.169 mW
      - tt
      - whole circuit, core extracted
      - met
    * - jitter
      - at most 0.5 ps
-     - 0.4634 ps
+     - 0.4641 ps
      - ff_cold
      - .noise estimate, core extracted
      - met
    * - vl_loop_phase_margin
      - at least 45 deg
-     - 58.968 deg
+     - 59.031 deg
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - vl_loop_gain_margin
      - at least 10 dB
-     - 19.584 dB
+     - 19.611 dB
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - model_agreement
      - at most 10 %
-     - not measured
-     - 
+     - 3.055 %
+     - ss_cold
      - model against the whole circuit, core extracted
-     - not measured
+     - met
    * - logic_bench
      - at most 0
      - 0
@@ -179,25 +179,25 @@
      - met
    * - wake_quiet_all
      - at most 15 mV
-     - 10.127 mV
+     - 9.431 mV
      - ff_cold
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet_aim
      - at most 10 mV
-     - 10.127 mV
+     - 9.431 mV
      - ff_cold
      - whole circuit with the sequencer, core extracted
-     - missed (stretch)
+     - met (stretch)
    * - wake_first_pulse_aim
      - at most 5 %
-     - 9.156 %
-     - ss_cold en_phase_ns=0.2
+     - 3.214 %
+     - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
-     - missed (stretch)
+     - met (stretch)
    * - vce_wake_phases
      - at most 1.5 V
-     - 1.2982 V
+     - 1.2957 V
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
@@ -209,25 +209,25 @@
      - met
    * - wake_vddl_first_pulse
      - at most 10 %
-     - 68.005 %
+     - 69.246 %
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_vddl_first_quiet
      - at most 15 mV
-     - 2.363 mV
+     - 2.299 mV
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - met
    * - shaper_peak
      - at least 8, at most 12 mA
-     - not measured
-     - 
+     - 13.681 mA
+     - ff_cold
      - limiter, C-R and shaper, core extracted
-     - not measured
+     - missed
    * - shaper_sigma
      - at least 21, at most 30 ps
-     - not measured
-     - 
+     - 18.681 ps
+     - ff_hot
      - limiter, C-R and shaper, core extracted
-     - not measured
+     - missed

@@ -5,7 +5,7 @@ maypulse pulse bench: every trigger edge after ready, amplitude, duration, PSD a
 .include $ROOT/tb/stimulus.inc
 
 * The first answered edge comes 9.5 ns after the ready clock edge, since ready now waits for the
-* finished tail 2 handover (2.7 ns after its clock edge at tt, and one clock later at ss_cold).
+* finished tail 2 handover (2.8 ns after its clock edge at tt, and one clock later at ss_cold).
 .param en_phase_ns=0.2 trig_lag_ns=9.5
 
 * DUT

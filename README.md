@@ -38,40 +38,40 @@ by CI.
 | function_tt | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function_mismatch | at most 0 | 0 | tt sample 1 | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 181.71 mV | ss_cold | whole circuit, core extracted | met |
-| amp_rise_mismatch | at least 150 mV | 246.47 mV | tt sample 4 | whole circuit, core extracted | met |
-| amp_rise_stretch | at least 250 mV | 181.71 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
+| amp_rise | at least 150 mV | 183.15 mV | ss_cold | whole circuit, core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 248.28 mV | tt sample 4 | whole circuit, core extracted | met |
+| amp_rise_stretch | at least 250 mV | 183.15 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
 | amp_fall | at most 15 mV | 5.02 mV | ff_cold | whole circuit, core extracted | met |
-| amp_fall_mismatch | at most 15 mV | 4.08 mV | tt sample 6 | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 121.65 ps | ff_hot | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.768 GHz | ss_cold | whole circuit, core extracted | met |
-| vce_active | at most 1.5 V | 1.2982 V | ss_cold | whole circuit, core extracted | met |
-| vce_wake | at most 1.5 V | 1.4252 V | tt | whole circuit with the sequencer, core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.05 mV | tt sample 6 | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 121.62 ps | ff_hot | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.77 GHz | ss_cold | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.2968 V | ss_cold | whole circuit, core extracted | met |
+| vce_wake | at most 1.5 V | 1.4243 V | tt | whole circuit with the sequencer, core extracted | met |
 | vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
-| wake_time | at most 40 ns | 43.1 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
-| wake_time_stretch | at most 25 ns | 43.1 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
-| wake_first_pulse | at most 10 % | 9.156 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet | at most 15 mV | 10.128 mV | ff_cold en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
-| pd_current | at most 2 uA | 0.80004 uA | ff_hot | whole circuit, core extracted | met |
-| active_power | at most 50 mW | 42.149 mW | tt | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.4634 ps | ff_cold | .noise estimate, core extracted | met |
-| vl_loop_phase_margin | at least 45 deg | 58.968 deg | ff_hot | vl loop (Tian), schematic | met |
-| vl_loop_gain_margin | at least 10 dB | 19.584 dB | ff_hot | vl loop (Tian), schematic | met |
-| model_agreement | at most 10 % | not measured |  | model against the whole circuit, core extracted | not measured |
+| wake_time | at most 40 ns | 43.151 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_time_stretch | at most 25 ns | 43.151 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
+| wake_first_pulse | at most 10 % | 3.214 % | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 9.108 mV | ff_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
+| pd_current | at most 2 uA | 0.80083 uA | ff_hot | whole circuit, core extracted | met |
+| active_power | at most 50 mW | 43.169 mW | tt | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.4641 ps | ff_cold | .noise estimate, core extracted | met |
+| vl_loop_phase_margin | at least 45 deg | 59.031 deg | ff_hot | vl loop (Tian), schematic | met |
+| vl_loop_gain_margin | at least 10 dB | 19.611 dB | ff_hot | vl loop (Tian), schematic | met |
+| model_agreement | at most 10 % | 3.055 % | ss_cold | model against the whole circuit, core extracted | met |
 | logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
 | flow_setup_slack | at least 0 ns | 0.6037 ns | tt | OpenROAD flow, routed database | met |
 | flow_hold_slack | at least 0 ns | 0.063 ns | tt | OpenROAD flow, routed database | met |
 | flow_violations | at most 0 | 0 | tt | OpenROAD flow, routed database | met |
-| wake_quiet_all | at most 15 mV | 10.127 mV | ff_cold | whole circuit with the sequencer, core extracted | met |
-| wake_quiet_aim | at most 10 mV | 10.127 mV | ff_cold | whole circuit with the sequencer, core extracted | missed (stretch) |
-| wake_first_pulse_aim | at most 5 % | 9.156 % | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
-| vce_wake_phases | at most 1.5 V | 1.2982 V | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_all | at most 15 mV | 9.431 mV | ff_cold | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_aim | at most 10 mV | 9.431 mV | ff_cold | whole circuit with the sequencer, core extracted | met (stretch) |
+| wake_first_pulse_aim | at most 5 % | 3.214 % | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met (stretch) |
+| vce_wake_phases | at most 1.5 V | 1.2957 V | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 | vce_vcca_ramp | at most 1.5 V | 1.1566 V | ss_cold | whole circuit, core extracted | met |
-| wake_vddl_first_pulse | at most 10 % | 68.005 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
-| wake_vddl_first_quiet | at most 15 mV | 2.363 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
-| shaper_peak | at least 8, at most 12 mA | not measured |  | limiter, C-R and shaper, core extracted | not measured |
-| shaper_sigma | at least 21, at most 30 ps | not measured |  | limiter, C-R and shaper, core extracted | not measured |
+| wake_vddl_first_pulse | at most 10 % | 69.246 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
+| wake_vddl_first_quiet | at most 15 mV | 2.299 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | 13.681 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
+| shaper_sigma | at least 21, at most 30 ps | 18.681 ps | ff_hot | limiter, C-R and shaper, core extracted | missed |
 
 Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
 
@@ -79,10 +79,10 @@ Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, 
 |---|---|---|---|
 | signoff/limiter.toml | limiter_gain_db | 21 to 32 dB | 23.89 (ss_hot) to 29.25 dB (ff_cold) |
 | signoff/crdiff.toml | cr_tau_ps | 40 to 75 ps | 51.7 (ff_hot) to 72.9 ps (ss_cold) |
-| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | not measured: the bench finds no operating point at ss_hot, ff_cold and ff_hot (pending) |
+| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.30 (ss_hot) to 12.14 mA (ff_hot); not measured at ff_cold, where the bench finds no operating point (pending) |
 
-Rows of the crossings configuration (`signoff/crossings.toml`), the monocycle and jitter rows at
-three crossings of the specification's ranges that the five corners leave out:
+Rows of the crossings configuration (`signoff/crossings.toml`), the monocycle, jitter and wake rows
+at three crossings of the specification's ranges that the five corners leave out:
 hot_fast_passives (ss MOS, npn13G2 wcs, rppd and cap_cmim bcs, 85 C, 2.375 V and 1.14 V),
 cold_slow_high (ss MOS, npn13G2 and passives wcs, -40 C, 2.625 V and 1.26 V) and
 cold_slow_passives (ff MOS, npn13G2 bcs, passives wcs, -40 C, 2.625 V and 1.26 V). The table
@@ -91,14 +91,17 @@ is written by `python/results_table.py` from the same CI run.
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function | at most 0 | 0 | hot_fast_passives | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 93.64 mV | hot_fast_passives | whole circuit, core extracted | missed |
-| amp_fall | at most 15 mV | 5.71 mV | cold_slow_passives | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 183.37 ps | cold_slow_high | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.407 GHz | cold_slow_high | whole circuit, core extracted | missed |
+| amp_rise | at least 150 mV | 93.3 mV | hot_fast_passives | whole circuit, core extracted | missed |
+| amp_fall | at most 15 mV | 5.72 mV | cold_slow_passives | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 183.47 ps | cold_slow_high | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.396 GHz | cold_slow_high | whole circuit, core extracted | missed |
 | vce_active | at most 1.5 V | 1.3176 V | cold_slow_passives | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.5357 ps | cold_slow_passives | .noise estimate, core extracted | missed |
+| jitter | at most 0.5 ps | 0.5359 ps | cold_slow_passives | .noise estimate, core extracted | missed |
+| wake_time | at most 40 ns | 43.698 ns | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_first_pulse | at most 10 % | 3.296 % | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 8.453 mV | cold_slow_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 
-The three misses stand in signoff/pending, with their attempts in
+The four misses stand in signoff/pending, the first three with their attempts in
 [doc/failures.rst](doc/failures.rst).
 
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
@@ -127,12 +130,12 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
 OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter and crdiff. It took 4105 s (68 min) and 330 CPU-min, over the budget's 25 minutes and
-150 CPU-min. The maypulse configuration's rows took 3203 s, with its one vddl-first wake run
-(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1523 s. The
-crossings configuration took 270 s and 752 s of ngspice time. An earlier clean-clone run with
-the same ngspice decks took 2403 s and 168 CPU-min (crossings 164 s and 443 s of ngspice), so
-each ngspice run here took about 1.6 times as long. This
+limiter and crdiff. It took 4221 s (70 min) and 334 CPU-min, over the budget's 25 minutes and
+150 CPU-min. The maypulse configuration's rows took 3231 s, with its one vddl-first wake run
+(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1684 s of
+ngspice time. The crossings configuration's rows, now with the wake bench, took 444 s and 2250 s
+of ngspice time. An earlier clean-clone run with the same maypulse decks but for the shaper
+deck's rshunt option, and without the crossings wake runs, took 2403 s and 168 CPU-min. This
 stands in signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
@@ -171,7 +174,7 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 | en | in | vddl | Enable, asynchronous; low clears the sequencer at once |
 | clk | in | vddl | 200 MHz; it may run in sleep, where the macro gates it |
 | wake_cycles_0..2 | in | vddl | Static; clock cycles of the synchronised bias good before tail 2 is steered in (the benches use 2) |
-| ready | out | vddl | Triggers are answered from here on, one at once included; it rises once the tail 2 handover has finished, 2.7 ns after its clock edge at tt |
+| ready | out | vddl | Triggers are answered from here on, one at once included; it rises once the tail 2 handover has finished, 2.8 ns after its clock edge at tt |
 | out | out | | To the 50 ohm antenna port, AC-coupled through cout |
 
 ## Plots
