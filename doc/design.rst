@@ -333,7 +333,7 @@ waits for it.
 The handover still disturbs two bias lines. M6's drain moves and kicks vbt through M6's
 gate-drain capacitance, which MNT (12 units) and CVBT hold to 7 mV at tt. outp or outn falls by
 the pair 2 swing, and C1 carries that step into vbq (30 mV down at tt without correction). A
-0.15 pF cmim from t2en to vbq in the top level puts back about that charge as t2en rises. The
+0.15 pF cmim from t2en to vbq in the top level puts most of that charge back as t2en rises. The
 values that null the first monocycle's error at tt, ff_cold, ss_hot and cold_slow_high lie
 between 0.12 and 0.17 pF, interpolated from hand runs of the wake deck with none and with
 0.2 pF. With it the first monocycle after ready is within 0.02 to 3.2 % of the settled one at

@@ -198,7 +198,7 @@ Crossings of the ranges
     0.75 ns, and the first trigger comes 1.2 to 2.3 ns after the handover, so the base was still
     10 to 13 mV low. Doubling the follower (MF and MNF 1280 um, 3.2 mA) made it worse (66.5 % at
     cold_slow_high, 17.6 % at tt), since MF's larger gate slowed vq2 at wake. Fix: 0.15 pF from
-    t2en onto vbq, which puts back about the charge that C1 takes (0.2 pF over-compensated, with
+    t2en onto vbq, which puts back most of the charge that C1 takes (0.2 pF over-compensated, with
     the first monocycle 0.9 to 2.7 % large).
 
   With both fixes the first monocycle is within 0.02 to 3.2 % of the settled one at the five

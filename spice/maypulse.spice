@@ -17,7 +17,8 @@ xcr outp base vbq vss crdiff
 xsh col base vcasc vbn vddl bias_enb vss nq shaper
 
 * When tail 2 steps in, outp or outn falls by the pair 2 swing and C1 pulls vbq down with it.
-* 0.15 pF from t2en puts back about that charge (C1 times the swing over vcca) at the same moment.
+* 0.15 pF from t2en puts most of that charge back as t2en rises. Values from 0.12 to 0.17 pF
+* null the first monocycle's error at the corners that were run.
 xck t2en vbq cap_cmim w=10u l=10u m=1
 
 * outn carries the same C-R and base load as outp
