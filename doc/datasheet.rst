@@ -198,8 +198,8 @@ Curves
 
 The monocycle at tt and at the two corners that bound it, on the settled rising edge after
 ready (pulse bench, core extracted), and the wake-up at tt with en 0.2 ns after a clock edge
-(wake bench). Both plots are drawn by ``make datasheet`` from the clean-clone CI run of this
-tree:
+(wake bench). Both plots are drawn by ``python/datasheet_plots.py`` (``make datasheet``) from
+the clean-clone CI run of this tree:
 
 .. image:: plots/monocycle_corners.png
 .. image:: plots/wake.png
