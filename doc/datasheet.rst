@@ -86,7 +86,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Trigger
-     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges fail the jitter row at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the jitter estimate is 0.534 ps at ss_cold and 0.522 ps at ff_cold, while at ss_cold the amplitude (157.4 mV pp), the PSD peak (4.605 GHz) and the first monocycle after ready (within 2.1 % of the settled one) stay met (jitter, pulse and wake benches with trig_edge_ps = 250, core extracted)
+     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges cost margin at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the jitter estimate is 0.389 ps at ss_cold and 0.292 ps at ff_cold, and at ss_cold the amplitude is 170.3 mV pp, the PSD peak 4.932 GHz and the first monocycle after ready within 0.1 % of the settled one (jitter, pulse and wake benches with trig_edge_ps = 250, core extracted, signoff sim). Edges slower than that were not run
    * - Clock
      - 200 MHz, 50 ps edges from 50 ohm; it may run in sleep, where the macro gates it
    * - Reference

@@ -8,33 +8,44 @@ Signal path
 -----------
 
 - **Limiter.** Two pairs with two follower pairs, as planned. Pair 1 is undegenerated, three
-  Nx=1 units a side on a 2 mA tail with 134 ohm loads, and EF 1 runs at 1 mA behind 75 ohm. Pair 2
+  Nx=1 units a side on a 2 mA tail with 134 ohm rsil loads, and EF 1 runs at 1 mA behind 75 ohm. Pair 2
   is two Nx=3 units a side with an npn13G2 Nx=8 cascode whose bases sit about 0.23 V under vcca
   (an rppd from vcca with a 50 uA vbn unit and a 20 um cmim). With the cascode, pair 2's Vce plus
   Vbc is one Vbe at every corner, which no fixed rail drop achieved (Vce 1.67 V at ss_cold against
-  Vbc 0.28 V at ff_hot). The pair 2 loads go to vcca. EF 2 is two Nx=5 units a side on its own
+  Vbc 0.28 V at ff_hot). Each pair 2 load goes to vcca as 56 ohm of rppd in series with 65 ohm of
+  rsil. EF 2 is two Nx=5 units a side on its own
   collector node ce2, about 0.15 V under vcca and bypassed by 5 pF, with 2 mA sinks behind 185 ohm.
   Tail 2 (4 mA, PTAT from vbt) is steered by sg13_hv switches between pair 2 and a dump pair whose
   bases follow the EF 1 outputs and whose collectors see a diode-connected load, so neither the
   tail node nor the dump pair's Vce moves when vddl is off. Weak sg13_hv PMOS tie outp and outn to
   vcca while t2en is low, because nothing else holds them in sleep.
+- **rsil in the loads.** rsil's +3100 ppm/K is close to that of VT. In the pair 1 loads it holds
+  pair 1's gain near flat over temperature, where rppd loads gave the highest gain and outp noise
+  at the cold corners. In the pair 2 loads the tail current is PTAT through an rppd, so the rppd
+  share keeps the outp swing fixed over the passives' corner and the rsil share makes it rise
+  about 13 % from 27 to 85 C and fall about 4 % at -40 C. The hot corners with fast passives need
+  that drive for the amplitude, and the cold corners with slow passives give the widest pulses.
+- **Limiter layout.** The p and n tracks of each differential node run apart where they are long.
+  Side by side, the k2 and c2 couplings (5.8 and 2.9 fF) swing at twice the signal, and with them
+  the extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high
+  (pulse bench on the extracted netlist with and without the two couplings).
 - **Limiter figures.** The limiter bench (``tb/limiter.sp``, the limiter with the bias cell, the
-  bench trigger through 50 ohm and its real loads) and the jitter bench, schematic, one
+  bench trigger through 50 ohm and its real loads) and the jitter bench, limiter extracted, one
   ``signoff sim`` run a corner:
 
-  ========  ====================  ========  =======  ====  =======  =======  ==========
-  Corner    outp edge (ps) at     Swing     Gain     mA    Vce max  Vbc max  Jitter
-            100/200/300 ps trig.  (mV)      (dB)           (V)      (V)      est. (ps)
-  ========  ====================  ========  =======  ====  =======  =======  ==========
-  tt        77.9 / 103.6 / 129.0  462       26.2     12.6  1.228    0.265    0.245
-  ss_cold   83.5 / 108.0 / 131.6  355       26.4     10.5  1.298    0.257    0.389
-  ss_hot    104.0 / 130.5 / 156.8 501       23.9     11.8  1.182    0.291    0.234
-  ff_cold   54.9 / 77.6 / 101.3   406       29.3     13.4  1.284    0.266    0.371
-  ff_hot    70.8 / 96.9 / 122.9   551       25.8     14.6  1.164    0.284    0.213
-  ========  ====================  ========  =======  ====  =======  =======  ==========
+  ========  =====================  ========  =======  ====  =======  =======  ==========
+  Corner    outp edge (ps) at      Swing     Gain     mA    Vce max  Vbc max  Jitter
+            100/200/300 ps trig.   (mV)      (dB)           (V)      (V)      est. (ps)
+  ========  =====================  ========  =======  ====  =======  =======  ==========
+  tt        83.7 / 110.6 / 136.7   488       26.6     12.6  1.228    0.266    0.272
+  ss_cold   89.2 / 115.2 / 139.9   340       24.4     10.5  1.299    0.256    0.345
+  ss_hot    110.1 / 137.5 / 164.8  586       26.9     11.8  1.219    0.329    0.272
+  ff_cold   60.8 / 84.1 / 107.6    379       26.2     13.5  1.286    0.264    0.276
+  ff_hot    76.4 / 103.0 / 129.0   621       27.7     14.6  1.222    0.399    0.220
+  ========  =====================  ========  =======  ====  =======  =======  ==========
 
-- **outp edge.** The plan asks for at most 40 ps and this limiter gives 78 to 131 ps with the
-  200 ps bench trigger, still following the trigger edge (about 25 ps for each 100 ps of trigger
+- **outp edge.** The plan asks for at most 40 ps and this limiter gives 84 to 138 ps with the
+  200 ps bench trigger, still following the trigger edge (about 27 ps for each 100 ps of trigger
   edge). The pair 2 emitter node e2 follows the falling EF 1 output and carries about 1 pF of tail
   and switch capacitance, so the pair starves while pair 1's outputs cross. Every way round it
   that we tried (a cascode or npn steering under e2, single-ended drive of pair 2, a saturated

@@ -265,13 +265,13 @@ R4, R5 and R8 are open and carried to the amplitude work.
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
-     - none adopted yet, three attempts in doc/failures.rst (rsil pair 1 loads meet the jitter row on the schematic)
-     - crossings configuration in CI (signoff/crossings.toml); both missed, pending
+     - rsil pair 1 loads, pair 2 loads partly rsil, k2 and c2 tracks kept apart (doc/failures.rst)
+     - crossings configuration in CI (signoff/crossings.toml); 159.8 mV and 0.475 ps (clean-clone CI run, core extracted); met
    * - X2
      - PSD peak taken without the window's mean, so a monocycle's net area moved it up (4.52 against 4.41 GHz, cold_slow_high)
      - serious
      - FFT of the output against its level before the edge
-     - tests/test_measure.py against Fourier sums; missed at cold_slow_high, pending
+     - tests/test_measure.py against Fourier sums; 4.807 GHz at cold_slow_high (clean-clone CI run, core extracted); met
    * - X3
      - Datasheet left trigger edge, iref capacitance and vcca ramp open; ready given 1.2 ns after its clock edge
      - moderate

@@ -160,9 +160,8 @@ Crossings of the ranges
   - *Pair 1 loads in rsil.* rsil's +3100 ppm/K follows VT, so pair 1's gain and swing no longer
     peak cold (24.8 to 26.9 dB over the corners). The jitter estimate fell to 0.418 ps at
     cold_slow_passives and to 0.33 ps or less at the other seven corners, and the monocycle grew
-    by up to 14 % (117.5 mV at hot_fast_passives, still short). The shaper cascode's Vbc rose with
-    the larger pulses, to 0.39 V at ff_cold (0.365 V before). This meets the jitter row on the
-    schematic, and it waits for the limiter's layout to carry 75 um rsil loads. Capacitance across
+    by up to 14 % (117.5 mV at hot_fast_passives, still short), all on the schematic. Adopted
+    and drawn (below). Capacitance across
     f1p and f1n (0.31 ps, but 11 % of the monocycle at tt and no sleeping operating point at
     cold_slow_high), across c1 or the inputs (slope cut as much as noise), and pair 1's tail on
     vbt (0.41 ps, first monocycle after ready 110 against 230 mV at ss_cold) were dropped.
@@ -180,6 +179,35 @@ Crossings of the ranges
     remaining edge follows the 200 ps trigger, which only more gain would change, and the gain row
     caps it at 32 dB. Not adopted. A version that keeps EF 1 with the long C-R and the isolated
     tail is the next step.
+
+- **PSD peak 4.396 GHz at cold_slow_high, and most of the amplitude lost to the limiter's
+  layout.** At cold_slow_high the schematic gave 317.4 mV and 4.892 GHz with a 100.3 ps outp edge,
+  the core extracted 229.7 mV and 4.396 GHz. Extracting one cell at a time (signoff sim) put the
+  whole loss in the limiter (226.9 mV, 4.356 GHz, 112.4 ps), none in crdiff and the shaper (320.6 mV).
+  Taking groups of wire capacitors out of the extracted limiter netlist found the cause. Without
+  any wire capacitance it gave 306.6 mV. Without those on c1, f1 or outp nothing changed, without
+  those on k2 it gave 258.5 mV, and without just the two couplings k2n to k2p (5.8 fF) and c2n to
+  c2p (2.9 fF) 265.1 mV, 4.608 GHz and 107.7 ps. The p and n tracks ran side by side for about
+  100 um, so each coupling saw twice the signal swing and held back the cascode emitter and the
+  load node while pair 2 switched. Fix: k2p and c2p moved three tracks away from k2n and c2n
+  (coupling 0.8 fF and under 0.5 fF). With the rsil pair 1 loads drawn as well (2 um by 37.2 um,
+  lying along the pair), the core extracted gave 283.0 mV and 4.752 GHz at cold_slow_high,
+  106.8 mV at hot_fast_passives and a jitter estimate of 0.476 ps at cold_slow_passives.
+
+- **Monocycle still 106.8 mV at hot_fast_passives.** The two remaining attempts, each with the
+  core extracted unless stated:
+
+  - *More pair 2 swing everywhere.* R6 and R7 20 % larger (schematic limiter) gave 211.3 mV there,
+    but 858 mV at ff_cold with the shaper cascode's Vbc at 0.55 V, and no operating point at
+    ff_hot. 9.5 % larger (drawn) gave 146.6 mV, still short, while the PSD peak at
+    cold_slow_high fell to 4.593 GHz. Every pulse row is most sensitive to the swing where it
+    is weakest, but the two weak cases sit at opposite ends of the temperature range.
+  - *Pair 2 swing that rises with temperature.* Fix: each pair 2 load is 56 ohm of rppd in series
+    with 65 ohm of rsil (120 ohm at 27 C against 114 ohm before). The tail is PTAT through an rppd,
+    so the rppd share keeps the swing fixed over the passives' corner, while the rsil share lifts
+    it about 13 % at 85 C and trims it about 4 % at -40 C. hot_fast_passives gave 159.8 mV, and
+    cold_slow_high 260.3 mV at 4.807 GHz. The schematic of the same limiter found no operating
+    point at cold_slow_high and ff_hot in the pulse bench, where the extracted one converges.
 
 - **First monocycle after ready 22.0 % under the settled one at cold_slow_high** (wake bench in the
   crossings configuration, en phase 0.2, core extracted, signoff sim: 185.6 against 237.9 mV pp).

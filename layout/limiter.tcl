@@ -2,10 +2,12 @@ drc off
 source layout/common.tcl
 
 # SIZES (um)
-set load1_width 4         ;# R1, R2, 134 ohm
-set load1_length 1.8
-set load2_width 4         ;# R6, R7, 114 ohm
-set load2_length 1.55
+set load1_width 2         ;# R1, R2, rsil 134 ohm, lying along the pair
+set load1_length 37.2
+set load2_width 4         ;# R6, R7, rppd part of the pair 2 loads
+set load2_length 0.65
+set load2s_width 2        ;# R6S, R7S, rsil part
+set load2s_length 17.4
 set sink1_width 2         ;# R10, R11, 75 ohm
 set sink1_length 0.5
 set sink2_width 4         ;# R12, R13, 185 ohm
@@ -35,8 +37,9 @@ kit_devices build/gds/limiter_devices.gds [list \
     lim_q9=npn13G2:Nx=2 \
     lim_q11=npn13G2:Nx=8 \
     lim_q7=npn13G2:Nx=5,rotate=180 \
-    lim_r1=rppd:w=${load1_width}u,l=${load1_length}u,b=0 \
+    lim_r1=rsil:w=${load1_width}u,l=${load1_length}u,rotate=90 \
     lim_r6=rppd:w=${load2_width}u,l=${load2_length}u,b=0 \
+    lim_r6s=rsil:w=${load2s_width}u,l=${load2s_length}u,rotate=90 \
     lim_r10=rppd:w=${sink1_width}u,l=${sink1_length}u,b=0 \
     lim_r12=rppd:w=${sink2_width}u,l=${sink2_length}u,b=0 \
     lim_rb=rppd:w=${vcb_width}u,l=${vcb_length}u,b=0 \
@@ -190,20 +193,22 @@ set pair1_centre [expr {$pair1_x0 + 3.5 * $pair1_pitch}]
 wire metal2 $pair1_left -0.785 $pair1_right 0.77
 tag t1 metal2 [expr {$pair1_left + 0.2}] -0.6 [expr {$pair1_left + 1.0}] 0.6
 
-# Loads R1 and R2 over the pair, each dropping to its track in a gap between units
-set r1_x [expr {$pair1_centre - 1.0 - $load1_width}]
-set r2_x [expr {$pair1_centre + 1.0}]
-set load1_y [expr {$resistor_top - $load1_length}]
-place xr1 lim_r1 $r1_x $load1_y
-place xr2 lim_r1 $r2_x $load1_y
-set minus_bottom [expr {$load1_y - 0.43}]
-set minus_top [expr {$load1_y - 0.13}]
-set r1_drop [expr {$pair1_centre - $pair1_pitch - 0.35}]
-set r2_drop [expr {$pair1_centre + $pair1_pitch - 0.35}]
-wire metal1 $r1_drop $minus_bottom [expr {$r1_x + 0.5}] $minus_top
-wire metal1 [expr {$r2_x + $load1_width - 0.5}] $minus_bottom [expr {$r2_drop + 0.7}] $minus_top
-riser vr1 $r1_drop $minus_top [top_track 0]
-riser vr2 $r2_drop $minus_top [top_track 1]
+# Loads R1 and R2 over the pair, lying along it in two rows, R2 set left so that each end
+# has a clear way: the left ends rise to the vcca rail and the right ends drop to their tracks.
+# A cell turned by 90 degrees has its body from x - length to x and its contact heads just
+# outside both ends.
+set r1_right [expr {$pair1_centre + $load1_length / 2.0}]
+set r2_right [expr {$r1_right - 2.5}]
+set r1_y 14.0
+set r2_y 10.5
+place xr1 lim_r1 $r1_right $r1_y
+place xr2 lim_r1 $r2_right $r2_y
+foreach name {xr1 xr2} right [list $r1_right $r2_right] y [list $r1_y $r2_y] track {0 1} {
+    set head [expr {$right - $load1_length - 0.33}]
+    wire metal1 [expr {$head - 0.45}] [expr {$y + 0.02}] [expr {$head + 0.26}] [expr {$rail_bottom + 0.9}]
+    stack v${name}r metal1 metal3 [expr {$head - 0.45}] [expr {$rail_bottom + 0.2}]
+    riser v${name}t [expr {$right + 0.07}] [expr {$y + 1.98}] [top_track $track]
+}
 
 # EF 1
 # Flipped cells, so each base rises to its collector track and each collector runs up
@@ -237,7 +242,7 @@ foreach unit $pair2 {
     } else {
         npn $name lim_q5 3 $left 0
         set column [expr {$x + 1.5}]
-        riser v${name}c $column 1.2 [top_track [expr {$side eq "a" ? 0 : 1}]]
+        riser v${name}c $column 1.2 [top_track [expr {$side eq "a" ? 0 : 4}]]
         riser v${name}b $column -1.1 [bottom_track [expr {$side eq "a" ? 2 : 3}]]
     }
     incr index
@@ -278,9 +283,11 @@ track [top_track 5] [expr {$q9_x + 0.575}] $q13_right
 
 # CASCODES Q11 AND Q12
 # Two collector risers each; the emitter lifts to the k2 track between them.
+# k2p and c2p run three tracks away from k2n and c2n. Side by side, the coupling of each
+# pair swings at twice the signal and slowed the outp edge by about 5 ps at cold_slow_high.
 set q11_x 187.0
 set q12_x 207.5
-foreach name {xq11 xq12} x [list $q11_x $q12_x] track {0 1} collector {2 3} {
+foreach name {xq11 xq12} x [list $q11_x $q12_x] track {0 4} collector {2 5} {
     npn $name lim_q11 8 [expr {$x - 0.925}] 0
     foreach offset {2.775 10.175} n {1 2} {
         riser v${name}c$n [expr {$x + $offset - 0.35}] 1.2 [top_track $collector]
@@ -289,24 +296,36 @@ foreach name {xq11 xq12} x [list $q11_x $q12_x] track {0 1} collector {2 3} {
     lead v${name}e [expr {$x + 6.475 - 0.35}] 0 [top_track $track]
 }
 track [top_track 0] [expr {$pair2_x0 + $pair2_pitch + 1.5}] [expr {$q11_x + 6.825}]
-track [top_track 1] [expr {$pair2_x0 + 2 * $pair2_pitch + 1.5}] [expr {$q12_x + 6.825}]
+track [top_track 4] [expr {$pair2_x0 + 2 * $pair2_pitch + 1.5}] [expr {$q12_x + 6.825}]
 track [bottom_track 2] [expr {[lindex $ef1_x 0] - 0.35}] [expr {$q9_x + 1.275}]
 track [bottom_track 3] [expr {[lindex $ef1_x 1] - 0.35}] [expr {$q10_x + 1.275}]
 
-# Loads R6 and R7 over the cascodes
+# Loads over the cascodes
+# Each rppd drops from the rail onto one head of its rsil, which lies along the row: R6S runs
+# left under the Q13 collector lead and R7S right towards EF 2, each ending in a riser to its track.
 set load2_y [expr {$resistor_top - $load2_length}]
-foreach name {xr6 xr7} x [list $q11_x $q12_x] track {2 3} {
-    set rx [expr {$x + 4.0}]
-    place $name lim_r6 $rx $load2_y
-    riser v$name $rx [expr {$load2_y - 0.13}] [top_track $track]
+set load2s_y 12.3
+set r6_x [expr {$q11_x + 4.0}]
+set r7_x [expr {$q12_x + 4.0}]
+place xr6 lim_r6 $r6_x $load2_y
+place xr7 lim_r6 $r7_x $load2_y
+set r6s_right [expr {$r6_x + 0.2}]
+set r7s_right [expr {$r7_x + 0.83 + $load2s_length}]
+place xr6s lim_r6s $r6s_right $load2s_y
+place xr7s lim_r6s $r7s_right $load2s_y
+foreach x [list $r6_x $r7_x] {
+    wire metal1 [expr {$x + 0.06}] [expr {$load2s_y + 0.02}] [expr {$x + 0.76}] [expr {$load2_y - 0.13}]
 }
+set r6s_end [expr {$r6s_right - $load2s_length - 0.77}]
+riser vxr6s $r6s_end [expr {$load2s_y + 1.98}] [top_track 2]
+riser vxr7s [expr {$r7s_right + 0.07}] [expr {$load2s_y + 1.98}] [top_track 5]
 
 # EF 2
 # Q7a Q7b then Q8a Q8b, flipped, with one collector strap under all four. Each side's
 # emitters share a strap, and its output leaves up on metal4 from the strap's centre.
 set ef2_left {230.0 244.6 260.8 275.4}
 set ef2_span [expr {1.85 * 5}]
-foreach name {xq7a xq7b xq8a xq8b} left $ef2_left track {3 3 2 2} {
+foreach name {xq7a xq7b xq8a xq8b} left $ef2_left track {5 5 2 2} {
     npn $name lim_q7 5 $left 1
     riser v${name}b [expr {$left + 4.275}] 1.1 [top_track $track]
 }
@@ -324,8 +343,8 @@ foreach net {outp outn} first {0 2} {
     lappend outputs $column
     stack v${net}up metal2 metal4 $column -0.35
 }
-track [top_track 2] [expr {$q11_x + 2.425}] [expr {[lindex $ef2_left 3] + 4.975}]
-track [top_track 3] [expr {$q12_x + 2.425}] [expr {[lindex $ef2_left 1] + 4.975}]
+track [top_track 2] $r6s_end [expr {[lindex $ef2_left 3] + 4.975}]
+track [top_track 5] [expr {$q12_x + 2.425}] [expr {[lindex $ef2_left 1] + 4.975}]
 
 # EMITTER RESISTORS
 # R10, R11 under EF 1 and R12, R13 under EF 2, each fed from the top by its emitter lead.
@@ -667,8 +686,7 @@ track $t2en_y [expr {$spine_x + 0.7}] $mnu_x
 set vcca_stacks 0
 set rail_right $block_right
 wire metal3 0.5 $rail_bottom $rail_right $rail_top
-foreach entry [list [list $r1_x $load1_width] [list $r2_x $load1_width] \
-        [list [expr {$q11_x + 4.0}] $load2_width] [list [expr {$q12_x + 4.0}] $load2_width] \
+foreach entry [list [list [expr {$q11_x + 4.0}] $load2_width] [list [expr {$q12_x + 4.0}] $load2_width] \
         [list $rb_x $vcb_width] [list $rc_x $ce2_width]] {
     lassign $entry x width
     wire metal1 [expr {$x + 0.02}] [expr {$resistor_top + 0.13}] [expr {$x + $width - 0.02}] [expr {$rail_bottom + 0.9}]

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Q1a-c Nx=1 each: pair 1, 1 mA a side, units for a common-centroid layout} 40 -70 0 0 0.2 0.2 {}
 T {Q2a-c: match Q1a-c} 40 230 0 0 0.2 0.2 {}
-T {R1 w=4u l=1.8u: 134 ohm x 2 mA, 0.27 V still switches pair 2; low gain keeps outp noise and jitter down} 740 -270 0 0 0.2 0.2 {}
+T {R1 rsil w=2u l=37.2u: 134 ohm x 2 mA; its +3100 ppm/K follows VT, so pair 1 gain stays flat and is not at its highest cold, where outp noise set the jitter} 740 -270 0 0 0.2 0.2 {}
 T {R2: matches R1} 940 -270 0 0 0.2 0.2 {}
 T {M1 w=800u ng=40: tail 1, 2.0 mA = 40 units} 440 530 0 0 0.2 0.2 {}
 T {Q3 Nx=1: EF 1, 1 mA} 1340 -70 0 0 0.2 0.2 {}
@@ -19,8 +19,10 @@ T {Q5a-b Nx=3 each: pair 2, 4 mA switched} 2140 -70 0 0 0.2 0.2 {}
 T {Q6a-b: match Q5a-b} 2140 230 0 0 0.2 0.2 {}
 T {Q11 Nx=8: cascode, density below EF 1 so pair 2 Vbc stays under 0.3 V at ff_hot} 2740 -370 0 0 0.2 0.2 {}
 T {Q12: matches Q11} 3040 -370 0 0 0.2 0.2 {}
-T {R6 w=4u l=1.55u: 114 ohm x 4 mA PTAT, 0.45 V swing at tt} 2740 -670 0 0 0.2 0.2 {}
+T {R6 w=4u l=0.65u: 56 ohm rppd in series with R6S} 2740 -670 0 0 0.2 0.2 {}
 T {R7: matches R6} 3040 -670 0 0 0.2 0.2 {}
+T {R6S rsil w=2u l=17.4u: 65 ohm; 120 ohm x 4 mA PTAT at tt, and the rsil share raises the swing about 13 % at 85 C, where the slow pulse lacks drive, and lowers it at -40 C, where it is widest} 2740 -520 0 0 0.2 0.2 {}
+T {R7S: matches R6S} 3040 -520 0 0 0.2 0.2 {}
 T {RB w=0.5u l=8u: 50 uA sets vcb about 0.2 V under vcca} 3440 -670 0 0 0.2 0.2 {}
 T {MB w=20u: one 50 uA unit} 3440 -370 0 0 0.2 0.2 {}
 T {CB 20u x 20u: holds vcb against the cascode base current} 3740 -520 0 0 0.2 0.2 {}
@@ -74,10 +76,10 @@ C {lab_pin.sym} 420 270 0 1 {name=l21 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 330 0 1 {name=l23 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 420 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=R1 w=4e-6 l=1.8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rsil.sym} 700 -200 0 0 {name=R1 w=2e-6 l=37.2e-6 m=1 b=0 model=rsil spiceprefix=X body=vss}
 C {lab_pin.sym} 700 -230 0 1 {name=l25 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 700 -170 0 1 {name=l26 sig_type=std_logic lab=c1n}
-C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=R2 w=4e-6 l=1.8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rsil.sym} 900 -200 0 0 {name=R2 w=2e-6 l=37.2e-6 m=1 b=0 model=rsil spiceprefix=X body=vss}
 C {lab_pin.sym} 900 -230 0 1 {name=l27 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 900 -170 0 1 {name=l28 sig_type=std_logic lab=c1p}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M1 l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -144,12 +146,18 @@ C {lab_pin.sym} 3020 -330 0 1 {name=l73 sig_type=std_logic lab=c2p}
 C {lab_pin.sym} 2980 -300 0 0 {name=l74 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 3020 -270 0 1 {name=l75 sig_type=std_logic lab=k2p}
 C {lab_pin.sym} 3020 -300 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=R6 w=4e-6 l=1.55e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=R6 w=4e-6 l=0.65e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 2700 -630 0 1 {name=l77 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 2700 -570 0 1 {name=l78 sig_type=std_logic lab=c2n}
-C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=R7 w=4e-6 l=1.55e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 2700 -570 0 1 {name=l78 sig_type=std_logic lab=r6m}
+C {sg13g2_pr/rsil.sym} 2700 -450 0 0 {name=R6S w=2e-6 l=17.4e-6 m=1 b=0 model=rsil spiceprefix=X body=vss}
+C {lab_pin.sym} 2700 -480 0 1 {name=l200 sig_type=std_logic lab=r6m}
+C {lab_pin.sym} 2700 -420 0 1 {name=l201 sig_type=std_logic lab=c2n}
+C {sg13g2_pr/rppd.sym} 3000 -600 0 0 {name=R7 w=4e-6 l=0.65e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 3000 -630 0 1 {name=l79 sig_type=std_logic lab=vcca}
-C {lab_pin.sym} 3000 -570 0 1 {name=l80 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 3000 -570 0 1 {name=l80 sig_type=std_logic lab=r7m}
+C {sg13g2_pr/rsil.sym} 3000 -450 0 0 {name=R7S w=2e-6 l=17.4e-6 m=1 b=0 model=rsil spiceprefix=X body=vss}
+C {lab_pin.sym} 3000 -480 0 1 {name=l202 sig_type=std_logic lab=r7m}
+C {lab_pin.sym} 3000 -420 0 1 {name=l203 sig_type=std_logic lab=c2p}
 C {sg13g2_pr/rppd.sym} 3400 -600 0 0 {name=RB w=0.5e-6 l=8e-6 m=1 b=0 model=rppd spiceprefix=X body=vss}
 C {lab_pin.sym} 3400 -630 0 1 {name=l81 sig_type=std_logic lab=vcca}
 C {lab_pin.sym} 3400 -570 0 1 {name=l82 sig_type=std_logic lab=vcb}
