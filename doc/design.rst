@@ -79,8 +79,9 @@ Signal path
 Shaper bench
 ------------
 
-The shaper bench drives crdiff and the shaper from the limiter cell with the bench trigger, and
-steers tail 2 in with the trigger low 2.5 ns before the first rising edge. The collector current
+The shaper bench drives crdiff and the shaper from the limiter cell with the bench trigger. It
+starts asleep, enables the bias through the macro's level shifter at 0.1 ns, and steers tail 2 in
+at 33 ns with the trigger low, 2.5 ns before the first rising edge. The collector current
 peak of the settled edge, extracted crdiff and shaper with the schematic limiter
 (``signoff run signoff/shaper.toml``): 11.3 mA at tt, 8.3 mA at ss_cold, 7.2 mA at ss_hot,
 17.0 mA at ff_cold and 12.0 mA at ff_hot. The spread is a factor of 2.4 against the plan's 8 to
@@ -124,45 +125,50 @@ slow_passives (rppd and cap_cmim wcs, npn13G2 and MOS fast, 27 C, 2.5 V) and fas
 Crossing        Gain      outp edge  Jitter      Ipk (mA) /  Shaper bench   Loop PM /
                 (dB)      (ps)       est. (ps)   sigma (ps)  amp (mV)       GM (deg/dB)
 ==============  ========  =========  ==========  ==========  =============  ==========
-ss_cold         26.4      117.6      0.449       6.9 / 28.1  181            72.4 / 24.5
-ff_hot_low      24.7      108.7      0.214       7.4 / 18.7  265            62.5 / 19.9
-slow_passives   28.9      107.5      0.400       16.4 / 22.8 505            70.1 / 23.1
-fast_passives   23.3      116.5      0.224       5.3 / 20.8  178            59.5 / 20.1
+ss_cold         24.4      114.6      0.345       6.8 / 25.2  197            72.4 / 24.6
+ff_hot_low      26.6      106.3      0.221       none        none           62.5 / 20.0
+slow_passives   29.8      103.9      0.393       19.8 / 23.5 597            70.2 / 23.1
+fast_passives   23.1      115.2      0.224       5.8 / 21.4  190            59.5 / 20.1
 ==============  ========  =========  ==========  ==========  =============  ==========
 
-Every block works at every crossing, and every limiter npn13G2 stays at Vce 1.30 V or less and Vbc
-0.300 V or less. No locked row is missed there. The shaper's peak and sigma miss the plan's
-8 to 12 mA and 21 to 30 ps, as at the corners (rows shaper_peak and shaper_sigma, pending), and
-the fast-passives case gives the smallest shaper-bench amplitude (178 mV, above the 150 mV
-limit but under the 200 mV we aimed at).
+Every limiter npn13G2 stays at Vce 1.30 V or less there, and the largest Vbc is 0.373 V at
+ff_hot_low (0.300 V at slow_passives). The rsil share of the pair 2 loads gives the hot cases
+more swing, and in the pulse bench the pair 2 cascode sets the largest Vbc, 0.40 V at ff_hot.
+Lowering the cascode bases by 0.08 V moved that stress onto pair 2 (0.397 V at
+cold_slow_high), so they stay where they are. No locked row is missed there. The shaper bench, which
+starts the bias awake and so must find an operating point without the sleep state, finds none at
+ff_hot_low in this run. The shaper's peak and sigma miss the plan's 8 to 12 mA and 21 to
+30 ps, as at the corners (rows shaper_peak and shaper_sigma, pending), and the fast-passives
+case gives the smallest shaper-bench amplitude (190 mV, above the 150 mV limit but under the
+200 mV we aimed at).
 
-Three crossings where the monocycle itself misses or nearly misses a row are judged in CI, in their
-own configuration (``signoff/crossings.toml``, core extracted, every row at every crossing): the
+Three crossings where the monocycle once missed a row are judged in CI, in their own
+configuration (``signoff/crossings.toml``, core extracted, every row at every crossing): the
 monocycle rows of the pulse bench, the jitter estimate and the wake rows.
 
 ==================  ==========================================  ========  ========  ========  ========
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    93.3      5.166     124.4     0.220
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    159.8     5.673     120.2     0.220
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    229.7     4.396     112.3     0.492
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    260.3     4.807     107.6     0.359
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   477.7     4.633     95.6      0.536
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   512.2     5.001     87.7      0.475
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
-The figures are from the clean-clone CI run of this tree. The amplitude at hot_fast_passives, the PSD
-peak at cold_slow_high and the jitter estimate at cold_slow_passives miss the specification's
-limits and stand in ``signoff/pending``. In the wake bench the first monocycle after ready is
-within 0.2 to 3.3 % of the settled one at the three crossings, and ready comes 37.6 ns
+The figures are from the clean-clone CI run of this tree. Every monocycle row and the jitter
+row are met there. The monocycle follows the outp slope times the C-R time constant, and the
+1 ohm CE degeneration turns that drive into a nearly exponential peak current, so the pulse is
+smallest with fast passives and hot, slow transistors and widest with slow passives and cold,
+slow transistors at the high supply. The rsil share of the pair 2 loads gives the hot case more
+outp swing and the cold case a little less. In the wake bench the first monocycle after ready
+is within 0.2 to 3.3 % of the settled one at the three crossings, and ready comes 37.6 ns
 (cold_slow_high) and 36.9 ns (cold_slow_passives) after en at the worse phase, but 43.7 ns at
-hot_fast_passives, about one clock later, which also stands in the pending list.
-The sleeping circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
-configuration sets. The monocycle follows the outp edge times the C-R time constant, and the 1 ohm
-CE degeneration turns that drive into a nearly exponential peak current. Fast passives with slow,
-hot transistors therefore shrink the pulse, and slow, cold transistors at the high supply widen it.
-The attempts at a fix are in doc/failures.rst.
+hot_fast_passives, about one clock later, which stands in the pending list. The sleeping
+circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
+configuration sets.
 
 Output network
 --------------

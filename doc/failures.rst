@@ -393,7 +393,7 @@ Benches
   ``v(st) - 32 + 8``. Fix: ``v(st) - ({t_drop} + 8)``. A ``pwl()`` table in a B-source takes
   literal points only, so the enable drop is written against ``v(st) - {t_drop}``.
 
-- **The shaper bench finds no operating point at some corners (open).** The bench starts with
+- **The shaper bench found no operating point at some corners.** The bench starts with
   the bias awake, and the operating point stalls on the PTAT diode Q1A, whose VBIC model returns
   NaN on the way: at ss_cold with the extracted limiter (signoff/maypulse.toml, and so the model
   bench's block run), and at ss_hot, ff_cold and ff_hot with the schematic limiter
@@ -406,7 +406,15 @@ Benches
   above) the extracted-limiter bench lost tt and found ss_cold, and the schematic-limiter bench
   found ss_hot. ``rshunt=1e12`` in the deck then found all five corners with the extracted
   limiter and every corner but ff_cold with the schematic limiter (signoff sim, one run a
-  corner), so the deck now keeps it; ff_cold stays in the pending list.
+  corner), so the deck kept it. With the present limiter it lost ss_hot and ff_hot with the
+  extracted limiter, KLU found those but lost ff_hot with the schematic limiter, and starting
+  guesses at the tt values for 18 bias nodes found those and lost tt. The awake operating point
+  also holds ku at 0 V, where the woken bias holds it near 1.7 V. Fix: the bench starts asleep,
+  enables the bias at 0.1 ns and steers tail 2 in at 33 ns, so it runs 60 ns instead of 28 ns,
+  and the quiescent current is read in the same transient after a last base-line step. bias_en
+  comes through the macro's level shifter, because an ideal 0.1 ns edge kicked ku higher, and
+  at ff_hot MUP then conducted and lifted vbq by 37 mV (collector current peak 25.0 against
+  17.7 mA, signoff sim); through the level shifter the woken vbq matches the whole circuit's.
 - **The vddl-first wake run at ss_cold did not finish in 30 minutes** (clean-clone CI run). The
   200 MHz clock runs through the whole 1 us vcca ramp, at about 15 time points a nanosecond,
   and the run at -40 C is slower still. A clock source without breakpoints saved only 15 % of

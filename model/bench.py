@@ -16,8 +16,8 @@ sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "python")]
 import measure  # noqa: E402
 from maypulse_model import monocycle, params  # noqa: E402
 
-BLOCK_RISE = 25.5e-9      # settled rising trigger crossing of tb/shaper.sp
-BLOCK_FALL = 15.5e-9
+BLOCK_RISE = 55.5e-9      # settled rising trigger crossing of tb/shaper.sp
+BLOCK_FALL = 45.5e-9
 WHOLE_STOP = "78n"        # two rising edges after ready, the second settled
 RESIDUE_STEP = 1e-12
 FAILED = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)", re.I | re.M)
@@ -111,7 +111,7 @@ def whole_amplitude(folder):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     spice_init(folder)
-    simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 28n 0 3p\n", "tran 0.5p 28n 0 3p\nwrdata shaper.txt v(out)\n")]))
+    simulate(folder, deck(folder, "block", "tb/shaper.sp", [("tran 0.5p 60n 0 3p\n", "tran 0.5p 60n 0 3p\nwrdata shaper.txt v(out)\n")]))
     jitter_text = simulate(folder, deck(folder, "jitter", "tb/jitter.sp"))
     simulate(folder, deck(folder, "whole", "tb/pulse.sp", [(".tran 2p 108n 0 100p", f".tran 2p {WHOLE_STOP} 0 100p"),
                                                            (f".include {ROOT}/build/spice/probes_top.sp\n", "")]))

@@ -211,7 +211,7 @@ def write_pairs(path, time, *columns):
 
 
 def test_block_parameters_of_a_known_run(tmp_path):
-    time = np.arange(0, 28e-9, 0.5e-12)
+    time = np.arange(0, 60e-9, 0.5e-12)
     out = quiet(-0.3)(time - bench.BLOCK_RISE - 150e-12) + quiet(0.004)(time - bench.BLOCK_FALL - 150e-12)
     write_pairs(tmp_path / "shaper.txt", time, out + 0.01)
     rise, delay, residual, scale, fall, block_pp, fall_pp = bench.block_parameters(str(tmp_path))
@@ -223,7 +223,7 @@ def test_block_parameters_of_a_known_run(tmp_path):
 
 
 def test_block_run_with_the_positive_lobe_first_fails(tmp_path):
-    time = np.arange(0, 28e-9, 0.5e-12)
+    time = np.arange(0, 60e-9, 0.5e-12)
     out = quiet(0.3)(time - bench.BLOCK_RISE - 150e-12)
     write_pairs(tmp_path / "shaper.txt", time, out)
     with pytest.raises(bench.BenchError):
