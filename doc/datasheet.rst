@@ -106,7 +106,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4221 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4086 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.
@@ -132,13 +132,13 @@ errors, LVS match):
      - Over the five corners
    * - limiter_gain_db
      - 21 to 32 dB
-     - 23.89 (ss_hot) to 29.25 dB (ff_cold)
+     - 24.37 (ss_cold) to 27.68 dB (ff_hot)
    * - cr_tau_ps
      - 40 to 75 ps
      - 51.7 (ff_hot) to 72.9 ps (ss_cold)
    * - shaper_ipk
      - 6 to 19 mA
-     - 7.30 (ss_hot) to 12.14 mA (ff_hot); not measured at ff_cold, where the bench finds no operating point (pending)
+     - 7.71 (ss_cold) to 17.75 mA (ff_hot)
 
 The model bench at each corner of the same run (block parameters against the whole circuit's
 settled edge):
@@ -154,40 +154,40 @@ settled edge):
      - Fit residual
      - Jitter (ps rms, estimate)
    * - tt
-     - 321.8
-     - 320.7
-     - 0.34
-     - 19.0 / 32.5
-     - 0.90 %
-     - 0.277
-   * - ss_cold
-     - 177.6
-     - 183.1
-     - 3.06
-     - 26.8 / 37.5
+     - 376.2
+     - 377.8
+     - 0.41
+     - 19.5 / 32.8
      - 0.87 %
-     - 0.455
-   * - ss_hot
-     - 199.1
-     - 197.0
+     - 0.272
+   * - ss_cold
+     - 196.2
+     - 198.3
      - 1.08
-     - 21.0 / 37.3
-     - 1.01 %
-     - 0.237
+     - 23.0 / 36.3
+     - 0.78 %
+     - 0.345
+   * - ss_hot
+     - 317.8
+     - 317.3
+     - 0.15
+     - 21.8 / 37.3
+     - 0.97 %
+     - 0.272
    * - ff_cold
-     - 424.1
-     - 429.6
-     - 1.26
-     - 21.3 / 28.8
-     - 1.04 %
-     - 0.464
+     - 454.7
+     - 458.1
+     - 0.74
+     - 17.5 / 29.3
+     - 0.82 %
+     - 0.276
    * - ff_hot
-     - 389.3
-     - 388.6
-     - 0.17
+     - 570.2
+     - 572.9
+     - 0.47
      - 17.3 / 29.5
-     - 0.95 %
-     - 0.212
+     - 0.94 %
+     - 0.220
 
 Planted faults caught in the same run: the vl regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin), crdiff's R1 via stack left out (LVS), C1 entered twice too large
@@ -218,23 +218,23 @@ pulse bench, core extracted, one run of this tree):
      - 55
      - 85
    * - Amplitude (mV pp)
-     - 262.7
-     - 303.6
-     - 318.2
-     - 310.5
-     - 281.4
+     - 293.9
+     - 341.8
+     - 371.1
+     - 403.4
+     - 433.1
    * - Duration (ps)
-     - 160.2
-     - 148.0
-     - 139.6
-     - 135.1
-     - 135.0
+     - 144.8
+     - 142.1
+     - 140.1
+     - 138.7
+     - 136.7
    * - PSD peak (GHz)
-     - 5.13
-     - 5.44
-     - 5.66
-     - 5.76
-     - 5.75
+     - 5.55
+     - 5.61
+     - 5.65
+     - 5.68
+     - 5.71
 
 .. image:: plots/temperature.png
 
@@ -243,7 +243,7 @@ Spectrum
 --------
 
 The spectrum comes from the model (``make spectrum``), whose parameters the model bench
-fitted at tt with the core extracted (amp_err_pct 1.12 % against the whole circuit). A train
+fitted at tt with the core extracted (amp_err_pct 0.41 % against the whole circuit). A train
 of 400 monocycles at 50 MHz, with the falling-edge residue and 0.27 ps rms of edge jitter,
 gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi antenna):
 
@@ -256,20 +256,20 @@ gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi ant
      - Peak in 50 MHz
      - Mask
    * - 50 MHz without a break
-     - -50.5 dBm at 5.9 GHz
-     - -27.6 dB at 1.60 GHz (GPS band, -85.3 dBm)
-     - -50.5 dBm (limit 0 dBm)
+     - -49.1 dBm at 5.9 GHz
+     - -29.1 dB at 1.60 GHz (GPS band, -85.3 dBm)
+     - -49.0 dBm (limit 0 dBm)
      - missed
    * - bursts at 0.1 % duty
-     - -80.5 dBm at 5.9 GHz
-     - +2.4 dB at 1.60 GHz
-     - -50.5 dBm
+     - -79.1 dBm at 5.9 GHz
+     - +0.9 dB at 1.60 GHz
+     - -49.0 dBm
      - met
 
-In 3.1 to 10.6 GHz the continuous train stays 9.2 dB under -41.3 dBm/MHz. What binds is
+In 3.1 to 10.6 GHz the continuous train stays 7.7 dB under -41.3 dBm/MHz. What binds is
 the GPS band at 1.559 to 1.610 GHz, where the monocycle's low-frequency tail sits about
-28 dB over -85.3 dBm, so the average limit is met only with bursts of at most about 0.17 %
-duty (for example 1.7 us of pulses in each millisecond). Lighter use, a filter at the
+29 dB over -85.3 dBm, so the average limit is met only with bursts of at most about 0.12 %
+duty (for example 1.2 us of pulses in each millisecond). Lighter use, a filter at the
 antenna, or the BPSK and time-hopping modes planned next are needed for more. The mask is
 not judged below 30 MHz.
 
@@ -279,7 +279,8 @@ not judged below 30 MHz.
 Area
 ----
 
-The drawn core (layout, zero DRC errors, LVS match):
+The drawn core (layout, zero DRC errors, LVS match; each cell's area figure from the clean-clone
+CI run):
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +288,7 @@ The drawn core (layout, zero DRC errors, LVS match):
    * - Cell
      - Area (um2)
    * - limiter
-     - 28,743
+     - 32,355
    * - crdiff (one on outp; its copy on outn is not drawn yet)
      - 6,074
    * - shaper (five CE cells, six replica cells, cascode)
@@ -349,21 +350,19 @@ These are unmet and stand in ``signoff/pending``, which CI prints:
 
 - wake_time at ss_cold: ready comes one clock late there (43.2 ns from en at the worst phase),
   since vl and vbq need about 27 ns after bias_en at -40 C. The same holds at the crossing
-  hot_fast_passives (43.7 ns). The first monocycle with the trigger at ready is within 0.02 %
-  (ss_cold) to 3.2 % (ff_hot) of the settled one at the five corners and within 3.3 % at the
-  three crossings (clean-clone CI run, core extracted).
+  hot_fast_passives (43.7 ns). The first monocycle with the trigger at ready is within 4.1 %
+  (ss_hot) of the settled one at the five corners and within 3.3 % at the three crossings
+  (clean-clone CI run, core extracted).
 - wake_vddl_first_pulse at ff_hot: with vddl first and en high, ready rises with vcca at 2.24 V,
-  and the first monocycle is 69 % under the one after vcca is up, since the amplitude follows
+  and the first monocycle is 60 % under the one after vcca is up, since the amplitude follows
   vcca. The same case at ss_cold does not finish in CI's 30 minutes.
-- After a 1 ns drop of en, the rewake's first monocycle is 1.6 to 7.7 % off the settled one,
-  against the 5 % that we aim at.
 - The CI run is over its budget of 25 minutes and 150 CPU-min.
 - shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
   the shaper's current peak and sigma follow the limiter's edge.
 
-Not met either, with no row of their own: the outp edge is 78 to 131 ps against the plan's
+Not met either, with no row of their own: the outp edge is 84 to 138 ps against the plan's
 40 ps (W10), the amplitude spreads by 13.6 % of its mean over 200 mismatch samples against the
-plan's 10 % (W3), the lobes stand near 0.5 of each other (W8), and the stretch rows of 250 mV
+plan's 10 % (W3, ``make montecarlo`` before the limiter was drawn), the lobes stand near 0.5 of each other (W8), and the stretch rows of 250 mV
 and 25 ns are missed. The whole macro is not drawn: bias, vlreg, lshift, the second C-R and the
 outn dummies stay schematic, and the coil is a lumped model.
 
@@ -372,6 +371,6 @@ Comparison
 
 A SiGe Monocycle Impulse Generator for Impulse Radio Ultra-Wideband Applications (Section V,
 Measurement Results, and the conclusion) reports 260 mV pp, a 150 ps pulse and 73.7 mW at
-50 MHz PRF, measured on silicon with the same technique. maypulse gives 318 mV pp, 140 ps
+50 MHz PRF, measured on silicon with the same technique. maypulse gives 371 mV pp, 140 ps
 and 43.2 mW at tt in simulation with the core extracted (clean-clone CI run), and sleeps
 between bursts.

@@ -25,10 +25,10 @@ Signal path
   share keeps the outp swing fixed over the passives' corner and the rsil share makes it rise
   about 13 % from 27 to 85 C and fall about 4 % at -40 C. The hot corners with fast passives need
   that drive for the amplitude, and the cold corners with slow passives give the widest pulses.
-- **Limiter layout.** The p and n tracks of each differential node run apart where they are long.
-  Side by side, the k2 and c2 couplings (5.8 and 2.9 fF) swing at twice the signal, and with them
-  the extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high
-  (pulse bench on the extracted netlist with and without the two couplings).
+- **Limiter layout.** The p and n tracks of k2 and of c2 run three tracks apart. Side by side,
+  the k2 and c2 couplings (5.8 and 2.9 fF) swing at twice the signal, and with them the
+  extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high (pulse
+  bench on the extracted netlist with and without the two couplings).
 - **Limiter figures.** The limiter bench (``tb/limiter.sp``, the limiter with the bias cell, the
   bench trigger through 50 ohm and its real loads) and the jitter bench, limiter extracted, one
   ``signoff sim`` run a corner:
@@ -83,11 +83,12 @@ The shaper bench drives crdiff and the shaper from the limiter cell with the ben
 starts asleep, enables the bias through the macro's level shifter at 0.1 ns, and steers tail 2 in
 at 33 ns with the trigger low, 2.5 ns before the first rising edge. The collector current
 peak of the settled edge, extracted crdiff and shaper with the schematic limiter
-(``signoff run signoff/shaper.toml``): 11.3 mA at tt, 8.3 mA at ss_cold, 7.2 mA at ss_hot,
-17.0 mA at ff_cold and 12.0 mA at ff_hot. The spread is a factor of 2.4 against the plan's 8 to
-12 mA, and the sigma runs from 15.3 ps (ff_hot) to 27.7 ps (ss_cold) against 21 to 30 ps, so both
-plan rows stay pending. The lobe ratio of the output stays near 0.5 (0.47 to 0.62 in the pulse
-bench), because outp approaches its high level slowly and outn falls late.
+(``signoff run signoff/shaper.toml``, clean-clone CI run): 13.1 mA at tt, 7.7 mA at ss_cold,
+11.9 mA at ss_hot, 14.8 mA at ff_cold and 17.7 mA at ff_hot. The spread is a factor of 2.3
+against the plan's 8 to 12 mA, and the sigma runs from 17.2 ps (ff_cold) to 23.6 ps (ss_hot)
+against 21 to 30 ps, so both plan rows stay pending. The lobe ratio of the output stays near 0.5
+(0.50 to 0.54 in the pulse bench), because outp approaches its high level slowly and outn falls
+late.
 
 Whole circuit
 -------------
@@ -100,18 +101,19 @@ duration and PSD peak the edge farthest from their nominal figures:
 Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
                     (mV)      (ps)        (GHz)             (V)
 ========  ========  ========  ==========  ========  ======  =======
-tt        318.2     3.75      139.6       5.658     0.52    1.227
-ss_cold   183.2     4.13      172.6       4.770     0.60    1.297
-ss_hot    195.9     2.25      149.9       5.098     0.49    1.180
-ff_cold   407.6     5.02      144.9       5.661     0.64    1.283
-ff_hot    388.6     2.76      121.6       6.439     0.53    1.262
+tt        371.1     3.64      140.1       5.649     0.53    1.228
+ss_cold   198.3     3.23      159.9       5.011     0.54    1.298
+ss_hot    312.3     3.01      154.2       5.062     0.50    1.240
+ff_cold   451.9     4.22      127.3       6.248     0.54    1.285
+ff_hot    572.9     3.18      121.5       6.439     0.53    1.301
 ========  ========  ========  ==========  ========  ======  =======
 
-Every locked row of the pulse bench is met at every corner. The margins we aimed at before
-drawing (200 mV, a PSD peak of at least 5.0 GHz) are missed at ss_cold and, for the amplitude, at
-ss_hot. Drawing the limiter cost 16 % of amplitude at tt (388 to 327 mV) and 25 % at ss_cold
-(248 to 185 mV, in the runs of that change) against its schematic with estimated wire loads, because its extracted outp edge
-is slower (111 against 103 ps at tt in the limiter bench).
+Every locked row of the pulse bench is met at every corner. Of the margins we aimed at before
+drawing, a PSD peak of at least 5.0 GHz holds at every corner and 200 mV is missed by 1.7 mV at
+ss_cold. The amplitude rises with temperature (294 mV at -40 C to 433 mV at 85 C at tt,
+``make temperature``), because of the rsil share of the pair 2 loads. Before the k2 and c2
+tracks were set apart, the extracted limiter cost 28 % of the amplitude at cold_slow_high
+against its schematic (doc/failures.rst).
 
 Crossings of the ranges
 -----------------------
@@ -125,22 +127,22 @@ slow_passives (rppd and cap_cmim wcs, npn13G2 and MOS fast, 27 C, 2.5 V) and fas
 Crossing        Gain      outp edge  Jitter      Ipk (mA) /  Shaper bench   Loop PM /
                 (dB)      (ps)       est. (ps)   sigma (ps)  amp (mV)       GM (deg/dB)
 ==============  ========  =========  ==========  ==========  =============  ==========
-ss_cold         24.4      114.6      0.345       6.8 / 25.2  197            72.4 / 24.6
-ff_hot_low      26.6      106.3      0.221       none        none           62.5 / 20.0
+ss_cold         24.4      114.6      0.345       6.8 / 25.2  196            72.4 / 24.6
+ff_hot_low      26.6      106.3      0.221       11.4 / 18.6 407            62.5 / 20.0
 slow_passives   29.8      103.9      0.393       19.8 / 23.5 597            70.2 / 23.1
 fast_passives   23.1      115.2      0.224       5.8 / 21.4  190            59.5 / 20.1
 ==============  ========  =========  ==========  ==========  =============  ==========
 
 Every limiter npn13G2 stays at Vce 1.30 V or less there, and the largest Vbc is 0.373 V at
-ff_hot_low (0.300 V at slow_passives). The rsil share of the pair 2 loads gives the hot cases
-more swing, and in the pulse bench the pair 2 cascode sets the largest Vbc, 0.40 V at ff_hot.
-Lowering the cascode bases by 0.08 V moved that stress onto pair 2 (0.397 V at
-cold_slow_high), so they stay where they are. No locked row is missed there. The shaper bench, which
-starts the bias awake and so must find an operating point without the sleep state, finds none at
-ff_hot_low in this run. The shaper's peak and sigma miss the plan's 8 to 12 mA and 21 to
-30 ps, as at the corners (rows shaper_peak and shaper_sigma, pending), and the fast-passives
-case gives the smallest shaper-bench amplitude (190 mV, above the 150 mV limit but under the
-200 mV we aimed at).
+ff_hot_low (0.300 V at slow_passives). No locked row is missed there. The shaper's peak and
+sigma miss the plan's 8 to 12 mA and 21 to 30 ps, as at the corners (rows shaper_peak and
+shaper_sigma, pending), and the fast-passives case gives the smallest shaper-bench amplitude
+(190 mV, above the 150 mV limit but under the 200 mV we aimed at).
+
+The rsil share of the pair 2 loads gives the hot cases more swing, and in the pulse bench the
+pair 2 cascode sets the largest Vbc, 0.40 V at ff_hot. With the cascode bases 0.08 V lower
+that stress moved onto pair 2 (0.397 V at cold_slow_high, pulse bench, signoff sim), so the
+bases stay where they are.
 
 Three crossings where the monocycle once missed a row are judged in CI, in their own
 configuration (``signoff/crossings.toml``, core extracted, every row at every crossing): the

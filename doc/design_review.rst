@@ -22,12 +22,12 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.770 to 6.439 GHz and duration 121.6 to 172.6 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 28.1 ps, under the plan's 21 ps at ff, pending
+     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 5.011 to 6.439 GHz and duration 121.5 to 159.9 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.4 to 25.2 ps, under the plan's 21 ps at ff, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
      - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; amplitude 183.2 (ss_cold) to 407.6 mV (ff_cold), all met (clean-clone CI run, core extracted)
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 198.3 (ss_cold) to 572.9 mV (ff_hot), all met (clean-clone CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
@@ -127,7 +127,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - No operating point at ss_cold
      - serious
      - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
-     - every bench at ss_cold in CI, with no simulator option; the pulse bench at ss_cold gives 183.2 mV and a 4.770 GHz PSD peak (clean-clone CI run, core extracted)
+     - every bench at ss_cold in CI, with no simulator option but the shaper bench's rshunt=1e12; the pulse bench at ss_cold gives 198.3 mV and a 5.011 GHz PSD peak (clean-clone CI run, core extracted)
    * - W7
      - vl regulator stability shown at tt only
      - serious
@@ -137,7 +137,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Lobes -178 / +95 mV, PSD 5.4 GHz, 4.555 GHz at ss_cold
      - serious
      - C-R re-centred (45 ohm, 5.4 pF return), CE degeneration 1.0 ohm, faster limiter edge
-     - pulse bench lobe_ratio: 0.49 to 0.64 over the corners against the 0.75 target; PSD 4.77 to 6.44 GHz (clean-clone CI run, core extracted). The lobes stay open, since outp approaches its high level slowly and outn falls late
+     - pulse bench lobe_ratio: 0.50 to 0.54 over the corners against the 0.75 target; PSD 5.01 to 6.44 GHz (clean-clone CI run, core extracted). The lobes stay open, since outp approaches its high level slowly and outn falls late
    * - W9
      - make failed on a fresh machine (no matplotlib, no pytest)
      - serious
@@ -147,7 +147,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - outp edge 109 ps against 40 ps; amplitude followed the trigger edge
      - serious
      - EF 2 off the pair 2 rail and sized for the C-R, undegenerated pair 1, pair 2 cascode
-     - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 78 to 131 ps at 200 ps over the corners, still about 25 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
+     - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 84 to 138 ps at 200 ps over the corners with the limiter extracted, still about 27 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
    * - M1
      - A failed fit passed: with a 130 mV bump 0.9 ns after the edge the centre search missed the lobe, both sigmas sat at 90 ps, the residual was 28.8 %, and amp_err_pct stayed at 0.03 % because the shape is scaled to the measured peak-to-peak
      - serious
@@ -236,7 +236,7 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - First monocycle after ready 11.2 % (ss_hot) to 20.5 % (ss_cold) over the settled one; both tail 2 switches off for 0.3 ns, vbt kicked by 56 mV, e2 and e2d floating
      - serious
      - make-before-break gates (M8B under the ga inverter, MNU starting ga from t2en), 0.6 uA bleeds on e2 and e2d, 1.7 pF on vbt over M6, ready from t2done (gb low and ga high) through the tail level shifter
-     - wake bench with the trigger restarted at ready (first edge 0.1 ns after it), rows wake_first_pulse and wake_first_pulse_aim; first_err_pct at most 3.2 % over the corners after X4 (clean-clone CI run, core extracted); met, the 5 % aim met; after a 1 ns enable drop the rewake's first monocycle is 1.6 (ff_hot) to 7.7 % (ff_cold) off, which no row judges (pending)
+     - wake bench with the trigger restarted at ready (first edge 0.1 ns after it), rows wake_first_pulse and wake_first_pulse_aim; first_err_pct at most 4.1 % over the corners (clean-clone CI run, core extracted); met, the 5 % aim met; after a 1 ns enable drop the rewake's first monocycle is 1.8 (ff_hot) to 4.5 % (ff_cold) off, within the 5 % aim, which no row judges
    * - R2
      - 21.1 uA from vddl in sleep with the 200 MHz clock running (ff_hot)
      - serious
@@ -258,15 +258,15 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - dummy collectors on col_dummy, an sg13_hv follower from vcca under vcasc with 5 pF; the vl clamp sinks cvl into vss through MD and holds vl just over vddl from vcca through MPC, both referred to vddl by MREF, with only MSW switching
      - rows vce_active, vce_idle, pd_current, wake_quiet; charge into vddl in the 100 ns after sleep entry 14.7 to -0.53 pC (tt) and 22.3 to -1.46 pC (ff_hot) (sleep-entry deck, schematic); pd_current 0.81 uA at ff_hot, vce_idle 1.26 V (clean-clone CI run); met
    * - R9
-     - CI took 334 CPU-min, about 167 minutes on 2 cores
+     - CI took 364 CPU-min, about 182 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4221 s and 334 CPU-min on 8 cores, over both budgets (one vddl-first wake run of 1684 s starts late; nearly the same decks once took 2403 s and 168 CPU-min); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 4086 s and 364 CPU-min on 8 cores, over both budgets (one vddl-first wake run starts late, and the shaper bench runs 60 ns from sleep; nearly the same decks once took 2403 s and 168 CPU-min); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
-     - rsil pair 1 loads, pair 2 loads partly rsil, k2 and c2 tracks kept apart (doc/failures.rst)
-     - crossings configuration in CI (signoff/crossings.toml); 159.8 mV and 0.475 ps (clean-clone CI run, core extracted); met
+     - rsil pair 1 loads, pair 2 loads partly rsil, k2 and c2 tracks apart
+     - signoff/crossings.toml in CI; 159.8 mV, 0.475 ps (clean-clone CI run); met
    * - X2
      - PSD peak taken without the window's mean, so a monocycle's net area moved it up (4.52 against 4.41 GHz, cold_slow_high)
      - serious

@@ -29,55 +29,55 @@
      - met
    * - amp_rise
      - at least 150 mV
-     - 183.15 mV
+     - 198.3 mV
      - ss_cold
      - whole circuit, core extracted
      - met
    * - amp_rise_mismatch
      - at least 150 mV
-     - 248.28 mV
-     - tt sample 4
+     - 320.49 mV
+     - tt sample 2
      - whole circuit, core extracted
      - met
    * - amp_rise_stretch
      - at least 250 mV
-     - 183.15 mV
+     - 198.3 mV
      - ss_cold
      - whole circuit, core extracted
      - missed (stretch)
    * - amp_fall
      - at most 15 mV
-     - 5.02 mV
+     - 4.22 mV
      - ff_cold
      - whole circuit, core extracted
      - met
    * - amp_fall_mismatch
      - at most 15 mV
-     - 4.05 mV
+     - 4.26 mV
      - tt sample 6
      - whole circuit, core extracted
      - met
    * - duration
      - at least 100, at most 220 ps
-     - 121.62 ps
+     - 121.47 ps
      - ff_hot
      - whole circuit, core extracted
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 4.77 GHz
+     - 5.011 GHz
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_active
      - at most 1.5 V
-     - 1.2968 V
-     - ss_cold
+     - 1.3011 V
+     - ff_hot
      - whole circuit, core extracted
      - met
    * - vce_wake
      - at most 1.5 V
-     - 1.4243 V
+     - 1.4245 V
      - tt
      - whole circuit with the sequencer, core extracted
      - met
@@ -101,32 +101,32 @@
      - missed (stretch)
    * - wake_first_pulse
      - at most 10 %
-     - 3.214 %
-     - ff_hot en_phase_ns=0.2
+     - 4.049 %
+     - ss_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet
      - at most 15 mV
-     - 9.108 mV
+     - 9.117 mV
      - ff_hot en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met
    * - pd_current
      - at most 2 uA
-     - 0.80083 uA
+     - 0.80085 uA
      - ff_hot
      - whole circuit, core extracted
      - met
    * - active_power
      - at most 50 mW
-     - 43.169 mW
+     - 43.171 mW
      - tt
      - whole circuit, core extracted
      - met
    * - jitter
      - at most 0.5 ps
-     - 0.4641 ps
-     - ff_cold
+     - 0.3449 ps
+     - ss_cold
      - .noise estimate, core extracted
      - met
    * - vl_loop_phase_margin
@@ -143,7 +143,7 @@
      - met
    * - model_agreement
      - at most 10 %
-     - 3.055 %
+     - 1.077 %
      - ss_cold
      - model against the whole circuit, core extracted
      - met
@@ -179,26 +179,26 @@
      - met
    * - wake_quiet_all
      - at most 15 mV
-     - 9.431 mV
+     - 9.42 mV
      - ff_cold
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet_aim
      - at most 10 mV
-     - 9.431 mV
+     - 9.42 mV
      - ff_cold
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - wake_first_pulse_aim
      - at most 5 %
-     - 3.214 %
-     - ff_hot en_phase_ns=0.2
+     - 4.049 %
+     - ss_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - vce_wake_phases
      - at most 1.5 V
-     - 1.2957 V
-     - ss_cold en_phase_ns=0.2
+     - 1.3027 V
+     - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
    * - vce_vcca_ramp
@@ -209,25 +209,25 @@
      - met
    * - wake_vddl_first_pulse
      - at most 10 %
-     - 69.246 %
+     - 60.012 %
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_vddl_first_quiet
      - at most 15 mV
-     - 2.299 mV
+     - 2.368 mV
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - met
    * - shaper_peak
      - at least 8, at most 12 mA
-     - 13.681 mA
-     - ff_cold
+     - 15.995 mA
+     - ff_hot
      - limiter, C-R and shaper, core extracted
      - missed
    * - shaper_sigma
      - at least 21, at most 30 ps
-     - 18.681 ps
-     - ff_hot
+     - 18.405 ps
+     - ff_cold
      - limiter, C-R and shaper, core extracted
      - missed

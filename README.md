@@ -38,48 +38,48 @@ by CI.
 | function_tt | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function_mismatch | at most 0 | 0 | tt sample 1 | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 183.15 mV | ss_cold | whole circuit, core extracted | met |
-| amp_rise_mismatch | at least 150 mV | 248.28 mV | tt sample 4 | whole circuit, core extracted | met |
-| amp_rise_stretch | at least 250 mV | 183.15 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
-| amp_fall | at most 15 mV | 5.02 mV | ff_cold | whole circuit, core extracted | met |
-| amp_fall_mismatch | at most 15 mV | 4.05 mV | tt sample 6 | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 121.62 ps | ff_hot | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.77 GHz | ss_cold | whole circuit, core extracted | met |
-| vce_active | at most 1.5 V | 1.2968 V | ss_cold | whole circuit, core extracted | met |
-| vce_wake | at most 1.5 V | 1.4243 V | tt | whole circuit with the sequencer, core extracted | met |
+| amp_rise | at least 150 mV | 198.3 mV | ss_cold | whole circuit, core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 320.49 mV | tt sample 2 | whole circuit, core extracted | met |
+| amp_rise_stretch | at least 250 mV | 198.3 mV | ss_cold | whole circuit, core extracted | missed (stretch) |
+| amp_fall | at most 15 mV | 4.22 mV | ff_cold | whole circuit, core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.26 mV | tt sample 6 | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 121.47 ps | ff_hot | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 5.011 GHz | ss_cold | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.3011 V | ff_hot | whole circuit, core extracted | met |
+| vce_wake | at most 1.5 V | 1.4245 V | tt | whole circuit with the sequencer, core extracted | met |
 | vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
 | wake_time | at most 40 ns | 43.151 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
 | wake_time_stretch | at most 25 ns | 43.151 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
-| wake_first_pulse | at most 10 % | 3.214 % | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet | at most 15 mV | 9.108 mV | ff_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
-| pd_current | at most 2 uA | 0.80083 uA | ff_hot | whole circuit, core extracted | met |
-| active_power | at most 50 mW | 43.169 mW | tt | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.4641 ps | ff_cold | .noise estimate, core extracted | met |
+| wake_first_pulse | at most 10 % | 4.049 % | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 9.117 mV | ff_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
+| pd_current | at most 2 uA | 0.80085 uA | ff_hot | whole circuit, core extracted | met |
+| active_power | at most 50 mW | 43.171 mW | tt | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.3449 ps | ss_cold | .noise estimate, core extracted | met |
 | vl_loop_phase_margin | at least 45 deg | 59.031 deg | ff_hot | vl loop (Tian), schematic | met |
 | vl_loop_gain_margin | at least 10 dB | 19.611 dB | ff_hot | vl loop (Tian), schematic | met |
-| model_agreement | at most 10 % | 3.055 % | ss_cold | model against the whole circuit, core extracted | met |
+| model_agreement | at most 10 % | 1.077 % | ss_cold | model against the whole circuit, core extracted | met |
 | logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
 | flow_setup_slack | at least 0 ns | 0.6037 ns | tt | OpenROAD flow, routed database | met |
 | flow_hold_slack | at least 0 ns | 0.063 ns | tt | OpenROAD flow, routed database | met |
 | flow_violations | at most 0 | 0 | tt | OpenROAD flow, routed database | met |
-| wake_quiet_all | at most 15 mV | 9.431 mV | ff_cold | whole circuit with the sequencer, core extracted | met |
-| wake_quiet_aim | at most 10 mV | 9.431 mV | ff_cold | whole circuit with the sequencer, core extracted | met (stretch) |
-| wake_first_pulse_aim | at most 5 % | 3.214 % | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met (stretch) |
-| vce_wake_phases | at most 1.5 V | 1.2957 V | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_all | at most 15 mV | 9.42 mV | ff_cold | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_aim | at most 10 mV | 9.42 mV | ff_cold | whole circuit with the sequencer, core extracted | met (stretch) |
+| wake_first_pulse_aim | at most 5 % | 4.049 % | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met (stretch) |
+| vce_wake_phases | at most 1.5 V | 1.3027 V | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 | vce_vcca_ramp | at most 1.5 V | 1.1566 V | ss_cold | whole circuit, core extracted | met |
-| wake_vddl_first_pulse | at most 10 % | 69.246 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
-| wake_vddl_first_quiet | at most 15 mV | 2.299 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
-| shaper_peak | at least 8, at most 12 mA | 13.681 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
-| shaper_sigma | at least 21, at most 30 ps | 18.681 ps | ff_hot | limiter, C-R and shaper, core extracted | missed |
+| wake_vddl_first_pulse | at most 10 % | 60.012 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
+| wake_vddl_first_quiet | at most 15 mV | 2.368 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | 15.995 mA | ff_hot | limiter, C-R and shaper, core extracted | missed |
+| shaper_sigma | at least 21, at most 30 ps | 18.405 ps | ff_cold | limiter, C-R and shaper, core extracted | missed |
 
 Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
 
 | Configuration | Row | Limit | Figures over the five corners |
 |---|---|---|---|
-| signoff/limiter.toml | limiter_gain_db | 21 to 32 dB | 23.89 (ss_hot) to 29.25 dB (ff_cold) |
+| signoff/limiter.toml | limiter_gain_db | 21 to 32 dB | 24.37 (ss_cold) to 27.68 dB (ff_hot) |
 | signoff/crdiff.toml | cr_tau_ps | 40 to 75 ps | 51.7 (ff_hot) to 72.9 ps (ss_cold) |
-| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.30 (ss_hot) to 12.14 mA (ff_hot); not measured at ff_cold, where the bench finds no operating point (pending) |
+| signoff/shaper.toml | shaper_ipk | 6 to 19 mA | 7.71 (ss_cold) to 17.75 mA (ff_hot) |
 
 Rows of the crossings configuration (`signoff/crossings.toml`), the monocycle, jitter and wake rows
 at three crossings of the specification's ranges that the five corners leave out:
@@ -91,17 +91,18 @@ is written by `python/results_table.py` from the same CI run.
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function | at most 0 | 0 | hot_fast_passives | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 93.3 mV | hot_fast_passives | whole circuit, core extracted | missed |
-| amp_fall | at most 15 mV | 5.72 mV | cold_slow_passives | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 183.47 ps | cold_slow_high | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.396 GHz | cold_slow_high | whole circuit, core extracted | missed |
-| vce_active | at most 1.5 V | 1.3176 V | cold_slow_passives | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.5359 ps | cold_slow_passives | .noise estimate, core extracted | missed |
-| wake_time | at most 40 ns | 43.698 ns | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
-| wake_first_pulse | at most 10 % | 3.296 % | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet | at most 15 mV | 8.453 mV | cold_slow_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| amp_rise | at least 150 mV | 159.81 mV | hot_fast_passives | whole circuit, core extracted | met |
+| amp_fall | at most 15 mV | 5.09 mV | cold_slow_passives | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 139.55 ps | hot_fast_passives | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.807 GHz | cold_slow_high | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.2994 V | cold_slow_high | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.4746 ps | cold_slow_passives | .noise estimate, core extracted | met |
+| wake_time | at most 40 ns | 43.695 ns | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_first_pulse | at most 10 % | 3.331 % | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 8.452 mV | cold_slow_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 
-The four misses stand in signoff/pending, the first three with their attempts in
+The one miss, wake_time at hot_fast_passives, stands in signoff/pending. The amplitude, PSD and
+jitter rows there were met by the limiter's rsil loads and its layout, with the attempts in
 [doc/failures.rst](doc/failures.rst).
 
 Planted faults, each caught in the same run: the regulator's kick capacitor drawn ten times too
@@ -129,14 +130,13 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `requirements.txt`. `.ci/run` installs the system packages it needs and runs `make check`.
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
-OPEN for maypulse, shaper and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter and crdiff. It took 4221 s (70 min) and 334 CPU-min, over the budget's 25 minutes and
-150 CPU-min. The maypulse configuration's rows took 3231 s, with its one vddl-first wake run
-(vcca ramping over 1 us with the 200 MHz clock running) starting late and taking 1684 s of
-ngspice time. The crossings configuration's rows, now with the wake bench, took 444 s and 2250 s
-of ngspice time. An earlier clean-clone run with the same maypulse decks but for the shaper
-deck's rshunt option, and without the crossings wake runs, took 2403 s and 168 CPU-min. This
-stands in signoff/pending.
+OPEN for maypulse and crossings (every failure on the pending list) and SIGNOFF PASS for
+limiter, crdiff and shaper. It took 4086 s (68 min) and 364 CPU-min, over the budget's
+25 minutes and 150 CPU-min. The maypulse configuration's rows took 3052 s, with its one
+vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running) starting late. The
+shaper bench runs 60 ns from sleep in 15 runs over three configurations. An earlier clean-clone
+run with nearly the same maypulse decks, without the crossings wake runs and with a 28 ns
+shaper bench, took 2403 s and 168 CPU-min. This stands in signoff/pending.
 
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
