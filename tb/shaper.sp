@@ -60,6 +60,8 @@ XCout col out cap_cmim w=52u l=52u m=1
 Rant out 0 50
 XCvl vl 0 cap_cmim w=100u l=100u m=4
 
+* 1 Tohm from every node, as in the crossings configuration. It came in while the bench started
+* awake and was not tried away since.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
