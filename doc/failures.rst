@@ -187,7 +187,7 @@ Crossings of the ranges
   Taking groups of wire capacitors out of the extracted limiter netlist found the cause. Without
   any wire capacitance it gave 306.6 mV. Without those on c1, f1 or outp nothing changed, without
   those on k2 it gave 258.5 mV, and without just the two couplings k2n to k2p (5.8 fF) and c2n to
-  c2p (2.9 fF) 265.1 mV, 4.608 GHz and 107.7 ps. The p and n tracks ran side by side for about
+  c2p (2.9 fF) 265.1 mV, 4.608 GHz and 107.7 ps. The p and n tracks ran side by side for up to
   100 um, so each coupling saw twice the signal swing and held back the cascode emitter and the
   load node while pair 2 switched. Fix: k2p and c2p moved three tracks away from k2n and c2n
   (coupling 0.8 fF and under 0.5 fF). With the rsil pair 1 loads drawn as well (2 um by 37.2 um,
@@ -393,7 +393,7 @@ Benches
   ``v(st) - 32 + 8``. Fix: ``v(st) - ({t_drop} + 8)``. A ``pwl()`` table in a B-source takes
   literal points only, so the enable drop is written against ``v(st) - {t_drop}``.
 
-- **The shaper bench found no operating point at some corners.** The bench starts with
+- **The shaper bench found no operating point at some corners.** The bench started with
   the bias awake, and the operating point stalls on the PTAT diode Q1A, whose VBIC model returns
   NaN on the way: at ss_cold with the extracted limiter (signoff/maypulse.toml, and so the model
   bench's block run), and at ss_hot, ff_cold and ff_hot with the schematic limiter
