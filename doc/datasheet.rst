@@ -14,7 +14,7 @@ wakes it in about 36 ns.
 
    trig_p/n --> limiter --> crdiff --> shaper --> coil + cout --> out (50 ohm)
                   ^  ^ t2en              ^  ^ vl (2.0 V), vcasc
-   iref --> bias (mirrors, PTAT tail 2, buffered vbq) --> vlreg (vl regulator)
+   iref --> bias (mirrors, tail 2 PTAT + Vbe/R, buffered vbq) --> vlreg (vl regulator)
                   ^ bias_en
    en, clk, wake_cycles --> sequencer (1.2 V) --> lshift x2 --> bias_en, t2en (2.5 V)
                     bias_good <-- biasgood (vl below vcca - 0.25 V, bias running)

@@ -15,16 +15,26 @@ Signal path
   Vbc 0.28 V at ff_hot). Each pair 2 load goes to vcca as 56 ohm of rppd in series with 65 ohm of
   rsil. EF 2 is two Nx=5 units a side on its own
   collector node ce2, about 0.15 V under vcca and bypassed by 5 pF, with 2 mA sinks behind 185 ohm.
-  Tail 2 (4 mA, PTAT from vbt) is steered by sg13_hv switches between pair 2 and a dump pair whose
+  Tail 2 (4.25 mA at tt from vbt) is steered by sg13_hv switches between pair 2 and a dump pair whose
   bases follow the EF 1 outputs and whose collectors see a diode-connected load, so neither the
   tail node nor the dump pair's Vce moves when vddl is off. Weak sg13_hv PMOS tie outp and outn to
   vcca while t2en is low, because nothing else holds them in sleep.
 - **rsil in the loads.** rsil's +3100 ppm/K is close to that of VT. In the pair 1 loads it holds
   pair 1's gain near flat over temperature, where rppd loads gave the highest gain and outp noise
-  at the cold corners. In the pair 2 loads the tail current is PTAT through an rppd, so the rppd
-  share keeps the outp swing fixed over the passives' corner and the rsil share makes it rise
-  about 13 % from 27 to 85 C and fall about 4 % at -40 C. The hot corners with fast passives need
-  that drive for the amplitude, and the cold corners with slow passives give the widest pulses.
+  at the cold corners. In the pair 2 loads tail 2 is a current set by rppd resistors (next item),
+  so the rppd share keeps the outp swing fixed over the passives' corner and the rsil share makes
+  it rise with temperature. The hot corners with fast passives need that drive for the amplitude.
+- **Tail 2 over temperature.** vbt carries ten 50 uA units of PTAT current (dVbe over an rppd)
+  and three times a Vbe/R current (QV on a 19 kohm rppd, 40 uA at tt), 637 uA into MNT at tt.
+  Both terms are set by an rppd, so the product with the rppd share of the pair 2 loads does not
+  move with the passives' corner. A purely PTAT tail falls by a fifth from 27 to -40 C, and with
+  the rsil share on top it left 320 mV of outp swing at cold_fast_passives against 537 mV at
+  hot_fast_passives (limiter bench), where the shaper turns the swing into a monocycle that grows
+  about as its cube (tail 2 20 % larger everywhere gave 219 against 129 mV there, signoff sim).
+  The Vbe/R share falls with temperature, so tail 2 keeps its 85 C value (+0.3 %) and gains 9 %
+  at -40 C (hand runs of the bias cell at the two fast-passives crossings). QV's collector hangs
+  from cv through MCV, a diode with eight times the width per uA of the MV follower, so QV's Vbc
+  stays near -0.16 V; directly on cv, QV stood at Vce 1.8 to 2.0 V.
 - **Limiter layout.** The p and n tracks of k2 and of c2 run three tracks apart. Side by side,
   the k2 and c2 couplings (5.8 and 2.9 fF) swing at twice the signal, and with them the
   extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high (pulse
@@ -202,10 +212,11 @@ Bias and vl supply
   tail 2 step (about 0.7 pC through C1) left vbq 49 mV low 2 ns later at tt and 69 mV at ss_hot.
   With 1.6 mA it is within 2 mV at tt and ss_cold and 17 mV at ss_hot. An npn13G2 follower could
   not meet Vbc at ss_cold without a cascode, and with one its Vce exceeded 1.5 V.
-- **vbt.** MPT mirrors 12 times the 50 uA PTAT current into MNT (240 um, the density of the 80
-  units of M6), so at wake vbt is within 10 mV of its value 13 ns after bias_en at
-  cold_slow_high, ahead of vbq (hand run of the wake deck). With a third of that current it
-  was still slewing at the handover there.
+- **vbt.** MPT mirrors 10 times the 50 uA PTAT current and MPVC three times the Vbe/R current
+  into MNT (240 um, the density of the 80 units of M6), so at wake vbt is within 10 mV of its
+  value 7.3 ns after bias_en at cold_slow_high (8.4 ns with MPT alone at 12 units; hand run of
+  the bias cell with an ideal bias_en edge and M6 as the load). With a third of that current
+  the line was still slewing at the handover there.
 - **vcasc.** The plan raises the cascode base before vl so the cascode never sees vl with its
   emitter low. With vl still at vddl this saturates the cascode (Vbc +0.65 V at tt), so a PMOS
   clamp holds vcasc near vl + 0.2 V while vl ramps. The wake bench then shows cascode Vbc of at most

@@ -26,7 +26,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
-     - PTAT tail 2, replica-set Iq, sigma centred near 25 ps
+     - tail 2 PTAT with a Vbe/R share, both over rppd; replica-set Iq, sigma centred near 25 ps
      - rows amp_rise, psd_peak, duration at every corner; amplitude 198.3 (ss_cold) to 572.9 mV (ff_hot), all met (clean-clone CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom

@@ -234,6 +234,27 @@ Crossings of the ranges
   (signoff sim, core extracted). Active power at tt rose from 42.15 mW (clean-clone CI run) to
   43.17 mW (signoff sim).
 
+- **Monocycle 129.2 mV at cold_fast_passives** (MOS and npn13G2 slow, passives fast, -40 C,
+  2.375 V and 1.14 V; pulse bench, core extracted, signoff sim). The crossings configuration had
+  taken fast passives only at 85 C. The rsil loads that mended hot_fast_passives lower pair 1's
+  gain and the outp swing in the cold, and the PTAT tail 2 falls by a fifth from 27 to -40 C, so
+  the swing there was 320 mV against 537 mV at hot_fast_passives (limiter bench). Tail 2 20 %
+  larger everywhere (hand-edited bias netlist) gave 219 mV there, but it would raise the hot
+  swing too, where the shaper's Vce has the least room (1.46 V with fast transistors, slow
+  passives, 85 C and 2.625 V). A share of constant iref current would shrink the swing with
+  fast passives against slow ones, since the loads follow the rppd corner and iref does not.
+  Fix: three times a Vbe/R current (QV on an rppd) joins ten PTAT units in the vbt diode, which
+  holds tail 2 at 85 C and adds 9 % at -40 C. cold_fast_passives gave 177.0 mV and
+  hot_fast_passives 161.8 mV (signoff sim). Two faults of the first cut:
+
+  - *QV at Vce 1.8 to 2.0 V.* Its collector sat on cv, one MV Vgs above its base (pulse bench,
+    tt and cold_fast_passives). A cascode gated by vq2 let QV saturate instead (largest Vbc 0.86
+    to 0.97 V in the pulse bench) and lost the operating point at ff_hot. Fix: MCV, a diode from
+    cv, puts QV's Vbc near -0.16 V.
+  - *No operating point at ff_cold with the diode.* The sleeping op began with NaN from a
+    self-heating npn13G2: QV lacked the symbol format that passes selft=0, so it ran with
+    self-heating at zero current. MSQV, a weak switch that holds cqv in sleep (between an off
+    MCV and an off QV), did not converge it alone. Fix: the same format line as Q1.
 
 Bias and level shifter
 ----------------------

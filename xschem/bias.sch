@@ -232,20 +232,20 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CK2 w=8u l=8u m=1 model=cap_cmim sp
 C {lab_pin.sym} 800 870 0 1 {name=l73 lab=vbtp}
 C {lab_pin.sym} 800 930 0 1 {name=l74 lab=bias_enb}
 T {CK2 0.1 pF: kicks np2 down at bias_en, PTAT lines start early} 840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.58e-11 ad=2.28e-11 ps=0.00014516 pd=0.00012456}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPT l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038}
 C {lab_pin.sym} 1220 930 0 1 {name=l75 lab=vbt}
 C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=vbtp}
 C {lab_pin.sym} 1220 870 0 1 {name=l77 lab=vcca}
 C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vcca}
-T {MPT 120u: 12 x the 50 uA PTAT, so vbt settles ahead of vbq at wake} 1240 940 0 0 0.15 0.15 {}
+T {MPT 100u: 10 x the 50 uA PTAT, so vbt settles ahead of vbq at wake; with MPVC the vbt diode gets 515 + 122 uA at tt} 1240 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNT l=0.5u w=240u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16e-11 ad=4.56e-11 ps=0.00028516 pd=0.00024456}
 C {lab_pin.sym} 1620 870 0 1 {name=l79 lab=vbt}
 C {lab_pin.sym} 1580 900 0 0 {name=l80 lab=vbt}
 C {lab_pin.sym} 1620 930 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l82 lab=vss}
-T {MNT 240u: 12 units at 50 uA, so tail 2 (80 units) gets 4.0 mA} 1640 940 0 0 0.15 0.15 {}
+T {MNT 240u: 12 units at 53 uA, so tail 2 (80 units) gets 4.25 mA at tt} 1640 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MST l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
 C {lab_pin.sym} 2020 870 0 1 {name=l83 lab=vbt}
@@ -426,6 +426,74 @@ C {lab_pin.sym} 1580 3900 0 0 {name=l1075 lab=bias_enb}
 C {lab_pin.sym} 1620 3930 0 1 {name=l1076 lab=vss}
 C {lab_pin.sym} 1620 3900 0 1 {name=l1077 lab=vss}
 T {MSW weak: Q2 collector to vss in sleep, after MSQ has the base down} 1640 3940 0 0 0.15 0.15 {}
+T {CTAT share of tail 2: Vbe/R from QV and RV, mirrored into the vbt diode beside the PTAT of MPT. Tail 2 is 4.25 mA at tt and keeps its 85 C value, while at -40 C it is about 9 % above a purely PTAT tail, since the outp swing at -40 C with fast passives set the smallest monocycle} -300 4560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4700 0 0 {name=MPV1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05}
+C {lab_pin.sym} 20 4730 0 1 {name=l2001 lab=cv}
+C {lab_pin.sym} -20 4700 0 0 {name=l2002 lab=np1}
+C {lab_pin.sym} 20 4670 0 1 {name=l2003 lab=vcca}
+C {lab_pin.sym} 20 4700 0 1 {name=l2004 lab=vcca}
+T {MPV1 5u: 25 uA from the iref line into the QV collector} 40 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 400 4700 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 420 4670 0 1 {name=l2005 lab=cqv}
+C {lab_pin.sym} 380 4700 0 0 {name=l2006 lab=bv}
+C {lab_pin.sym} 420 4730 0 1 {name=l2007 lab=vss}
+C {lab_pin.sym} 420 4700 0 1 {name=l2008 lab=vss}
+T {QV Nx=1: takes the 25 uA through MCV, so bv is one Vbe (0.75 V at tt, -1.1 mV/K); selft=0 as for Q1} 440 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 4700 0 0 {name=RV w=0.5u l=37u m=1 b=0 model=rppd spiceprefix=X body=vss}
+C {lab_pin.sym} 800 4670 0 1 {name=l2009 lab=bv}
+C {lab_pin.sym} 800 4730 0 1 {name=l2010 lab=vss}
+T {RV 19k rppd: Vbe/RV = 40 uA at tt, 44 uA at -40 C, 36 uA at 85 C; rppd as RW, so tail 2 times the rppd share of the pair 2 loads stays fixed over the passives corner} 840 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4700 0 0 {name=MV l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {lab_pin.sym} 1220 4670 0 1 {name=l2011 lab=pv}
+C {lab_pin.sym} 1180 4700 0 0 {name=l2012 lab=cv}
+C {lab_pin.sym} 1220 4730 0 1 {name=l2013 lab=bv}
+C {lab_pin.sym} 1220 4700 0 1 {name=l2014 lab=vss}
+T {MV 4u: follower that feeds RV and the QV base; QV holds its gate where QV takes all of MPV1} 1240 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4700 0 0 {name=MPV l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05}
+C {lab_pin.sym} 1620 4730 0 1 {name=l2015 lab=pv}
+C {lab_pin.sym} 1580 4700 0 0 {name=l2016 lab=pv}
+C {lab_pin.sym} 1620 4670 0 1 {name=l2017 lab=vcca}
+C {lab_pin.sym} 1620 4700 0 1 {name=l2018 lab=vcca}
+T {MPV 10u: diode of the Vbe/R current} 1640 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4700 0 0 {name=MPVC l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05}
+C {lab_pin.sym} 2020 4730 0 1 {name=l2019 lab=vbt}
+C {lab_pin.sym} 1980 4700 0 0 {name=l2020 lab=pv}
+C {lab_pin.sym} 2020 4670 0 1 {name=l2021 lab=vcca}
+C {lab_pin.sym} 2020 4700 0 1 {name=l2022 lab=vcca}
+T {MPVC 30u: 3 x MPV, 122 uA into the vbt diode at tt} 2040 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5000 0 0 {name=MSPV l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 20 5030 0 1 {name=l2023 lab=pv}
+C {lab_pin.sym} -20 5000 0 0 {name=l2024 lab=bias_en}
+C {lab_pin.sym} 20 4970 0 1 {name=l2025 lab=vcca}
+C {lab_pin.sym} 20 5000 0 1 {name=l2026 lab=vcca}
+T {MSPV: MPV and MPVC off in sleep} 40 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 5000 0 0 {name=MSCV l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 420 4970 0 1 {name=l2027 lab=cv}
+C {lab_pin.sym} 380 5000 0 0 {name=l2028 lab=bias_enb}
+C {lab_pin.sym} 420 5030 0 1 {name=l2029 lab=vss}
+C {lab_pin.sym} 420 5000 0 1 {name=l2030 lab=vss}
+T {MSCV: MV gate to vss in sleep} 440 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 5000 0 0 {name=MCV l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
+C {lab_pin.sym} 820 4970 0 1 {name=l2101 lab=cv}
+C {lab_pin.sym} 780 5000 0 0 {name=l2102 lab=cv}
+C {lab_pin.sym} 820 5030 0 1 {name=l2103 lab=cqv}
+C {lab_pin.sym} 820 5000 0 1 {name=l2104 lab=vss}
+T {MCV 20u, diode from cv: QV collector one MCV Vgs under cv, so QV sits near Vce = Vbe instead of Vgs(MV) + Vbe (1.8 V); eight times the width per uA of MV, so QV Vbc stays near -0.16 V} 840 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5000 0 0 {name=MSQV l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {lab_pin.sym} 1220 4970 0 1 {name=l2111 lab=cqv}
+C {lab_pin.sym} 1180 5000 0 0 {name=l2112 lab=bias_enb}
+C {lab_pin.sym} 1220 5030 0 1 {name=l2113 lab=vss}
+C {lab_pin.sym} 1220 5000 0 1 {name=l2114 lab=vss}
+T {MSQV weak: QV collector to vss in sleep, where MCV and QV are both off and it would float} 1240 5040 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
@@ -439,6 +507,6 @@ C {opin.sym} -300 -220 0 0 {name=p10 lab=vcasc}
 C {opin.sym} -300 -180 0 0 {name=p12 lab=vbtp}
 C {ipin.sym} -300 -200 0 0 {name=p11 lab=vl}
 C {iopin.sym} -300 -160 0 0 {name=p13 lab=nq}
-T {vbn 0.767 V, vbt 0.776 V, vbq 0.70 V (CE 38 uA), vq2 1.60 V, vcasc 1.80 V, cq2 0.71 V at tt; PTAT 50 uA in Q2, tail 2 4.0 mA} -300 4300 0 0 0.2 0.2 {}
+T {vbn 0.767 V, vbt 0.78 V, vbq 0.70 V (CE 38 uA), vq2 1.60 V, vcasc 1.80 V, cq2 0.71 V at tt; PTAT 50 uA in Q2, tail 2 4.25 mA} -300 4300 0 0 0.2 0.2 {}
 T {vbq: NMOS follower MF from the MA + replica stack (QB1-QB6 in the shaper, on nq); vcasc: multiplier, clamped by MPK to vl + 0.2 V while vl ramps} -300 4330 0 0 0.2 0.2 {}
 T {npn collectors: Q2 behind sg13_hv cascodes gated by vq2/ku (low in sleep), then tied to vss by MSW; vl comes from vlreg} -300 4360 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ T {Q11 Nx=8: cascode, density below EF 1 so pair 2 Vbc stays under 0.3 V at ff_h
 T {Q12: matches Q11} 3040 -370 0 0 0.2 0.2 {}
 T {R6 w=4u l=0.65u: 56 ohm rppd in series with R6S} 2740 -670 0 0 0.2 0.2 {}
 T {R7: matches R6} 3040 -670 0 0 0.2 0.2 {}
-T {R6S rsil w=2u l=17.4u: 65 ohm; 120 ohm x 4 mA PTAT at tt, and the rsil share raises the swing about 13 % at 85 C, where the slow pulse lacks drive, and lowers it at -40 C, where it is widest} 2740 -520 0 0 0.2 0.2 {}
+T {R6S rsil w=2u l=17.4u: 65 ohm; 120 ohm x 4.25 mA at tt, and the rsil share raises the swing at 85 C, where the slow pulse lacks drive} 2740 -520 0 0 0.2 0.2 {}
 T {R7S: matches R6S} 3040 -520 0 0 0.2 0.2 {}
 T {RB w=0.5u l=8u: 50 uA sets vcb about 0.2 V under vcca} 3440 -670 0 0 0.2 0.2 {}
 T {MB w=20u: one 50 uA unit} 3440 -370 0 0 0.2 0.2 {}
@@ -31,7 +31,7 @@ T {Q10: matches Q9} 3640 80 0 0 0.2 0.2 {}
 T {Q13 Nx=2: diode load, cd tracks f1 within a Vbe in every state} 3940 -70 0 0 0.2 0.2 {}
 T {M4 w=100u ng=4: steers tail 2 into pair 2, 40 mV drop at 4 mA} 2340 580 0 0 0.2 0.2 {}
 T {M5: dump switch, matches M4} 3340 580 0 0 0.2 0.2 {}
-T {M6 w=1600u ng=80: tail 2, 4.0 mA PTAT = 80 units} 2840 880 0 0 0.2 0.2 {}
+T {M6 w=1600u ng=80: tail 2, 4.25 mA at tt = 80 units of vbt (PTAT with a Vbe/R share, set in the bias cell)} 2840 880 0 0 0.2 0.2 {}
 T {M7 w=40u ng=2: ga to vcca, pair 2 on 0.26 ns after t2en} 4340 230 0 0 0.2 0.2 {}
 T {M8 w=20u: lower device of the gb pull-down, on at t2en} 4340 580 0 0 0.2 0.2 {}
 T {R8 w=0.5u l=40u: 20 k with C2, tail 2 released over 5 ns} 4740 230 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ macro sleeps between bursts and wakes through a clocked sequencer in 34 to 43 ns
 trig_p/n ──► limiter ──► crdiff ──► shaper ──► coil + cout ──► out (50 ohm)
  (CML)     2 x (pair+EF)  (cmim,rppd) (CE+cascode)   (off core)
                ▲    ▲ t2en             ▲  ▲ vl (2.0 V), vcasc
-   iref ──► bias (mirrors, PTAT tail 2, buffered vbq) ──► vlreg (vl series regulator)
+   iref ──► bias (mirrors, tail 2 PTAT + Vbe/R, buffered vbq) ──► vlreg (vl series regulator)
                ▲ bias_en
  en, clk, wake_cycles ──► sequencer (1.2 V) ──► lshift x2 ──► bias_en, t2en (2.5 V)
             bias_good ◄──── biasgood (vl below vcca - 0.25 V, bias running)
