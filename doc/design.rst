@@ -27,14 +27,15 @@ Signal path
 - **Tail 2 over temperature.** vbt carries ten 50 uA units of PTAT current (dVbe over an rppd)
   and three times a Vbe/R current (QV on a 19 kohm rppd, 40 uA at tt), 637 uA into MNT at tt.
   Both terms are set by an rppd, so the product with the rppd share of the pair 2 loads does not
-  move with the passives' corner. A purely PTAT tail falls by a fifth from 27 to -40 C, and with
-  the rsil share on top it left 320 mV of outp swing at cold_fast_passives against 537 mV at
-  hot_fast_passives (limiter bench), where the shaper turns the swing into a monocycle that grows
-  about as its cube (tail 2 20 % larger everywhere gave 219 against 129 mV there, signoff sim).
-  The Vbe/R share falls with temperature, so tail 2 keeps its 85 C value (+0.3 %) and gains 9 %
-  at -40 C (hand runs of the bias cell at the two fast-passives crossings). QV's collector hangs
-  from cv through MCV, a diode with eight times the width per uA of the MV follower, so QV's Vbc
-  stays near -0.16 V; directly on cv, QV stood at Vce 1.8 to 2.0 V.
+  move with the passives' corner. A purely PTAT tail falls by a fifth from 27 to -40 C. With the
+  rsil share on top, it left 320 mV of outp swing at cold_fast_passives against 537 mV at
+  hot_fast_passives (limiter bench). There the monocycle grows about as the cube of the swing:
+  tail 2 20 % larger everywhere gave 219 against 129 mV (signoff sim). The Vbe/R share falls
+  with temperature, so tail 2 keeps its 85 C value (+0.3 %) and gains 9 % at -40 C (hand runs of
+  the bias cell at the two fast-passives crossings), and the swing is 353 mV at
+  cold_fast_passives and 539 mV at hot_fast_passives (limiter bench). QV's collector hangs from
+  cv through MCV, a diode with eight times the width per uA of the MV follower, so QV's Vbc stays
+  near -0.16 V; directly on cv, QV stood at Vce 1.8 to 2.0 V.
 - **Limiter layout.** The p and n tracks of k2 and of c2 run three tracks apart. Side by side,
   the k2 and c2 couplings (5.8 and 2.9 fF) swing at twice the signal, and with them the
   extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high (pulse
@@ -137,24 +138,24 @@ slow_passives (rppd and cap_cmim wcs, npn13G2 and MOS fast, 27 C, 2.5 V) and fas
 Crossing        Gain      outp edge  Jitter      Ipk (mA) /  Shaper bench   Loop PM /
                 (dB)      (ps)       est. (ps)   sigma (ps)  amp (mV)       GM (deg/dB)
 ==============  ========  =========  ==========  ==========  =============  ==========
-ss_cold         24.4      114.6      0.345       6.8 / 25.2  196            72.4 / 24.6
-ff_hot_low      26.6      106.3      0.221       11.4 / 18.6 407            62.5 / 20.0
-slow_passives   29.8      103.9      0.393       19.8 / 23.5 597            70.2 / 23.1
-fast_passives   23.1      115.2      0.224       5.8 / 21.4  190            59.5 / 20.1
+ss_cold         24.9      112.4      0.318       8.7 / 25.4  253            72.4 / 24.6
+ff_hot_low      26.6      106.5      0.222       11.3 / 18.6 403            62.5 / 20.0
+slow_passives   30.0      103.2      0.383       21.1 / 23.5 636            70.2 / 23.1
+fast_passives   23.3      114.0      0.218       6.5 / 21.6  215            59.5 / 20.1
 ==============  ========  =========  ==========  ==========  =============  ==========
 
-Every limiter npn13G2 stays at Vce 1.30 V or less there, and the largest Vbc is 0.373 V at
-ff_hot_low (0.300 V at slow_passives). No locked row is missed there. The shaper's peak and
+Every limiter npn13G2 stays at Vce 1.30 V or less there, and the largest Vbc is 0.372 V at
+ff_hot_low (0.310 V at slow_passives). No locked row is missed there. The shaper's peak and
 sigma miss the plan's 8 to 12 mA and 21 to 30 ps, as at the corners (rows shaper_peak and
 shaper_sigma, pending), and the fast-passives case gives the smallest shaper-bench amplitude
-(190 mV, above the 150 mV limit but under the 200 mV we aimed at).
+(215 mV, above the 150 mV limit and the 200 mV we aimed at).
 
 The rsil share of the pair 2 loads gives the hot cases more swing, and in the pulse bench the
 pair 2 cascode sets the largest Vbc, 0.40 V at ff_hot. With the cascode bases 0.08 V lower
 that stress moved onto pair 2 (0.397 V at cold_slow_high, pulse bench, signoff sim), so the
 bases stay where they are.
 
-Three crossings where the monocycle once missed a row are judged in CI, in their own
+Four crossings where the monocycle once missed a row are judged in CI, in their own
 configuration (``signoff/crossings.toml``, core extracted, every row at every crossing): the
 monocycle rows of the pulse bench, the jitter estimate and the wake rows.
 
@@ -162,23 +163,27 @@ monocycle rows of the pulse bench, the jitter estimate and the wake rows.
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    159.8     5.673     120.2     0.220
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    161.8     5.676     120.1     0.219
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    260.3     4.807     107.6     0.359
+cold_fast_passives  ss MOS, npn13G2 wcs, passives bcs, -40 C,   177.0     5.846     103.2     0.221
+                    2.375 V, 1.14 V
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    319.6     4.762     105.7     0.329
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   512.2     5.001     87.7      0.475
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   615.2     4.954     85.8      0.447
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
 The figures are from the clean-clone CI run of this tree. Every monocycle row and the jitter
 row are met there. The monocycle follows the outp slope times the C-R time constant, and the
 1 ohm CE degeneration turns that drive into a nearly exponential peak current, so the pulse is
-smallest with fast passives and hot, slow transistors and widest with slow passives and cold,
-slow transistors at the high supply. The rsil share of the pair 2 loads gives the hot case more
-outp swing and the cold case a little less. In the wake bench the first monocycle after ready
-is within 0.2 to 3.3 % of the settled one at the three crossings, and ready comes 37.6 ns
-(cold_slow_high) and 36.9 ns (cold_slow_passives) after en at the worse phase, but 43.7 ns at
-hot_fast_passives, about one clock later, which stands in the pending list. The sleeping
+smallest with fast passives and slow transistors at the low supply, at either end of the
+temperature range (161.8 mV at 85 C, 177.0 mV at -40 C), and widest with slow passives and
+cold, slow transistors at the high supply. The rsil share of the pair 2 loads gives the hot
+case its outp swing, and the Vbe/R share of tail 2 gives the cold case its swing back. In the
+wake bench the first monocycle after ready is within 0.2 to 4.8 % of the settled one at the
+four crossings, and ready comes 37.6 ns (cold_slow_high) and 36.9 ns (cold_slow_passives)
+after en at the worse phase, but 43.7 ns at hot_fast_passives and 43.2 ns at
+cold_fast_passives, about one clock later, which stands in the pending list. The sleeping
 circuit at cold_slow_high has no operating point without ``rshunt=1e12``, which the
 configuration sets.
 

@@ -266,12 +266,12 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
      - rsil pair 1 loads, pair 2 loads partly rsil, k2 and c2 tracks apart
-     - signoff/crossings.toml in CI; 159.8 mV, 0.475 ps (clean-clone CI run); met
+     - signoff/crossings.toml in CI; 161.8 mV, 0.447 ps (clean-clone CI run); met
    * - X2
      - PSD peak taken without the window's mean, so a monocycle's net area moved it up (4.52 against 4.41 GHz, cold_slow_high)
      - serious
      - FFT of the output against its level before the edge
-     - tests/test_measure.py against Fourier sums; 4.807 GHz at cold_slow_high (clean-clone CI run, core extracted); met
+     - tests/test_measure.py against Fourier sums; 4.762 GHz at cold_slow_high (clean-clone CI run, core extracted); met
    * - X3
      - Datasheet left trigger edge, iref capacitance and vcca ramp open; ready given 1.2 ns after its clock edge
      - moderate
@@ -282,3 +282,8 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - serious
      - MPT and MNT three times wider; 0.15 pF from t2en onto vbq
      - crossings wake rows; 0.2 % there, at most 3.3 % at each corner and crossing (clean-clone CI run, core extracted); met
+   * - X5
+     - Monocycle 129.2 mV at cold_fast_passives (-40 C)
+     - serious
+     - Vbe/R share in tail 2, same 85 C current
+     - signoff/crossings.toml in CI; 177.0 mV (clean-clone CI run); met

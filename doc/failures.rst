@@ -245,7 +245,7 @@ Crossings of the ranges
   fast passives against slow ones, since the loads follow the rppd corner and iref does not.
   Fix: three times a Vbe/R current (QV on an rppd) joins ten PTAT units in the vbt diode, which
   holds tail 2 at 85 C and adds 9 % at -40 C. cold_fast_passives gave 177.0 mV and
-  hot_fast_passives 161.8 mV (signoff sim). Two faults of the first cut:
+  hot_fast_passives 161.8 mV (signoff sim). Three faults of the first cut:
 
   - *QV at Vce 1.8 to 2.0 V.* Its collector sat on cv, one MV Vgs above its base (pulse bench,
     tt and cold_fast_passives). A cascode gated by vq2 let QV saturate instead (largest Vbc 0.86
@@ -255,6 +255,13 @@ Crossings of the ranges
     self-heating npn13G2: QV lacked the symbol format that passes selft=0, so it ran with
     self-heating at zero current. MSQV, a weak switch that holds cqv in sleep (between an off
     MCV and an off QV), did not converge it alone. Fix: the same format line as Q1.
+  - *No operating point in the shaper configuration's bench at ff_hot* (schematic limiter,
+    clean-clone CI run): the sleeping op again began with NaN, and the matrix was singular at a
+    limiter dummy's base. In op-only runs of the exported deck, leaving out either sleep switch
+    of the branch (MSQV or MSCV, which held cv at vss) converged it, at the other four corners
+    too, and so did the pulse bench's op at ff_cold and ff_hot. Fix: MSCV is gone; cv sits a
+    subthreshold MCV Vgs above cqv, which MSQV holds, so each node of the branch keeps one path
+    to a rail in sleep.
 
 Bias and level shifter
 ----------------------

@@ -473,13 +473,6 @@ C {lab_pin.sym} -20 5000 0 0 {name=l2024 lab=bias_en}
 C {lab_pin.sym} 20 4970 0 1 {name=l2025 lab=vcca}
 C {lab_pin.sym} 20 5000 0 1 {name=l2026 lab=vcca}
 T {MSPV: MPV and MPVC off in sleep} 40 5040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 5000 0 0 {name=MSCV l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 420 4970 0 1 {name=l2027 lab=cv}
-C {lab_pin.sym} 380 5000 0 0 {name=l2028 lab=bias_enb}
-C {lab_pin.sym} 420 5030 0 1 {name=l2029 lab=vss}
-C {lab_pin.sym} 420 5000 0 1 {name=l2030 lab=vss}
-T {MSCV: MV gate to vss in sleep} 440 5040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 5000 0 0 {name=MCV l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05}
 C {lab_pin.sym} 820 4970 0 1 {name=l2101 lab=cv}
@@ -493,7 +486,7 @@ C {lab_pin.sym} 1220 4970 0 1 {name=l2111 lab=cqv}
 C {lab_pin.sym} 1180 5000 0 0 {name=l2112 lab=bias_enb}
 C {lab_pin.sym} 1220 5030 0 1 {name=l2113 lab=vss}
 C {lab_pin.sym} 1220 5000 0 1 {name=l2114 lab=vss}
-T {MSQV weak: QV collector to vss in sleep, where MCV and QV are both off and it would float} 1240 5040 0 0 0.15 0.15 {}
+T {MSQV weak: QV collector to vss in sleep, where MCV and QV are both off; cv then sits a subthreshold MCV Vgs above it, so every node of the branch has a path to a rail in sleep} 1240 5040 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vcca}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=vddl}
