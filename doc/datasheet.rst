@@ -86,11 +86,11 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Trigger
-     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges cost margin at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the jitter estimate is 0.389 ps at ss_cold and 0.292 ps at ff_cold, and at ss_cold the amplitude is 170.3 mV pp, the PSD peak 4.932 GHz and the first monocycle after ready within 0.1 % of the settled one (jitter, pulse and wake benches with trig_edge_ps = 250, core extracted, signoff sim). Edges slower than that were not run
+     - 50 MHz square wave, 300 mV pp differential from 50 ohm a side, each edge a linear ramp of 200 ps from 0 to 100 % (160 ps from 10 to 90 %). Slower edges cost margin at the cold corners: with linear ramps of 250 ps (200 ps from 10 to 90 %) the jitter estimate is 0.389 ps at ss_cold and 0.292 ps at ff_cold, and at ss_cold the amplitude is 170.3 mV pp, the PSD peak 4.932 GHz and the first monocycle after ready within 0.1 % of the settled one (jitter, pulse and wake benches with trig_edge_ps = 250, core extracted, signoff sim, before the Vbe/R share of tail 2). Edges slower than that were not run
    * - Clock
      - 200 MHz, 50 ps edges from 50 ohm; it may run in sleep, where the macro gates it
    * - Reference
-     - 50 uA into iref from a source with no capacitance added at the pin, as in every bench. With 0.2 pF at iref the bias starts later: ready comes 42.6 ns (tt) and 43.7 ns (ss_hot) after en, over the 40 ns limit, while the first monocycle after ready stays within 1.6 % of the settled one at tt, ss_hot and ss_cold (wake bench with ciref = 0.2 pF, en 0.2 and 2.6 ns after a clock edge, core extracted)
+     - 50 uA into iref from a source with no capacitance added at the pin, as in every bench. With 0.2 pF at iref the bias starts later: ready comes 42.6 ns (tt) and 43.7 ns (ss_hot) after en, over the 40 ns limit, while the first monocycle after ready stays within 1.6 % of the settled one at tt, ss_hot and ss_cold (wake bench with ciref = 0.2 pF, en 0.2 and 2.6 ns after a clock edge, core extracted, before the Vbe/R share of tail 2)
    * - Load
      - 50 ohm antenna, 0 dBi in the spectrum checks
    * - Coil
@@ -106,7 +106,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (4086 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (2702 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.
@@ -132,13 +132,13 @@ errors, LVS match):
      - Over the five corners
    * - limiter_gain_db
      - 21 to 32 dB
-     - 24.37 (ss_cold) to 27.68 dB (ff_hot)
+     - 24.85 (ss_cold) to 27.65 dB (ff_hot)
    * - cr_tau_ps
      - 40 to 75 ps
      - 51.7 (ff_hot) to 72.9 ps (ss_cold)
    * - shaper_ipk
      - 6 to 19 mA
-     - 7.71 (ss_cold) to 17.75 mA (ff_hot)
+     - 9.74 (ss_cold) to 18.38 mA (ff_cold)
 
 The model bench at each corner of the same run (block parameters against the whole circuit's
 settled edge):
@@ -154,40 +154,40 @@ settled edge):
      - Fit residual
      - Jitter (ps rms, estimate)
    * - tt
-     - 376.2
-     - 377.8
-     - 0.41
-     - 19.5 / 32.8
-     - 0.87 %
-     - 0.272
+     - 412.0
+     - 413.1
+     - 0.28
+     - 19.5 / 33.0
+     - 0.88 %
+     - 0.263
    * - ss_cold
-     - 196.2
-     - 198.3
-     - 1.08
-     - 23.0 / 36.3
-     - 0.78 %
-     - 0.345
+     - 252.5
+     - 255.0
+     - 0.97
+     - 22.5 / 37.0
+     - 0.80 %
+     - 0.318
    * - ss_hot
-     - 317.8
-     - 317.3
-     - 0.15
+     - 311.0
+     - 309.8
+     - 0.40
      - 21.8 / 37.3
-     - 0.97 %
-     - 0.272
+     - 0.96 %
+     - 0.273
    * - ff_cold
-     - 454.7
-     - 458.1
-     - 0.74
-     - 17.5 / 29.3
-     - 0.82 %
-     - 0.276
+     - 575.7
+     - 582.4
+     - 1.16
+     - 17.5 / 30.0
+     - 0.84 %
+     - 0.246
    * - ff_hot
-     - 570.2
-     - 572.9
-     - 0.47
+     - 561.6
+     - 560.8
+     - 0.15
      - 17.3 / 29.5
      - 0.94 %
-     - 0.220
+     - 0.221
 
 Planted faults caught in the same run: the vl regulator's kick capacitor drawn ten times too
 long (vl_loop_phase_margin), crdiff's R1 via stack left out (LVS), C1 entered twice too large
@@ -218,21 +218,21 @@ pulse bench, core extracted, one run of this tree):
      - 55
      - 85
    * - Amplitude (mV pp)
-     - 293.9
-     - 341.8
-     - 371.1
-     - 403.4
-     - 433.1
+     - 376.5
+     - 394.6
+     - 407.2
+     - 418.4
+     - 425.2
    * - Duration (ps)
-     - 144.8
-     - 142.1
-     - 140.1
-     - 138.7
-     - 136.7
+     - 143.9
+     - 141.9
+     - 139.9
+     - 138.6
+     - 136.8
    * - PSD peak (GHz)
-     - 5.55
-     - 5.61
-     - 5.65
+     - 5.53
+     - 5.59
+     - 5.64
      - 5.68
      - 5.71
 
@@ -243,8 +243,8 @@ Spectrum
 --------
 
 The spectrum comes from the model (``make spectrum``), whose parameters the model bench
-fitted at tt with the core extracted (amp_err_pct 0.41 % against the whole circuit). A train
-of 400 monocycles at 50 MHz, with the falling-edge residue and 0.27 ps rms of edge jitter,
+fitted at tt with the core extracted (amp_err_pct 0.28 % against the whole circuit). A train
+of 400 monocycles at 50 MHz, with the falling-edge residue and 0.26 ps rms of edge jitter,
 gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi antenna):
 
 .. list-table::
@@ -256,20 +256,20 @@ gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi ant
      - Peak in 50 MHz
      - Mask
    * - 50 MHz without a break
-     - -49.1 dBm at 5.9 GHz
-     - -29.1 dB at 1.60 GHz (GPS band, -85.3 dBm)
-     - -49.0 dBm (limit 0 dBm)
+     - -48.3 dBm at 5.8 GHz
+     - -29.9 dB at 1.60 GHz (GPS band, -85.3 dBm)
+     - -48.3 dBm (limit 0 dBm)
      - missed
    * - bursts at 0.1 % duty
-     - -79.1 dBm at 5.9 GHz
-     - +0.9 dB at 1.60 GHz
-     - -49.0 dBm
+     - -78.3 dBm at 5.8 GHz
+     - +0.05 dB at 1.60 GHz
+     - -48.3 dBm
      - met
 
-In 3.1 to 10.6 GHz the continuous train stays 7.7 dB under -41.3 dBm/MHz. What binds is
+In 3.1 to 10.6 GHz the continuous train stays 7.0 dB under -41.3 dBm/MHz. What binds is
 the GPS band at 1.559 to 1.610 GHz, where the monocycle's low-frequency tail sits about
-29 dB over -85.3 dBm, so the average limit is met only with bursts of at most about 0.12 %
-duty (for example 1.2 us of pulses in each millisecond). Lighter use, a filter at the
+30 dB over -85.3 dBm, so the average limit is met only with bursts of at most about 0.1 %
+duty (for example 1 us of pulses in each millisecond). Lighter use, a filter at the
 antenna, or the BPSK and time-hopping modes planned next are needed for more. The mask is
 not judged below 30 MHz.
 
@@ -349,10 +349,10 @@ Open items
 These are unmet and stand in ``signoff/pending``, which CI prints:
 
 - wake_time at ss_cold: ready comes one clock late there (43.2 ns from en at the worst phase),
-  since vl and vbq need about 27 ns after bias_en at -40 C. The same holds at the crossing
-  hot_fast_passives (43.7 ns). The first monocycle with the trigger at ready is within 4.1 %
-  (ss_hot) of the settled one at the five corners and within 3.3 % at the three crossings
-  (clean-clone CI run, core extracted).
+  since vl and vbq need about 27 ns after bias_en at -40 C. The same holds at the crossings
+  hot_fast_passives (43.7 ns) and cold_fast_passives (43.2 ns). The first monocycle with the
+  trigger at ready is within 3.6 % (ss_hot) of the settled one at the five corners and within
+  5.3 % at the four crossings (clean-clone CI run, core extracted).
 - wake_vddl_first_pulse at ff_hot: with vddl first and en high, ready rises with vcca at 2.24 V,
   and the first monocycle is 60 % under the one after vcca is up, since the amplitude follows
   vcca. The same case at ss_cold does not finish in CI's 30 minutes.
@@ -362,8 +362,8 @@ These are unmet and stand in ``signoff/pending``, which CI prints:
 
 Not met either, with no row of their own: the outp edge is 84 to 138 ps against the plan's
 40 ps (W10), the amplitude spreads by 13.6 % of its mean over 200 mismatch samples against the
-plan's 10 % (W3, ``make montecarlo`` before the limiter was drawn), the lobes stand near 0.5 of each other (W8), and the stretch rows of 250 mV
-and 25 ns are missed. The whole macro is not drawn: bias, vlreg, lshift, the second C-R and the
+plan's 10 % (W3, ``make montecarlo`` before the limiter was drawn), the lobes stand near 0.5 of each other (W8), and the 25 ns stretch row is
+missed. The whole macro is not drawn: bias, vlreg, lshift, the second C-R and the
 outn dummies stay schematic, and the coil is a lumped model.
 
 Comparison
@@ -371,6 +371,6 @@ Comparison
 
 A SiGe Monocycle Impulse Generator for Impulse Radio Ultra-Wideband Applications (Section V,
 Measurement Results, and the conclusion) reports 260 mV pp, a 150 ps pulse and 73.7 mW at
-50 MHz PRF, measured on silicon with the same technique. maypulse gives 371 mV pp, 140 ps
-and 43.2 mW at tt in simulation with the core extracted (clean-clone CI run), and sleeps
+50 MHz PRF, measured on silicon with the same technique. maypulse gives 407 mV pp, 140 ps
+and 43.7 mW at tt in simulation with the core extracted (clean-clone CI run), and sleeps
 between bursts.

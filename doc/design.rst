@@ -94,11 +94,11 @@ The shaper bench drives crdiff and the shaper from the limiter cell with the ben
 starts asleep, enables the bias through the macro's level shifter at 0.1 ns, and steers tail 2 in
 at 33 ns with the trigger low, 2.5 ns before the first rising edge. The collector current
 peak of the settled edge, extracted crdiff and shaper with the schematic limiter
-(``signoff run signoff/shaper.toml``, clean-clone CI run): 13.1 mA at tt, 7.7 mA at ss_cold,
-11.9 mA at ss_hot, 14.8 mA at ff_cold and 17.7 mA at ff_hot. The spread is a factor of 2.3
-against the plan's 8 to 12 mA, and the sigma runs from 17.2 ps (ff_cold) to 23.6 ps (ss_hot)
+(``signoff run signoff/shaper.toml``, clean-clone CI run): 14.2 mA at tt, 9.7 mA at ss_cold,
+11.6 mA at ss_hot, 18.4 mA at ff_cold and 17.5 mA at ff_hot. The spread is a factor of 1.9
+against the plan's 8 to 12 mA, and the sigma runs from 17.7 ps (ff_cold) to 23.5 ps (ss_hot)
 against 21 to 30 ps, so both plan rows stay pending. The lobe ratio of the output stays near 0.5
-(0.50 to 0.54 in the pulse bench), because outp approaches its high level slowly and outn falls
+(0.50 to 0.53 in the pulse bench), because outp approaches its high level slowly and outn falls
 late.
 
 Whole circuit
@@ -112,17 +112,19 @@ duration and PSD peak the edge farthest from their nominal figures:
 Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
                     (mV)      (ps)        (GHz)             (V)
 ========  ========  ========  ==========  ========  ======  =======
-tt        371.1     3.64      140.1       5.649     0.53    1.228
-ss_cold   198.3     3.23      159.9       5.011     0.54    1.298
-ss_hot    312.3     3.01      154.2       5.062     0.50    1.240
-ff_cold   451.9     4.22      127.3       6.248     0.54    1.285
-ff_hot    572.9     3.18      121.5       6.439     0.53    1.301
+tt        407.2     3.52      139.9       5.643     0.53    1.227
+ss_cold   255.0     3.52      160.0       4.994     0.52    1.298
+ss_hot    305.8     3.01      154.1       5.062     0.50    1.236
+ff_cold   574.7     4.40      126.9       6.227     0.52    1.284
+ff_hot    560.8     3.17      121.4       6.441     0.53    1.299
 ========  ========  ========  ==========  ========  ======  =======
 
 Every locked row of the pulse bench is met at every corner. Of the margins we aimed at before
-drawing, a PSD peak of at least 5.0 GHz holds at every corner and 200 mV is missed by 1.7 mV at
-ss_cold. The amplitude rises with temperature (294 mV at -40 C to 433 mV at 85 C at tt,
-``make temperature``), because of the rsil share of the pair 2 loads. Before the k2 and c2
+drawing, 200 mV holds at every corner and a PSD peak of at least 5.0 GHz is missed by 6 MHz at
+ss_cold. The amplitude rises a little with temperature (376 mV at -40 C to 425 mV at 85 C at
+tt, ``make temperature``): the rsil share of the pair 2 loads lifts the hot swing, and the
+Vbe/R share of tail 2 lifts the cold one (294 to 433 mV with a purely PTAT tail, make
+temperature before that change). Before the k2 and c2
 tracks were set apart, the extracted limiter cost 28 % of the amplitude at cold_slow_high
 against its schematic (doc/failures.rst).
 
@@ -167,7 +169,7 @@ hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    161.8     5.676 
                     2.375 V, 1.14 V
 cold_fast_passives  ss MOS, npn13G2 wcs, passives bcs, -40 C,   177.0     5.846     103.2     0.221
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    319.6     4.762     105.7     0.329
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    319.5     4.761     105.6     0.329
                     2.625 V, 1.26 V
 cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   615.2     4.954     85.8      0.447
                     2.625 V, 1.26 V
@@ -180,7 +182,7 @@ smallest with fast passives and slow transistors at the low supply, at either en
 temperature range (161.8 mV at 85 C, 177.0 mV at -40 C), and widest with slow passives and
 cold, slow transistors at the high supply. The rsil share of the pair 2 loads gives the hot
 case its outp swing, and the Vbe/R share of tail 2 gives the cold case its swing back. In the
-wake bench the first monocycle after ready is within 0.2 to 4.8 % of the settled one at the
+wake bench the first monocycle after ready is within 0.2 to 5.3 % of the settled one at the
 four crossings, and ready comes 37.6 ns (cold_slow_high) and 36.9 ns (cold_slow_passives)
 after en at the worse phase, but 43.7 ns at hot_fast_passives and 43.2 ns at
 cold_fast_passives, about one clock later, which stands in the pending list. The sleeping

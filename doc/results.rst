@@ -29,55 +29,55 @@
      - met
    * - amp_rise
      - at least 150 mV
-     - 198.3 mV
+     - 255.01 mV
      - ss_cold
      - whole circuit, core extracted
      - met
    * - amp_rise_mismatch
      - at least 150 mV
-     - 320.49 mV
-     - tt sample 2
+     - 322.1 mV
+     - tt sample 10
      - whole circuit, core extracted
      - met
    * - amp_rise_stretch
      - at least 250 mV
-     - 198.3 mV
+     - 255.01 mV
      - ss_cold
      - whole circuit, core extracted
-     - missed (stretch)
+     - met (stretch)
    * - amp_fall
      - at most 15 mV
-     - 4.22 mV
+     - 4.4 mV
      - ff_cold
      - whole circuit, core extracted
      - met
    * - amp_fall_mismatch
      - at most 15 mV
-     - 4.26 mV
+     - 4.32 mV
      - tt sample 6
      - whole circuit, core extracted
      - met
    * - duration
      - at least 100, at most 220 ps
-     - 121.47 ps
+     - 121.43 ps
      - ff_hot
      - whole circuit, core extracted
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 5.011 GHz
+     - 4.994 GHz
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_active
      - at most 1.5 V
-     - 1.3011 V
+     - 1.2986 V
      - ff_hot
      - whole circuit, core extracted
      - met
    * - vce_wake
      - at most 1.5 V
-     - 1.4245 V
+     - 1.4269 V
      - tt
      - whole circuit with the sequencer, core extracted
      - met
@@ -89,62 +89,62 @@
      - met
    * - wake_time
      - at most 40 ns
-     - 43.151 ns
+     - 43.153 ns
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_time_stretch
      - at most 25 ns
-     - 43.151 ns
+     - 43.153 ns
      - ss_cold en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - missed (stretch)
    * - wake_first_pulse
      - at most 10 %
-     - 4.049 %
-     - ss_hot en_phase_ns=0.2
+     - 3.562 %
+     - ss_hot en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet
      - at most 15 mV
-     - 9.117 mV
+     - 9.33 mV
      - ff_hot en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met
    * - pd_current
      - at most 2 uA
-     - 0.80085 uA
+     - 0.80137 uA
      - ff_hot
      - whole circuit, core extracted
      - met
    * - active_power
      - at most 50 mW
-     - 43.171 mW
+     - 43.693 mW
      - tt
      - whole circuit, core extracted
      - met
    * - jitter
      - at most 0.5 ps
-     - 0.3449 ps
+     - 0.3175 ps
      - ss_cold
      - .noise estimate, core extracted
      - met
    * - vl_loop_phase_margin
      - at least 45 deg
-     - 59.031 deg
+     - 59.019 deg
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - vl_loop_gain_margin
      - at least 10 dB
-     - 19.611 dB
+     - 19.604 dB
      - ff_hot
      - vl loop (Tian), schematic
      - met
    * - model_agreement
      - at most 10 %
-     - 1.077 %
-     - ss_cold
+     - 1.163 %
+     - ff_cold
      - model against the whole circuit, core extracted
      - met
    * - logic_bench
@@ -179,25 +179,25 @@
      - met
    * - wake_quiet_all
      - at most 15 mV
-     - 9.42 mV
-     - ff_cold
+     - 9.326 mV
+     - ff_hot
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet_aim
      - at most 10 mV
-     - 9.42 mV
-     - ff_cold
+     - 9.326 mV
+     - ff_hot
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - wake_first_pulse_aim
      - at most 5 %
-     - 4.049 %
-     - ss_hot en_phase_ns=0.2
+     - 3.562 %
+     - ss_hot en_phase_ns=2.6
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - vce_wake_phases
      - at most 1.5 V
-     - 1.3027 V
+     - 1.3009 V
      - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
@@ -209,25 +209,25 @@
      - met
    * - wake_vddl_first_pulse
      - at most 10 %
-     - 60.012 %
+     - 60.455 %
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_vddl_first_quiet
      - at most 15 mV
-     - 2.368 mV
+     - 2.362 mV
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - met
    * - shaper_peak
      - at least 8, at most 12 mA
-     - 15.995 mA
-     - ff_hot
+     - 16.556 mA
+     - ff_cold
      - limiter, C-R and shaper, core extracted
      - missed
    * - shaper_sigma
      - at least 21, at most 30 ps
-     - 18.405 ps
+     - 18.715 ps
      - ff_cold
      - limiter, C-R and shaper, core extracted
      - missed
