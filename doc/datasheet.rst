@@ -360,7 +360,7 @@ These are unmet and stand in ``signoff/pending``, which CI prints:
 - shaper_peak and shaper_sigma, two budgets of the plan that the specification does not hold:
   the shaper's current peak and sigma follow the limiter's edge.
 
-Not met either, with no row of their own: the outp edge is 84 to 138 ps against the plan's
+Not met either, with no row of their own: the outp edge is 82 to 138 ps against the plan's
 40 ps (W10), the amplitude spreads by 13.6 % of its mean over 200 mismatch samples against the
 plan's 10 % (W3, ``make montecarlo`` before the limiter was drawn), the lobes stand near 0.5 of each other (W8), and the 25 ns stretch row is
 missed. The whole macro is not drawn: bias, vlreg, lshift, the second C-R and the

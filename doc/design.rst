@@ -41,22 +41,22 @@ Signal path
   extracted limiter cost 4.7 ps of outp edge and 0.25 GHz of PSD peak at cold_slow_high (pulse
   bench on the extracted netlist with and without the two couplings).
 - **Limiter figures.** The limiter bench (``tb/limiter.sp``, the limiter with the bias cell, the
-  bench trigger through 50 ohm and its real loads) and the jitter bench, limiter extracted, one
-  ``signoff sim`` run a corner:
+  bench trigger through 50 ohm and its real loads), limiter extracted, one ``signoff sim`` run a
+  corner and trigger edge, and the jitter bench of the clean-clone CI run:
 
   ========  =====================  ========  =======  ====  =======  =======  ==========
   Corner    outp edge (ps) at      Swing     Gain     mA    Vce max  Vbc max  Jitter
             100/200/300 ps trig.   (mV)      (dB)           (V)      (V)      est. (ps)
   ========  =====================  ========  =======  ====  =======  =======  ==========
-  tt        83.7 / 110.6 / 136.7   488       26.6     12.6  1.228    0.266    0.272
-  ss_cold   89.2 / 115.2 / 139.9   340       24.4     10.5  1.299    0.256    0.345
-  ss_hot    110.1 / 137.5 / 164.8  586       26.9     11.8  1.219    0.329    0.272
-  ff_cold   60.8 / 84.1 / 107.6    379       26.2     13.5  1.286    0.264    0.276
-  ff_hot    76.4 / 103.0 / 129.0   621       27.7     14.6  1.222    0.399    0.220
+  tt        82.9 / 109.6 / 135.5   503       26.7     12.7  1.228    0.273    0.263
+  ss_cold   87.4 / 113.0 / 137.3   371       24.9     10.8  1.299    0.260    0.318
+  ss_hot    110.3 / 137.8 / 165.2  582       26.9     11.8  1.222    0.325    0.273
+  ff_cold   59.3 / 82.3 / 105.3    414       26.7     13.8  1.286    0.268    0.246
+  ff_hot    76.6 / 103.2 / 129.2   618       27.7     14.6  1.220    0.396    0.221
   ========  =====================  ========  =======  ====  =======  =======  ==========
 
-- **outp edge.** The plan asks for at most 40 ps and this limiter gives 84 to 138 ps with the
-  200 ps bench trigger, still following the trigger edge (about 27 ps for each 100 ps of trigger
+- **outp edge.** The plan asks for at most 40 ps and this limiter gives 82 to 138 ps with the
+  200 ps bench trigger, still following the trigger edge (about 26 ps for each 100 ps of trigger
   edge). The pair 2 emitter node e2 follows the falling EF 1 output and carries about 1 pF of tail
   and switch capacitance, so the pair starves while pair 1's outputs cross. Every way round it
   that we tried (a cascode or npn steering under e2, single-ended drive of pair 2, a saturated

@@ -147,7 +147,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - outp edge 109 ps against 40 ps; amplitude followed the trigger edge
      - serious
      - EF 2 off the pair 2 rail and sized for the C-R, undegenerated pair 1, pair 2 cascode
-     - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 84 to 138 ps at 200 ps over the corners with the limiter extracted, still about 27 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
+     - limiter bench outp_edge_ps at 100, 200 and 300 ps trigger edges: 82 to 138 ps at 200 ps over the corners with the limiter extracted, still about 26 ps per 100 ps of trigger edge. Open after the attempts in doc/failures.rst; e2's capacitance within the headroom limits it
    * - M1
      - A failed fit passed: with a 130 mV bump 0.9 ns after the edge the centre search missed the lobe, both sigmas sat at 90 ps, the residual was 28.8 %, and amp_err_pct stayed at 0.03 % because the shape is scaled to the measured peak-to-peak
      - serious
