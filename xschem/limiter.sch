@@ -15,7 +15,7 @@ T {R10 w=2u l=0.5u: 75 ohm keeps the sink drain C off f1p} 1340 180 0 0 0.2 0.2 
 T {R11: matches R10} 1640 180 0 0 0.2 0.2 {}
 T {M2 w=400u ng=20: EF 1 sink, 1.0 mA = 20 units; the f1 fall must keep up with c1} 1340 480 0 0 0.2 0.2 {}
 T {M3: matches M2} 1640 480 0 0 0.2 0.2 {}
-T {Q5a-b Nx=3 each: pair 2, 4 mA switched} 2140 -70 0 0 0.2 0.2 {}
+T {Q5a-b Nx=3 each: pair 2, tail 2 (4.25 mA at tt) switched} 2140 -70 0 0 0.2 0.2 {}
 T {Q6a-b: match Q5a-b} 2140 230 0 0 0.2 0.2 {}
 T {Q11 Nx=8: cascode, density below EF 1 so pair 2 Vbc stays under 0.3 V at ff_hot} 2740 -370 0 0 0.2 0.2 {}
 T {Q12: matches Q11} 3040 -370 0 0 0.2 0.2 {}
