@@ -19,7 +19,7 @@ LAYOUT_PLOTS := $(DRAWN:%=doc/plots/%_layout.png)
 
 CROSSING_BENCHES := limiter shaper loop jitter
 
-.PHONY: all build layout check test sim-pulse plots montecarlo crossings spectrum temperature datasheet clean
+.PHONY: all build layout latchup check test sim-pulse plots montecarlo crossings spectrum temperature datasheet clean
 
 all: build sim-pulse plots
 
@@ -49,6 +49,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/devices.py
 
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# Rule LU.b of the kit, part by part: the deck that signoff runs passes a whole shape of
+# N+Activ once any part of it is near a tie (tools/latchup.py)
+latchup: $(LAYOUTS) $(VENV)/.done
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/latchup.py $(LAYOUTS)
 
 # SEQUENCER
 build/synth/sequencer.json: rtl/sequencer.sv tools/synth_sequencer.ys
@@ -118,7 +123,7 @@ doc/plots/sequencer_layout.png: $(SEQUENCER_GDS) layout/plot.py
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-check: build test
+check: build test latchup
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

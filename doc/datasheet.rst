@@ -279,8 +279,8 @@ not judged below 30 MHz.
 Area
 ----
 
-The drawn core (layout, zero DRC errors, LVS match; each cell's area figure from the clean-clone
-CI run):
+The drawn core (layout, zero DRC errors, LVS match, and no part of N+Activ beyond 20 um of a
+substrate tie in ``make latchup``; each cell's area figure from the clean-clone CI run):
 
 .. list-table::
    :header-rows: 1

@@ -48,6 +48,11 @@ Limiter
   0.30 um. Fix: 14.6 um pitch.
 - **LU.a at M7.** The well tap sat at the foot of a 20 um well, over 20 um from its top. Fix: tap
   at mid height.
+- **LU.b at the top of the nmos row.** The substrate taps sat only under the vss strap, so the
+  top 2.2 um of every 20 um finger lay beyond 20 um of a tie (11 parts). The kit's deck passes a
+  shape once any part of it is near a tie, so signoff's DRC passed it. Fix: a second row of
+  taps between the gate lines and the vbt track on a metal4 vss line, and a tap above M8B;
+  ``make latchup`` now holds each part to the rule.
 - **M2.f beside the vss strap.** Drain plates started 0.5 um from the 1.1 um strap, under the wide
   metal spacing. Fix: the plates start 0.5 um higher.
 - **V1.b at the vcb capacitor's stack.** Its via1 overlapped the strap's via1 array. Fix: that
@@ -86,6 +91,9 @@ C-R differentiator and shaper
   the TopMetal1 square. Fix: the layout's via stack paints both end metals over the footprint.
 - **GDS write failed on a timestamp mismatch.** A saved crdiff.mag was loaded by the next run.
   Fix: the scripts write GDS only.
+- **LU.b at the top of the shaper's bleed M1.** Its far top corner lay beyond 20 um of every
+  tie (the npn rings and the taps under the bus), which signoff's DRC passed for the same
+  reason as the limiter's. Fix: a tap beside the top of M1 on the raised right vss riser.
 - **TM1.a at the C7 lead.** The lead left a 0.82 um TopMetal1 tab beside the plate. Fix: it
   overlaps the plate by 3 um.
 - **DRC device recognition broke** (nSDB.e, CntB.h1 in every npn13G2) when the PCells' texts were

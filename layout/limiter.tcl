@@ -599,6 +599,24 @@ set cvbt_stack [expr {$m6_x + 1.8}]
 stack vcvbtt metal3 metal6 $cvbt_stack [expr {$vbt_y - 1.5}]
 wire metal6 $cvbt_stack [expr {$cvbt_y + $cvbt_length - 2.0}] [expr {$cvbt_x + 4.0}] [expr {$vbt_y + 0.6}]
 
+# SUBSTRATE TIES ABOVE THE MOS ROW
+# The nmos fingers are 20 um tall, so the taps under the vss strap leave their top ends
+# more than 20 um from a tie (LU.b). A second row of taps sits between the gate lines and
+# the vbt track, clear of the risers and leads, each lifted to a metal4 vss line that
+# drops to the vss strap at both ends and meets the bleeds' source stacks on its way.
+set tie_row_y -23.6
+set tie_line_left 13.0
+set tie_line_right [expr {$vss_stack + 0.7}]
+foreach x {17.0 35.0 55.0 70.0 88.0 125.0 140.0 170.0 185.0 205.0 222.0 239.0 258.0 275.0 292.0} {
+    set name xtie[expr {int($x)}]
+    place $name lim_tap $x $tie_row_y
+    stack v${name} metal1 metal4 [expr {$x + 0.15}] [expr {$tie_row_y + 0.15}]
+}
+wire metal4 $tie_line_left $tie_row_y $tie_line_right [expr {$tie_row_y + 1.0}]
+stack vtiel metal2 metal4 $tie_line_left $vss_bottom
+wire metal4 $tie_line_left $vss_bottom [expr {$tie_line_left + 0.7}] $tie_row_y
+wire metal4 $vss_stack $vss_bottom $tie_line_right $tie_row_y
+
 # HANDOVER BLOCK
 # Right of CC: M8B, MNU, the ga and gab inverters and the t2done gate.
 # Internal tracks run over the block only.
@@ -644,6 +662,12 @@ foreach x {427.0 433.0 439.0} n {0 1 2} {
     wire metal1 [expr {$x + 0.08}] [expr {$vss_bottom - 1.0}] [expr {$x + 0.92}] $vss_bottom
 }
 stack vblkvss metal1 metal5 [expr {$nmos_right - 0.8}] $vss_bottom
+# A tap above M8B holds the top ends of MNU and M8B within 20 um of a tie (LU.b);
+# its line runs down beside M8B to the block's vss strap.
+set tie_x [expr {$m8b_right + 0.64}]
+place xtieb lim_tap $tie_x $tie_row_y
+wire metal1 [expr {$tie_x + 0.08}] $vss_bottom [expr {$tie_x + 0.92}] [expr {$tie_row_y + 0.9}]
+wire metal1 [expr {$tie_x + 0.08}] $vss_bottom $nmos_left $vss_top
 # under CC the line keeps 0.6 um from the plate (M5.f)
 wire metal5 [expr {$cc_x + 1.0}] [expr {$vss_bottom - 1.4}] [expr {$cc_x + $cc_side + 2.0}] $vss_bottom
 wire metal5 [expr {$cc_x + $cc_side + 1.0}] [expr {$vss_bottom - 1.4}] $nmos_right [expr {$vss_bottom + 0.7}]

@@ -174,7 +174,14 @@ for {set finger 0} {$finger <= $bleed_fingers} {incr finger 2} {
 }
 set riser_left [expr {$vss_right - 1.5}]
 wire metal1 [expr {$bleed_x + 0.07}] $strap_bottom $vss_right $strap_top
-wire metal1 $riser_left $bus_bottom $vss_right $strap_top
+
+# A tap beside the top of M1 holds its far corner within 20 um of a tie (LU.b).
+# The right riser climbs to it.
+set tie_x [expr {$bleed_right + 1.5}]
+set tie_y [expr {$bleed_top - 4.5}]
+place xtiem1 shaper_tap $tie_x $tie_y
+wire metal1 [expr {$tie_x + 0.08}] [expr {$tie_y + 0.1}] $vss_right [expr {$tie_y + 0.9}]
+wire metal1 $riser_left $bus_bottom $vss_right [expr {$tie_y + 0.9}]
 
 # Gate: poly over every gate above the diffusion, contacts along it
 set gate_left [expr {$bleed_x + 0.34}]

@@ -121,7 +121,7 @@ Two commands do all the set-up and checking:
 
 ```
 make          # Python venv, netlists from xschem, the sequencer netlist, the drawn core, the pulse bench at tt and its plots
-make check    # build, the Python tests, and signoff run on every configuration in signoff/
+make check    # build, the Python tests, the latch-up tie check of the drawn core, and signoff run on every configuration in signoff/
 ```
 
 `make check` needs `signoff`, the project's sign-off tool, on PATH, with ngspice, xschem, Yosys,
@@ -139,12 +139,26 @@ The shaper bench runs 60 ns from sleep in 15 runs over three configurations. The
 run before the Vbe/R share of tail 2 took 4086 s and 364 CPU-min. This stands in
 signoff/pending.
 
+The kit's rule LU.b asks that every part of N+Activ in PWell lie within 20 um of a
+pSD-PWell tie. The kit's KLayout deck, which signoff runs, passes a whole shape of N+Activ once
+any part of it comes that near a tie, so a tall nmos with ties at its foot passes there.
+`make latchup` (part of `make check`) holds every part to the rule with `tools/latchup.py`,
+and fails on any part left beyond 20 um of a tie.
+
 Runs too long for CI are make targets: `make montecarlo` (200 mismatch samples),
 `make crossings` (the block benches at the crossings of the ranges that the corners leave out),
 `make temperature` (the pulse bench at tt from -40 to 85 C) and `make spectrum` (the model's
 parameters at tt and a 400-pulse train against the FCC indoor mask). `make datasheet` draws the
 datasheet's curves from the last `signoff run` and the temperature run. Their results are in
 [doc/datasheet.rst](doc/datasheet.rst).
+
+## Known issues
+
+Rules of the kit or of the project that signoff does not show, and that the design misses, are
+listed here by name with their figure. None stands now. `limiter:drc:limiter/LU.b` and
+`shaper:drc:shaper/LU.b` (parts of N+Activ beyond 20 um of a tie) give 0 parts in
+`make latchup` on this tree: the limiter has a second row of ties over its nmos row, and the
+shaper a tie beside the top of its bleed.
 
 ## Layout of the repository
 
@@ -154,7 +168,7 @@ datasheet's curves from the last `signoff run` and the temperature run. Their re
 | `spice/` | The hand-written top, `maypulse.spice` |
 | `layout/` | Magic Tcl scripts of the drawn core (`limiter`, `crdiff`, `shaper`), the kit PCell step and the plot script |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
-| `tools/` | Yosys script and the generator that writes the sequencer over the kit's standard-cell netlists; the npn13G2 headroom probe generator |
+| `tools/` | Yosys script and the generator that writes the sequencer over the kit's standard-cell netlists; the npn13G2 headroom probe generator; the latch-up tie check of the drawn cells (`latchup.py`) |
 | `model/` | The error-and-noise model (`maypulse_model`: monocycle, trains, spectrum and the FCC mask) and its command bench |
 | `flow/` | The sequencer's OpenROAD flow script, its configuration, SDC and timing script |
 | `tb/` | ngspice benches: pulse, wake, idle, power, jitter, shaper, limiter, crdiff, loop; the crossing and temperature corners; the sequencer's SystemVerilog testbench and reset test (`tb/logic/`) |
