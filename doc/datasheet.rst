@@ -106,7 +106,7 @@ Figures
 -------
 
 Every row of the specification and of the project, with its limit, its worst figure over the
-five corners and its source, from one ``.ci/run`` of this tree on a clean clone (2702 s on 8
+five corners and its source, from one ``.ci/run`` of this tree on a clean clone (3339 s on 8
 cores). The drawn core (limiter, crdiff, shaper) is extracted in every bench that holds it;
 bias, vlreg, lshift and the sequencer are schematic. A missed row without "stretch" stands in
 ``signoff/pending``.
@@ -154,37 +154,37 @@ settled edge):
      - Fit residual
      - Jitter (ps rms, estimate)
    * - tt
-     - 412.0
-     - 413.1
-     - 0.28
+     - 411.7
+     - 412.9
+     - 0.29
      - 19.5 / 33.0
      - 0.88 %
      - 0.263
    * - ss_cold
-     - 252.5
-     - 255.0
-     - 0.97
+     - 252.4
+     - 254.9
+     - 1.00
      - 22.5 / 37.0
      - 0.80 %
      - 0.318
    * - ss_hot
-     - 311.0
-     - 309.8
-     - 0.40
-     - 21.8 / 37.3
-     - 0.96 %
-     - 0.273
+     - 310.8
+     - 309.7
+     - 0.36
+     - 21.5 / 37.3
+     - 0.95 %
+     - 0.274
    * - ff_cold
-     - 575.7
-     - 582.4
-     - 1.16
+     - 575.3
+     - 581.7
+     - 1.11
      - 17.5 / 30.0
      - 0.84 %
      - 0.246
    * - ff_hot
-     - 561.6
-     - 560.8
-     - 0.15
+     - 561.2
+     - 563.9
+     - 0.48
      - 17.3 / 29.5
      - 0.94 %
      - 0.221
@@ -218,11 +218,11 @@ pulse bench, core extracted, one run of this tree):
      - 55
      - 85
    * - Amplitude (mV pp)
-     - 376.5
-     - 394.6
-     - 407.2
-     - 418.4
-     - 425.2
+     - 376.2
+     - 394.3
+     - 406.9
+     - 418.0
+     - 424.6
    * - Duration (ps)
      - 143.9
      - 141.9
@@ -230,10 +230,10 @@ pulse bench, core extracted, one run of this tree):
      - 138.6
      - 136.8
    * - PSD peak (GHz)
-     - 5.53
+     - 5.52
      - 5.59
      - 5.64
-     - 5.68
+     - 5.67
      - 5.71
 
 .. image:: plots/temperature.png
@@ -243,7 +243,7 @@ Spectrum
 --------
 
 The spectrum comes from the model (``make spectrum``), whose parameters the model bench
-fitted at tt with the core extracted (amp_err_pct 0.28 % against the whole circuit). A train
+fitted at tt with the core extracted (amp_err_pct 0.29 % against the whole circuit). A train
 of 400 monocycles at 50 MHz, with the falling-edge residue and 0.26 ps rms of edge jitter,
 gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi antenna):
 
@@ -262,7 +262,7 @@ gives these levels against the FCC indoor mask (average EIRP in 1 MHz, 0 dBi ant
      - missed
    * - bursts at 0.1 % duty
      - -78.3 dBm at 5.8 GHz
-     - +0.05 dB at 1.60 GHz
+     - +0.06 dB at 1.60 GHz
      - -48.3 dBm
      - met
 
@@ -351,8 +351,8 @@ These are unmet and stand in ``signoff/pending``, which CI prints:
 - wake_time at ss_cold: ready comes one clock late there (43.2 ns from en at the worst phase),
   since vl and vbq need about 27 ns after bias_en at -40 C. The same holds at the crossings
   hot_fast_passives (43.7 ns) and cold_fast_passives (43.2 ns). The first monocycle with the
-  trigger at ready is within 3.6 % (ss_hot) of the settled one at the five corners and within
-  5.3 % at the four crossings (clean-clone CI run, core extracted).
+  trigger at ready is within 4.3 % (ss_hot) of the settled one at the five corners and within
+  5.1 % at the four crossings (clean-clone CI run, core extracted).
 - wake_vddl_first_pulse at ff_hot: with vddl first and en high, ready rises with vcca at 2.24 V,
   and the first monocycle is 60 % under the one after vcca is up, since the amplitude follows
   vcca. The same case at ss_cold does not finish in CI's 30 minutes.

@@ -48,11 +48,11 @@ Signal path
   Corner    outp edge (ps) at      Swing     Gain     mA    Vce max  Vbc max  Jitter
             100/200/300 ps trig.   (mV)      (dB)           (V)      (V)      est. (ps)
   ========  =====================  ========  =======  ====  =======  =======  ==========
-  tt        82.9 / 109.6 / 135.5   503       26.7     12.7  1.228    0.273    0.263
+  tt        82.9 / 109.7 / 135.5   503       26.7     12.7  1.228    0.273    0.263
   ss_cold   87.4 / 113.0 / 137.3   371       24.9     10.8  1.299    0.260    0.318
-  ss_hot    110.3 / 137.8 / 165.2  582       26.9     11.8  1.222    0.325    0.273
+  ss_hot    110.4 / 137.8 / 165.3  582       26.9     11.8  1.222    0.325    0.273
   ff_cold   59.3 / 82.3 / 105.3    414       26.7     13.8  1.286    0.268    0.246
-  ff_hot    76.6 / 103.2 / 129.2   618       27.7     14.6  1.220    0.396    0.221
+  ff_hot    76.6 / 103.2 / 129.3   618       27.7     14.6  1.220    0.396    0.221
   ========  =====================  ========  =======  ====  =======  =======  ==========
 
 - **outp edge.** The plan asks for at most 40 ps and this limiter gives 82 to 138 ps with the
@@ -112,15 +112,15 @@ duration and PSD peak the edge farthest from their nominal figures:
 Corner    Amp (mV)  Fall      Duration    PSD       Lobes   Vce max
                     (mV)      (ps)        (GHz)             (V)
 ========  ========  ========  ==========  ========  ======  =======
-tt        407.2     3.52      139.9       5.643     0.53    1.227
-ss_cold   255.0     3.52      160.0       4.994     0.52    1.298
-ss_hot    305.8     3.01      154.1       5.062     0.50    1.236
-ff_cold   574.7     4.40      126.9       6.227     0.52    1.284
-ff_hot    560.8     3.17      121.4       6.441     0.53    1.299
+tt        406.9     3.62      139.9       5.642     0.53    1.227
+ss_cold   254.9     3.49      160.2       4.992     0.52    1.298
+ss_hot    305.6     3.00      154.2       5.061     0.50    1.236
+ff_cold   574.5     4.40      127.0       6.226     0.52    1.284
+ff_hot    563.9     3.17      121.5       6.441     0.53    1.297
 ========  ========  ========  ==========  ========  ======  =======
 
 Every locked row of the pulse bench is met at every corner. Of the margins we aimed at before
-drawing, 200 mV holds at every corner and a PSD peak of at least 5.0 GHz is missed by 6 MHz at
+drawing, 200 mV holds at every corner and a PSD peak of at least 5.0 GHz is missed by 8 MHz at
 ss_cold. The amplitude rises a little with temperature (376 mV at -40 C to 425 mV at 85 C at
 tt, ``make temperature``): the rsil share of the pair 2 loads lifts the hot swing, and the
 Vbe/R share of tail 2 lifts the cold one (294 to 433 mV with a purely PTAT tail, make
@@ -142,7 +142,7 @@ Crossing        Gain      outp edge  Jitter      Ipk (mA) /  Shaper bench   Loop
 ==============  ========  =========  ==========  ==========  =============  ==========
 ss_cold         24.9      112.4      0.318       8.7 / 25.4  253            72.4 / 24.6
 ff_hot_low      26.6      106.5      0.222       11.3 / 18.6 403            62.5 / 20.0
-slow_passives   30.0      103.2      0.383       21.1 / 23.5 636            70.2 / 23.1
+slow_passives   30.0      103.3      0.384       21.1 / 23.5 636            70.2 / 23.1
 fast_passives   23.3      114.0      0.218       6.5 / 21.6  215            59.5 / 20.1
 ==============  ========  =========  ==========  ==========  =============  ==========
 
@@ -165,13 +165,13 @@ monocycle rows of the pulse bench, the jitter estimate and the wake rows.
 Crossing            Conditions                                  Amp (mV)  PSD       outp      Jitter
                                                                           (GHz)     edge (ps) est. (ps)
 ==================  ==========================================  ========  ========  ========  ========
-hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    161.8     5.676     120.1     0.219
+hot_fast_passives   ss MOS, npn13G2 wcs, passives bcs, 85 C,    161.7     5.678     120.1     0.219
                     2.375 V, 1.14 V
-cold_fast_passives  ss MOS, npn13G2 wcs, passives bcs, -40 C,   177.0     5.846     103.2     0.221
+cold_fast_passives  ss MOS, npn13G2 wcs, passives bcs, -40 C,   176.9     5.845     103.3     0.221
                     2.375 V, 1.14 V
-cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    319.5     4.761     105.6     0.329
+cold_slow_high      ss MOS, npn13G2 and passives wcs, -40 C,    319.2     4.760     105.6     0.329
                     2.625 V, 1.26 V
-cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   615.2     4.954     85.8      0.447
+cold_slow_passives  ff MOS, npn13G2 bcs, passives wcs, -40 C,   614.6     4.953     85.8      0.447
                     2.625 V, 1.26 V
 ==================  ==========================================  ========  ========  ========  ========
 
@@ -179,10 +179,10 @@ The figures are from the clean-clone CI run of this tree. Every monocycle row an
 row are met there. The monocycle follows the outp slope times the C-R time constant, and the
 1 ohm CE degeneration turns that drive into a nearly exponential peak current, so the pulse is
 smallest with fast passives and slow transistors at the low supply, at either end of the
-temperature range (161.8 mV at 85 C, 177.0 mV at -40 C), and widest with slow passives and
+temperature range (161.7 mV at 85 C, 176.9 mV at -40 C), and widest with slow passives and
 cold, slow transistors at the high supply. The rsil share of the pair 2 loads gives the hot
 case its outp swing, and the Vbe/R share of tail 2 gives the cold case its swing back. In the
-wake bench the first monocycle after ready is within 0.2 to 5.3 % of the settled one at the
+wake bench the first monocycle after ready is within 0.3 to 5.1 % of the settled one at the
 four crossings, and ready comes 37.6 ns (cold_slow_high) and 36.9 ns (cold_slow_passives)
 after en at the worse phase, but 43.7 ns at hot_fast_passives and 43.2 ns at
 cold_fast_passives, about one clock later, which stands in the pending list. The sleeping

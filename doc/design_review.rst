@@ -22,12 +22,12 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - Current sigma near 10 to 15 ps, PSD peak 8.7 to 10.4 GHz
      - serious
      - C-R tau 60 to 90 ps with the shaper input
-     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.994 to 6.441 GHz and duration 121.4 to 160.0 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 25.4 ps, under the plan's 21 ps at ff, pending
+     - shaper bench (ipk_ma, sigma_ps) and rows psd_peak, duration; PSD 4.992 to 6.441 GHz and duration 121.5 to 160.2 ps over the corners (clean-clone CI run, core extracted); shaper sigma 18.7 to 25.4 ps, under the plan's 21 ps at ff, pending
    * - DR2
      - Peak current and width follow VT and the rppd corner
      - serious
      - tail 2 PTAT with a Vbe/R share, both over rppd; replica-set Iq, sigma centred near 25 ps
-     - rows amp_rise, psd_peak, duration at every corner; amplitude 255.0 (ss_cold) to 574.7 mV (ff_cold), all met (clean-clone CI run, core extracted)
+     - rows amp_rise, psd_peak, duration at every corner; amplitude 254.9 (ss_cold) to 574.5 mV (ff_cold), all met (clean-clone CI run, core extracted)
    * - DR3
      - Pair 2 saturates, EF 2 sinks without headroom
      - serious
@@ -127,7 +127,7 @@ named in the table; the corners are run by ``signoff run`` in CI, and what is un
      - No operating point at ss_cold
      - serious
      - sleep ties on the floating nodes (outp and outn in the limiter, the PTAT and regulator collectors); no option added
-     - every bench at ss_cold in CI, with no simulator option but the shaper bench's rshunt=1e12; the pulse bench at ss_cold gives 255.0 mV and a 4.994 GHz PSD peak (clean-clone CI run, core extracted)
+     - every bench at ss_cold in CI, with no simulator option but the shaper bench's rshunt=1e12; the pulse bench at ss_cold gives 254.9 mV and a 4.992 GHz PSD peak (clean-clone CI run, core extracted)
    * - W7
      - vl regulator stability shown at tt only
      - serious
@@ -261,17 +261,17 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - CI took 364 CPU-min, about 182 minutes on 2 cores
      - serious (process)
      - short wake runs at the rows' phases and the drop, rewake and sleep at the deck's own phase only, no run repeating another's case, 100 ps bounds in the pulse and wake benches and 3 ps in the shaper bench (doc/design.rst gives each against its finer run), a 100 ns idle window, saved nodes only
-     - .ci/run prints its wall and CPU time; clean-clone run of this tree 2702 s and 225 CPU-min on 8 cores, over both budgets (the vddl-first wake run is among the longest, and the shaper bench runs 60 ns from sleep); pending
+     - .ci/run prints its wall and CPU time; clean-clone run of this tree 3339 s and 280 CPU-min on 8 cores, over both budgets (the vddl-first wake run is among the longest, and the shaper bench runs 60 ns from sleep); pending
    * - X1
      - Monocycle 93.6 mV at hot_fast_passives, jitter estimate 0.536 ps at cold_slow_passives
      - serious
      - rsil pair 1 loads, pair 2 loads partly rsil, k2 and c2 tracks apart
-     - signoff/crossings.toml in CI; 161.8 mV, 0.447 ps (clean-clone CI run); met
+     - signoff/crossings.toml in CI; 161.7 mV, 0.447 ps (clean-clone CI run); met
    * - X2
      - PSD peak taken without the window's mean, so a monocycle's net area moved it up (4.52 against 4.41 GHz, cold_slow_high)
      - serious
      - FFT of the output against its level before the edge
-     - tests/test_measure.py against Fourier sums; 4.761 GHz at cold_slow_high (clean-clone CI run, core extracted); met
+     - tests/test_measure.py against Fourier sums; 4.760 GHz at cold_slow_high (clean-clone CI run, core extracted); met
    * - X3
      - Datasheet left trigger edge, iref capacitance and vcca ramp open; ready given 1.2 ns after its clock edge
      - moderate
@@ -281,9 +281,9 @@ R4, R5 and R8 are open and carried to the amplitude work.
      - First monocycle after ready 22.0 % under settled at cold_slow_high
      - serious
      - MPT and MNT three times wider; 0.15 pF from t2en onto vbq
-     - crossings wake rows; 1.0 % there, at most 3.6 % at the corners and 5.3 % at the crossings (clean-clone CI run, core extracted); met
+     - crossings wake rows; 1.5 % there, at most 4.3 % at the corners and 5.1 % at the crossings (clean-clone CI run, core extracted); met
    * - X5
      - Monocycle 129.2 mV at cold_fast_passives (-40 C)
      - serious
      - Vbe/R share in tail 2, same 85 C current
-     - signoff/crossings.toml in CI; 177.0 mV (clean-clone CI run); met
+     - signoff/crossings.toml in CI; 176.9 mV (clean-clone CI run); met

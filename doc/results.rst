@@ -29,19 +29,19 @@
      - met
    * - amp_rise
      - at least 150 mV
-     - 255.01 mV
+     - 254.91 mV
      - ss_cold
      - whole circuit, core extracted
      - met
    * - amp_rise_mismatch
      - at least 150 mV
-     - 322.1 mV
+     - 323.05 mV
      - tt sample 10
      - whole circuit, core extracted
      - met
    * - amp_rise_stretch
      - at least 250 mV
-     - 255.01 mV
+     - 254.91 mV
      - ss_cold
      - whole circuit, core extracted
      - met (stretch)
@@ -53,26 +53,26 @@
      - met
    * - amp_fall_mismatch
      - at most 15 mV
-     - 4.32 mV
+     - 4.3 mV
      - tt sample 6
      - whole circuit, core extracted
      - met
    * - duration
      - at least 100, at most 220 ps
-     - 121.43 ps
+     - 121.45 ps
      - ff_hot
      - whole circuit, core extracted
      - met
    * - psd_peak
      - at least 4.5, at most 8 GHz
-     - 4.994 GHz
+     - 4.992 GHz
      - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_active
      - at most 1.5 V
-     - 1.2986 V
-     - ff_hot
+     - 1.2979 V
+     - ss_cold
      - whole circuit, core extracted
      - met
    * - vce_wake
@@ -101,31 +101,31 @@
      - missed (stretch)
    * - wake_first_pulse
      - at most 10 %
-     - 3.562 %
-     - ss_hot en_phase_ns=2.6
+     - 4.34 %
+     - ss_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet
      - at most 15 mV
-     - 9.33 mV
-     - ff_hot en_phase_ns=2.6
+     - 9.318 mV
+     - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
    * - pd_current
      - at most 2 uA
-     - 0.80137 uA
+     - 0.80144 uA
      - ff_hot
      - whole circuit, core extracted
      - met
    * - active_power
      - at most 50 mW
-     - 43.693 mW
+     - 43.694 mW
      - tt
      - whole circuit, core extracted
      - met
    * - jitter
      - at most 0.5 ps
-     - 0.3175 ps
+     - 0.3177 ps
      - ss_cold
      - .noise estimate, core extracted
      - met
@@ -143,7 +143,7 @@
      - met
    * - model_agreement
      - at most 10 %
-     - 1.163 %
+     - 1.11 %
      - ff_cold
      - model against the whole circuit, core extracted
      - met
@@ -179,25 +179,25 @@
      - met
    * - wake_quiet_all
      - at most 15 mV
-     - 9.326 mV
+     - 9.309 mV
      - ff_hot
      - whole circuit with the sequencer, core extracted
      - met
    * - wake_quiet_aim
      - at most 10 mV
-     - 9.326 mV
+     - 9.309 mV
      - ff_hot
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - wake_first_pulse_aim
      - at most 5 %
-     - 3.562 %
-     - ss_hot en_phase_ns=2.6
+     - 4.34 %
+     - ss_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met (stretch)
    * - vce_wake_phases
      - at most 1.5 V
-     - 1.3009 V
+     - 1.3004 V
      - ff_hot en_phase_ns=0.2
      - whole circuit with the sequencer, core extracted
      - met
@@ -209,25 +209,25 @@
      - met
    * - wake_vddl_first_pulse
      - at most 10 %
-     - 60.455 %
+     - 60.273 %
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - missed
    * - wake_vddl_first_quiet
      - at most 15 mV
-     - 2.362 mV
+     - 2.401 mV
      - ff_hot en_phase_ns=-1040
      - whole circuit with the sequencer, core extracted
      - met
    * - shaper_peak
      - at least 8, at most 12 mA
-     - 16.556 mA
+     - 16.549 mA
      - ff_cold
      - limiter, C-R and shaper, core extracted
      - missed
    * - shaper_sigma
      - at least 21, at most 30 ps
-     - 18.715 ps
+     - 18.719 ps
      - ff_cold
      - limiter, C-R and shaper, core extracted
      - missed

@@ -38,40 +38,40 @@ by CI.
 | function_tt | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | tt | whole circuit, core extracted | met |
 | function_mismatch | at most 0 | 0 | tt sample 1 | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 255.01 mV | ss_cold | whole circuit, core extracted | met |
-| amp_rise_mismatch | at least 150 mV | 322.1 mV | tt sample 10 | whole circuit, core extracted | met |
-| amp_rise_stretch | at least 250 mV | 255.01 mV | ss_cold | whole circuit, core extracted | met (stretch) |
+| amp_rise | at least 150 mV | 254.91 mV | ss_cold | whole circuit, core extracted | met |
+| amp_rise_mismatch | at least 150 mV | 323.05 mV | tt sample 10 | whole circuit, core extracted | met |
+| amp_rise_stretch | at least 250 mV | 254.91 mV | ss_cold | whole circuit, core extracted | met (stretch) |
 | amp_fall | at most 15 mV | 4.4 mV | ff_cold | whole circuit, core extracted | met |
-| amp_fall_mismatch | at most 15 mV | 4.32 mV | tt sample 6 | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 121.43 ps | ff_hot | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.994 GHz | ss_cold | whole circuit, core extracted | met |
-| vce_active | at most 1.5 V | 1.2986 V | ff_hot | whole circuit, core extracted | met |
+| amp_fall_mismatch | at most 15 mV | 4.3 mV | tt sample 6 | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 121.45 ps | ff_hot | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.992 GHz | ss_cold | whole circuit, core extracted | met |
+| vce_active | at most 1.5 V | 1.2979 V | ss_cold | whole circuit, core extracted | met |
 | vce_wake | at most 1.5 V | 1.4269 V | tt | whole circuit with the sequencer, core extracted | met |
 | vce_idle | at most 1.5 V | 1.26 V | ff_cold | whole circuit, core extracted | met |
 | wake_time | at most 40 ns | 43.153 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
 | wake_time_stretch | at most 25 ns | 43.153 ns | ss_cold en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed (stretch) |
-| wake_first_pulse | at most 10 % | 3.562 % | ss_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet | at most 15 mV | 9.33 mV | ff_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met |
-| pd_current | at most 2 uA | 0.80137 uA | ff_hot | whole circuit, core extracted | met |
-| active_power | at most 50 mW | 43.693 mW | tt | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.3175 ps | ss_cold | .noise estimate, core extracted | met |
+| wake_first_pulse | at most 10 % | 4.34 % | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 9.318 mV | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| pd_current | at most 2 uA | 0.80144 uA | ff_hot | whole circuit, core extracted | met |
+| active_power | at most 50 mW | 43.694 mW | tt | whole circuit, core extracted | met |
+| jitter | at most 0.5 ps | 0.3177 ps | ss_cold | .noise estimate, core extracted | met |
 | vl_loop_phase_margin | at least 45 deg | 59.019 deg | ff_hot | vl loop (Tian), schematic | met |
 | vl_loop_gain_margin | at least 10 dB | 19.604 dB | ff_hot | vl loop (Tian), schematic | met |
-| model_agreement | at most 10 % | 1.163 % | ff_cold | model against the whole circuit, core extracted | met |
+| model_agreement | at most 10 % | 1.11 % | ff_cold | model against the whole circuit, core extracted | met |
 | logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
 | flow_setup_slack | at least 0 ns | 0.6037 ns | tt | OpenROAD flow, routed database | met |
 | flow_hold_slack | at least 0 ns | 0.063 ns | tt | OpenROAD flow, routed database | met |
 | flow_violations | at most 0 | 0 | tt | OpenROAD flow, routed database | met |
-| wake_quiet_all | at most 15 mV | 9.326 mV | ff_hot | whole circuit with the sequencer, core extracted | met |
-| wake_quiet_aim | at most 10 mV | 9.326 mV | ff_hot | whole circuit with the sequencer, core extracted | met (stretch) |
-| wake_first_pulse_aim | at most 5 % | 3.562 % | ss_hot en_phase_ns=2.6 | whole circuit with the sequencer, core extracted | met (stretch) |
-| vce_wake_phases | at most 1.5 V | 1.3009 V | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_all | at most 15 mV | 9.309 mV | ff_hot | whole circuit with the sequencer, core extracted | met |
+| wake_quiet_aim | at most 10 mV | 9.309 mV | ff_hot | whole circuit with the sequencer, core extracted | met (stretch) |
+| wake_first_pulse_aim | at most 5 % | 4.34 % | ss_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met (stretch) |
+| vce_wake_phases | at most 1.5 V | 1.3004 V | ff_hot en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 | vce_vcca_ramp | at most 1.5 V | 1.1566 V | ss_cold | whole circuit, core extracted | met |
-| wake_vddl_first_pulse | at most 10 % | 60.455 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
-| wake_vddl_first_quiet | at most 15 mV | 2.362 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
-| shaper_peak | at least 8, at most 12 mA | 16.556 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
-| shaper_sigma | at least 21, at most 30 ps | 18.715 ps | ff_cold | limiter, C-R and shaper, core extracted | missed |
+| wake_vddl_first_pulse | at most 10 % | 60.273 % | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | missed |
+| wake_vddl_first_quiet | at most 15 mV | 2.401 mV | ff_hot en_phase_ns=-1040 | whole circuit with the sequencer, core extracted | met |
+| shaper_peak | at least 8, at most 12 mA | 16.549 mA | ff_cold | limiter, C-R and shaper, core extracted | missed |
+| shaper_sigma | at least 21, at most 30 ps | 18.719 ps | ff_cold | limiter, C-R and shaper, core extracted | missed |
 
 Rows of the drawn cells' own configurations (extracted layout, zero DRC errors, LVS match):
 
@@ -91,15 +91,15 @@ is written by `python/results_table.py` from the same CI run.
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function | at most 0 | 0 | hot_fast_passives | whole circuit, core extracted | met |
-| amp_rise | at least 150 mV | 161.76 mV | hot_fast_passives | whole circuit, core extracted | met |
+| amp_rise | at least 150 mV | 161.68 mV | hot_fast_passives | whole circuit, core extracted | met |
 | amp_fall | at most 15 mV | 5.25 mV | cold_slow_passives | whole circuit, core extracted | met |
-| duration | at least 100, at most 220 ps | 136.29 ps | cold_fast_passives | whole circuit, core extracted | met |
-| psd_peak | at least 4.5, at most 8 GHz | 4.761 GHz | cold_slow_high | whole circuit, core extracted | met |
+| duration | at least 100, at most 220 ps | 136.3 ps | cold_fast_passives | whole circuit, core extracted | met |
+| psd_peak | at least 4.5, at most 8 GHz | 4.76 GHz | cold_slow_high | whole circuit, core extracted | met |
 | vce_active | at most 1.5 V | 1.2997 V | cold_fast_passives | whole circuit, core extracted | met |
-| jitter | at most 0.5 ps | 0.4467 ps | cold_slow_passives | .noise estimate, core extracted | met |
-| wake_time | at most 40 ns | 43.695 ns | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
-| wake_first_pulse | at most 10 % | 5.282 % | cold_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
-| wake_quiet | at most 15 mV | 8.627 mV | cold_slow_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| jitter | at most 0.5 ps | 0.4469 ps | cold_slow_passives | .noise estimate, core extracted | met |
+| wake_time | at most 40 ns | 43.696 ns | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | missed |
+| wake_first_pulse | at most 10 % | 5.142 % | hot_fast_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
+| wake_quiet | at most 15 mV | 8.625 mV | cold_slow_passives en_phase_ns=0.2 | whole circuit with the sequencer, core extracted | met |
 
 The one miss, wake_time at hot_fast_passives and cold_fast_passives, stands in signoff/pending.
 The amplitude, PSD and jitter rows there were met by the limiter's rsil loads and its layout,
@@ -132,11 +132,13 @@ reads SIGNOFF PASS is signed off. `make` builds its own Python environment in `b
 `.ci/run` prints its wall time and the CPU time of every process it waited for. The run of
 this tree on a clean clone with an empty HOME, alone on an 8-core machine, passed with SIGNOFF
 OPEN for maypulse and crossings (every failure on the pending list) and SIGNOFF PASS for
-limiter, crdiff and shaper. It took 2702 s (45 min) and 225 CPU-min, over the budget's
-25 minutes and 150 CPU-min. The maypulse configuration's rows took 2057 s, with its one
-vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running) among the longest.
+limiter, crdiff and shaper. It took 3339 s (56 min) and 280 CPU-min, over the budget's
+25 minutes and 150 CPU-min. The maypulse configuration's rows took 2499 s, with its one
+vddl-first wake run (vcca ramping over 1 us with the 200 MHz clock running) the longest at
+1348 s of ngspice time.
 The shaper bench runs 60 ns from sleep in 15 runs over three configurations. The clean-clone
-run before the Vbe/R share of tail 2 took 4086 s and 364 CPU-min. This stands in
+runs before the ties of LU.b took 2702 s and 225 CPU-min, and before the Vbe/R share of
+tail 2 4086 s and 364 CPU-min. This stands in
 signoff/pending.
 
 The kit's rule LU.b asks that every part of N+Activ in PWell lie within 20 um of a
